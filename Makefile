@@ -1,0 +1,37 @@
+# Weldry: the flow's table of contents.  `make help` lists the targets.
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+export PDK_ROOT PDK
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+WE         := tclsh tcl/we.tcl
+# cells whose layout and schematic are committed
+CELLS      := $(shell tclsh tcl/we.tcl present 2>/dev/null)
+
+.PHONY: help cell cells check-lef test clean
+help:
+	@echo "make cell C=CELL     build/CELL/: GDS, LEF, extracted SPICE with parasitics, DRC, LVS, report"
+	@echo "make cells           every cell ($(words $(CELLS)) present), in parallel with -j"
+	@echo "make check-lef       committed lef/CELL.lef equal to the regenerated ones"
+	@echo "make test            every check and every damaged copy (what CI runs)"
+
+# one cell; a bad name prints the known cells and exits 2 without touching build/
+cell:
+	@$(WE) require-cell "$(C)" || exit 2
+	@$(MAKE) --no-print-directory build/$(C)/report.txt
+
+build/%/report.txt: cells/%.mag schematics/%.spice $(wildcard tcl/*.tcl klayout/*.py)
+	@$(WE) require-tools magic klayout netgen
+	@mkdir -p build
+	@WE_CMD="views $*" $(MAGIC) tcl/batch.tcl > build/$*.log 2>&1 || { tail -3 build/$*.log; exit 1; }
+	@sed -n '1,14p' $@ | tr '\n' ' ' | sed 's/$$/\n/'
+
+cells: $(CELLS:%=build/%/report.txt)
+
+# committed abstracts equal the regenerated ones
+check-lef: $(CELLS:%=build/%/report.txt)
+	@$(WE) check-lef $(CELLS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,176 @@
+# we::views CELL ?-magdir DIR? ?-schematic FILE? ?-out DIR?
+# From cells/CELL.mag to build/CELL/: GDS, LEF, extracted SPICE with parasitics,
+# LVS netlist, harness DRC (Magic full style and the kit's KLayout deck), netgen
+# LVS, device count, XOR against the kit, a PNG and report.txt.  Outputs are
+# written to OUT.tmp and moved into OUT only when every check passes; a failed
+# build goes to OUT.failed for diagnosis and OUT is removed, so build/ never holds
+# a half-written or failed cell under its own name.
+# Returns the report as a dict; raises an error when any check fails.
+
+proc we::magic_drc_count {top} {
+    # flatten: Magic checks subcell interiors only where other geometry overlaps them
+    set flat ${top}_flat
+    load $top
+    flatten $flat
+    load $flat
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set why [drc listall why]
+    set n 0
+    set kinds {}
+    foreach {rule boxes} $why {
+        incr n [llength $boxes]
+        lappend kinds "$rule ([llength $boxes])"
+    }
+    return [list $n $kinds]
+}
+
+proc we::views {cell args} {
+    variable root
+    require_env
+    set opts [dict merge [dict create -magdir $root/cells -schematic $root/schematics/$cell.spice \
+                              -out $root/build/$cell] $args]
+    foreach k [dict keys $opts] {
+        if {$k ni {-magdir -schematic -out}} { error "we::views: unknown option $k (use -magdir -schematic -out)" }
+    }
+    if {![known $cell]} { error "unknown cell '$cell'; known cells: [cellnames]" }
+    set magdir [file normalize [dict get $opts -magdir]]
+    set schem [file normalize [dict get $opts -schematic]]
+    set out [file normalize [dict get $opts -out]]
+    if {![file exists $magdir/$cell.mag]} { error "no layout $magdir/$cell.mag" }
+    if {![file exists $schem]} { error "no schematic $schem" }
+    require_tools klayout netgen
+    set tmp $out.tmp
+    file delete -force $tmp $out.failed
+    file mkdir $tmp
+    set here [pwd]
+    if {[catch {views_build $cell $magdir $schem $tmp} rep opts2]} {
+        cd $here
+        file delete -force $out
+        file rename $tmp $out.failed
+        return -options $opts2 "$rep (partial outputs in $out.failed)"
+    }
+    cd $here
+    file delete -force $out
+    if {[dict get $rep result] eq "PASS"} {
+        file rename $tmp $out
+        return $rep
+    }
+    file rename $tmp $out.failed
+    error "$cell failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
+}
+
+proc we::views_build {cell magdir schem tmp} {
+    variable root
+    set kit [kitdir]
+    set kitmag $kit/libs.ref/sky130_fd_sc_hd/mag
+    set dirs [list $magdir $root/cells $kitmag]
+    path search [join [list $tmp/harness {*}$dirs] " "]
+    set t0 [time_ms]
+
+    # --- views of the cell itself
+    load $cell
+    select top cell
+    if {[cellname list self] ne $cell} { error "loaded [cellname list self], not $cell" }
+    gds write $tmp/$cell.gds
+    lef write $tmp/$cell.lef -toplayer
+    file mkdir $tmp/pex $tmp/lvs
+    extract path $tmp/pex
+    extract all
+    extract do resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -p $tmp/pex -o $tmp/$cell.pex.spice
+    extract path $tmp/lvs
+    extract no all
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice extresist off
+    ext2spice -p $tmp/lvs -o $tmp/$cell.spice
+    extract do all
+    extract no resistance
+
+    # --- harness DRC in Magic
+    file mkdir $tmp/harness
+    write_harnesses $cell $tmp/harness $dirs
+    lassign [magic_drc_count ${cell}_taps] drc_taps why_taps
+    lassign [magic_drc_count ${cell}_abut] drc_abut why_abut
+    load ${cell}_harness
+    select top cell
+    gds write $tmp/harness.gds
+
+    # --- the kit's KLayout deck on both harnesses
+    set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
+    run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/harness.gds -rd top_cell=${cell}_harness \
+        -rd report=$tmp/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
+    run $tmp/rdb_count.log klayout -b -r $root/klayout/rdb_count.py -rd rdb=$tmp/klayout_drc.lyrdb
+    set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
+
+    # --- LVS against the hand-written schematic
+    cd $tmp
+    run $tmp/netgen.log netgen -batch lvs "$tmp/$cell.spice $cell" "$schem $cell" \
+        $kit/libs.tech/netgen/sky130A_setup.tcl $tmp/lvs.report -json
+    set lvs [lvs_verdict $tmp/lvs.json $tmp/lvs.report $cell]
+
+    # --- device count (clock closure for sequential cells)
+    set cnt [count_devices $tmp/$cell.spice $cell [cellinfo $cell clock]]
+
+    # --- XOR of the front layers against every kit cell of the same width
+    run $tmp/xor.log klayout -b -r $root/klayout/xor_kit.py -rd gds=$tmp/$cell.gds -rd cell=$cell \
+        -rd kitgds=$kit/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+    lassign [readfile $tmp/xor.log] - kit_equal - kit_compared
+
+    # --- LEF pins on their shapes
+    run $tmp/lef_check.log klayout -b -r $root/klayout/lef_check.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd lef=$tmp/$cell.lef
+    set lef_bad [lindex [readfile $tmp/lef_check.log] 1]
+
+    # --- picture
+    run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd out=$tmp/$cell.png
+
+    # --- figures
+    lassign [magbbox $magdir/$cell.mag] x0 y0 x1 y1
+    set w [expr {($x1 - $x0) * 0.005}]
+    set h [expr {($y1 - $y0) * 0.005}]
+    set failed {}
+    if {$drc_taps != 0} { lappend failed "drc_magic_taps $drc_taps" }
+    if {$drc_abut != 0} { lappend failed "drc_magic_abut $drc_abut" }
+    if {$drc_kl != 0} { lappend failed "drc_klayout $drc_kl" }
+    if {![dict get $lvs ok]} { lappend failed "lvs: [join [dict get $lvs why] {; }]" }
+    if {$kit_equal != 0} { lappend failed "equal to $kit_equal kit cell(s)" }
+    if {$lef_bad != 0} { lappend failed "lef pins off their shapes: $lef_bad" }
+    set tfaults [template_faults $magdir/$cell.mag]
+    foreach f $tfaults { lappend failed "template: $f" }
+
+    set rep [dict create cell $cell \
+        drc_magic_taps $drc_taps drc_magic_abut $drc_abut drc_klayout $drc_kl \
+        lvs [expr {[dict get $lvs ok] ? "match" : "mismatch"}] \
+        devices [dict get $cnt total] devices_p [dict get $cnt p] devices_n [dict get $cnt n] \
+        devices_clocked [dict get $cnt clocked] \
+        kit_equal $kit_equal kit_compared $kit_compared lef_pins_off $lef_bad \
+        template_faults [llength $tfaults] \
+        width_um [format %.2f $w] sites [expr {round($w / 0.46)}] area_um2 [format %.4f [expr {$w * $h}]] \
+        build_ms [expr {[time_ms] - $t0}] \
+        result [expr {[llength $failed] ? "FAIL" : "PASS"}] failed $failed]
+    set txt ""
+    dict for {k v} $rep {
+        if {$k eq "failed"} continue
+        append txt "$k $v\n"
+    }
+    foreach f $failed { append txt "failed $f\n" }
+    foreach k $why_taps { append txt "why_taps $k\n" }
+    foreach k $why_abut { append txt "why_abut $k\n" }
+    foreach k [dict get $lvs why] { append txt "why_lvs $k\n" }
+    writefile $tmp/report.txt $txt
+    return $rep
+}
+
+# Magic's Tcl has no clock command: wall time from the shell.
+proc we::time_ms {} {
+    if {[info commands ::tcl::clock::milliseconds] ne ""} { return [::tcl::clock::milliseconds] }
+    return [expr {[exec date +%s%N] / 1000000}]
+}
