@@ -35,3 +35,9 @@ check-lef: $(CELLS:%=build/%/report.txt)
 
 clean:
 	rm -rf build
+
+# model decks, one per kit corner, generated from the kit
+build/models/%.spice: tcl/models.tcl
+	@tclsh tcl/models.tcl $* $@
+models: build/models/tt.spice build/models/ss.spice build/models/ff.spice
+.PHONY: models
