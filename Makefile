@@ -78,3 +78,30 @@ bad-input:
 test:
 	@tclsh tests/run.tcl
 .PHONY: tools bad-input test
+
+# ---- Verilog models and the functional proof (tcl/verilog.tcl, tcl/verify/)
+# verilog/weldry.v is generated from tcl/cells.tcl and, once it exists, the tt Liberty
+# (commit the output); check-verilog compiles it in Icarus and compares it with a
+# fresh generation.  verify: ngspice on each cell's extracted netlist with parasitics
+# against Icarus on the same vectors, tt and ss, one result file per cell.
+VERILOG_LIB := $(wildcard lib/weldry__tt_025C_1v80.lib)
+verilog/weldry.v: tcl/verilog.tcl tcl/cells.tcl tcl/verify/liberty.tcl $(VERILOG_LIB)
+	@tclsh tcl/verilog.tcl
+verilog: verilog/weldry.v
+check-verilog: verilog/weldry.v
+	@tclsh tcl/verify/check_verilog.tcl
+tests/cases/ff_sequence.txt: tcl/verify/ff_sequence.tcl
+	@tclsh tcl/verify/ff_sequence.tcl $@
+# a failed proof keeps its result file but dates it back, so the next run repeats it
+build/verify/%.txt: build/%/report.txt verilog/weldry.v build/models/tt.spice build/models/ss.spice \
+                    tests/cases/ff_sequence.txt tcl/verify/verify.tcl tcl/cells.tcl
+	@tclsh tcl/verify/verify.tcl $* > /dev/null || { touch -d @0 $@; exit 1; }
+verify:
+	@$(MAKE) --no-print-directory -k $(CELLS:%=build/verify/%.txt); tclsh tcl/verify/summary.tcl $(CELLS)
+# fault tests: swapped A1/B1 of we_aoi21_1, cut nfet stack node of we_nand3_1 (LVS and proof must fail)
+build/damage/swap/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_swap.tcl tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice
+	@tclsh tests/damage_swap.tcl $* || { rm -f $@; exit 1; }
+build/damage/cut/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_cut.tcl tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice
+	@tclsh tests/damage_cut.tcl $* || { rm -f $@; exit 1; }
+damage-logic: build/damage/swap/we_aoi21_1/verdict.txt build/damage/cut/we_nand3_1/verdict.txt
+.PHONY: verilog check-verilog verify damage-logic

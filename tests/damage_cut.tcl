@@ -1,0 +1,162 @@
+# Fault test: an inner node of a series transistor stack cut in a copy of a clean
+# cell (default: the nfet stack of we_nand3_1).  An inner node is found from the
+# geometry: a connected piece of diffusion (ndiff, or pdiff with -type p) that
+# touches two channels and holds no contact.  The cut removes the middle of that
+# piece, leaving a 0.05 um stub on each channel, so the two transistors no longer
+# share a terminal.  The copy goes through the cell flow and the functional proof;
+# CAUGHT needs LVS to report a mismatch AND the proof to find mismatching vectors.
+#   tclsh tests/damage_cut.tcl ?CELL? ?-type n|p? ?-node K? ?-src DIR? ?-schematic FILE?
+# Writes build/damage/cut/CELL/verdict.txt; exits 0 only when the damage was caught.
+set root [file normalize [file join [file dirname [info script]] ..]]
+namespace eval we [list variable root $root]
+source $root/tcl/cells.tcl
+source $root/tcl/util.tcl
+
+set pos {}
+set opts [dict create -src $root/cells -schematic "" -type n -node 0]
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {[string match -* $a]} { dict set opts $a [lindex $argv [incr i]] } else { lappend pos $a }
+}
+set cell [lindex $pos 0]
+if {$cell eq ""} { set cell we_nand3_1 }
+if {![we::known $cell]} { puts stderr "damage_cut: unknown cell $cell"; exit 2 }
+set type [dict get $opts -type]
+if {$type ni {n p}} { puts stderr "damage_cut: -type n or p"; exit 2 }
+set src [file normalize [dict get $opts -src]]/$cell.mag
+set schem [dict get $opts -schematic]
+if {$schem eq ""} { set schem $root/schematics/$cell.spice }
+set schem [file normalize $schem]
+set dir $root/build/damage/cut/$cell
+file delete -force $dir
+file mkdir $dir/mag
+
+proc verdict {caught why} {
+    global dir cell type
+    set line "[expr {$caught ? {CAUGHT} : {MISSED}}] cut $cell ${type}-stack $why"
+    we::writefile $dir/verdict.txt "$line\n"
+    puts $line
+    exit [expr {$caught ? 0 : 1}]
+}
+foreach f [list $src $schem] { if {![file exists $f]} { verdict 0 "missing $f (the cell has not landed)" } }
+
+# layer names in .mag: diffusion, its contact, and the channel types that bound it
+set diff [dict get {n ndiff p pdiff} $type]
+set cont [dict get {n ndiffc p pdiffc} $type]
+set chans [dict get {n {scnmos nmos} p {scpmoshvt scpmos pmoshvt pmos}} $type]
+
+set text [we::readfile $src]
+set rects {}
+set cur ""
+foreach line [split $text \n] {
+    if {[regexp {^<< (\S+) >>} $line -> cur]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} { lappend rects [list $cur $a $b $c $d] }
+}
+proc touch {r s} {
+    lassign $r - a b c d; lassign $s - e f g h
+    expr {$a <= $g && $e <= $c && $b <= $h && $f <= $d}
+}
+# connected pieces of diffusion and contact (channels separate them)
+set pieces {}
+set n [llength $rects]
+for {set i 0} {$i < $n} {incr i} { set p($i) $i }
+proc find {i} { global p; while {$p($i) != $i} { set i $p($i) }; return $i }
+set members {}
+for {set i 0} {$i < $n} {incr i} { if {[lindex $rects $i 0] in [list $diff $cont]} { lappend members $i } }
+foreach i $members {
+    foreach j $members {
+        if {$j <= $i} continue
+        if {[touch [lindex $rects $i] [lindex $rects $j]]} { set p([find $i]) [find $j] }
+    }
+}
+set groups {}
+foreach i $members { dict lappend groups [find $i] $i }
+set inner {}
+dict for {root_ idx} $groups {
+    set hascont 0
+    foreach i $idx { if {[lindex $rects $i 0] eq $cont} { set hascont 1 } }
+    if {$hascont} continue
+    # channels touching this piece, and on which side
+    set sides {}
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach i $idx {
+        lassign [lindex $rects $i] - a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    set nch 0
+    foreach r $rects {
+        if {[lindex $r 0] ni $chans} continue
+        foreach i $idx { if {[touch $r [lindex $rects $i]]} { incr nch; lappend sides [lrange $r 1 4]; break } }
+    }
+    if {$nch >= 2} { lappend inner [list $x0 $y0 $x1 $y1 $idx $sides] }
+}
+if {![llength $inner]} { verdict 0 "no contactless $diff piece between two channels in $src" }
+set inner [lsort -integer -index 0 $inner]
+set k [dict get $opts -node]
+if {$k >= [llength $inner]} { verdict 0 "only [llength $inner] inner node(s); -node $k" }
+lassign [lindex $inner $k] x0 y0 x1 y1 idx sides
+
+# the slit: across the piece, between the channels, 10 units (0.05 um) stubs kept
+set stub 10
+# channels left and right of the piece (vertical poly): cut across x; else across y
+set horiz 0
+foreach s $sides { lassign $s a b c d; if {$c <= $x0 || $a >= $x1} { set horiz 1 } }
+if {$horiz} {
+    set cut [list [expr {$x0 + $stub}] $y0 [expr {$x1 - $stub}] $y1]
+} else {
+    set cut [list $x0 [expr {$y0 + $stub}] $x1 [expr {$y1 - $stub}]]
+}
+lassign $cut cx0 cy0 cx1 cy1
+if {$cx1 <= $cx0 || $cy1 <= $cy0} { verdict 0 "inner node $x0 $y0 $x1 $y1 too short to cut with two stubs" }
+# every rect of the piece loses its overlap with the slit (kept as up to four pieces)
+set drop {}
+set add {}
+foreach i $idx {
+    lassign [lindex $rects $i] l a b c d
+    lappend drop "rect $a $b $c $d"
+    if {$a < $cx0} { lappend add [list $a $b [expr {min($c, $cx0)}] $d] }
+    if {$c > $cx1} { lappend add [list [expr {max($a, $cx1)}] $b $c $d] }
+    set ma [expr {max($a, $cx0)}]; set mc [expr {min($c, $cx1)}]
+    if {$mc > $ma} {
+        if {$b < $cy0} { lappend add [list $ma $b $mc [expr {min($d, $cy0)}]] }
+        if {$d > $cy1} { lappend add [list $ma [expr {max($b, $cy1)}] $mc $d] }
+    }
+}
+set out {}
+set cur ""
+foreach line [split $text \n] {
+    regexp {^<< (\S+) >>} $line -> cur
+    if {$cur eq $diff && $line in $drop} {
+        set drop [lsearch -all -inline -not -exact $drop $line]
+        continue
+    }
+    lappend out $line
+    if {$line eq "<< $diff >>"} { foreach r $add { lappend out "rect [join $r { }]" } }
+}
+if {[llength $drop]} { verdict 0 "could not remove $drop" }
+we::writefile $dir/mag/$cell.mag [join $out \n]
+set what "[llength $inner] inner $diff node(s); cut node $k ($x0 $y0 $x1 $y1, .mag units) by slit [join $cut { }]"
+
+# the cell flow on the copy
+set env(WE_CMD) "views $cell -magdir $dir/mag -schematic $schem -out $dir/out"
+set rc [catch {exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+                   $root/tcl/batch.tcl >& $dir/flow.log}]
+set built [expr {[file exists $dir/out.failed] ? "$dir/out.failed" : "$dir/out"}]
+set rep [expr {[file exists $built/report.txt] ? [we::readfile $built/report.txt] : ""}]
+set lvs [expr {[regexp -line {^lvs (\S+)} $rep -> v] ? $v : "?"}]
+set lvswhy [join [regexp -all -line -inline {^why_lvs .*$} $rep] "; "]
+set lvs_caught [expr {$rc != 0 && $lvs eq "mismatch"}]
+
+# the functional proof on the copy's extracted netlist with parasitics
+set pex $built/$cell.pex.spice
+set sim "no extracted netlist"
+set sim_caught 0
+if {[file exists $pex]} {
+    set vrc [catch {exec tclsh $root/tcl/verify/verify.tcl $cell -netlist $pex -out $dir/verify.txt -work $dir/verify} vout]
+    set sim [lindex [regexp -all -inline -line {^verify .*$} $vout] end]
+    set nmis [regexp -all -line {MISMATCH$} [expr {[file exists $dir/verify.txt] ? [we::readfile $dir/verify.txt] : ""}]]
+    set sim_caught [expr {$vrc != 0 && $nmis > 0}]
+    append sim " ($nmis mismatching samples)"
+}
+verdict [expr {$lvs_caught && $sim_caught}] "$what; flow rc $rc, lvs $lvs [expr {$lvswhy ne "" ? "($lvswhy)" : ""}]; $sim"
