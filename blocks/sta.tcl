@@ -11,10 +11,13 @@ if {[file exists $::env(WE_SPEF)]} { read_spef $::env(WE_SPEF) }
 set_propagated_clock [all_clocks]
 set setup [worst_slack -max]
 set hold [worst_slack -min]
+with_output_to_variable paths {
+    report_checks -path_delay max -format full_clock_expanded -digits 3
+    report_checks -path_delay min -format full_clock_expanded -digits 3
+    report_check_types -max_slew -max_capacitance -violators
+}
 set f [open $::env(WE_OUT).paths w]
-puts $f [with_output_to_variable report_checks -path_delay max -format full_clock_expanded -digits 3]
-puts $f [with_output_to_variable report_checks -path_delay min -format full_clock_expanded -digits 3]
-puts $f [with_output_to_variable report_check_types -max_slew -max_capacitance -violators]
+puts $f $paths
 close $f
 set h [open $::env(WE_OUT) w]
 puts $h [list setup_slack [format %.3f $setup] hold_slack [format %.3f $hold] \

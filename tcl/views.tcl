@@ -69,6 +69,8 @@ proc we::views_build {cell magdir schem tmp} {
     set dirs [list $magdir $root/cells $kitmag]
     path search [join [list $tmp/harness {*}$dirs] " "]
     set t0 [time_ms]
+    # extraction writes .ext/.res.ext beside the working folder: keep them in build/
+    cd $tmp
 
     # --- views of the cell itself
     load $cell
@@ -78,7 +80,6 @@ proc we::views_build {cell magdir schem tmp} {
     lef write $tmp/$cell.lef -toplayer
     file mkdir $tmp/pex $tmp/lvs
     extract path $tmp/pex
-    extract all
     extract do resistance
     extract all
     ext2spice lvs
@@ -87,7 +88,6 @@ proc we::views_build {cell magdir schem tmp} {
     ext2spice -p $tmp/pex -o $tmp/$cell.pex.spice
     extract path $tmp/lvs
     extract no all
-    extract do local
     extract all
     ext2spice lvs
     ext2spice extresist off

@@ -24,6 +24,8 @@ namespace eval ffb {
     variable nff 8
     variable vdd 1.8
     variable work /tmp/ffb.[pid]
+    variable tstep 20p      ;# transient step (sets the largest step); the sweep uses 100p
+    variable cload 1f       ;# wire load on each Q besides the minimum inverter
     # corner name -> model deck and temperature; sf/fs decks are made on demand
     variable corners {
         tt {model tt temp 25 vdd 1.8} ss {model ss temp 25 vdd 1.8} ff {model ff temp 25 vdd 1.8}
@@ -112,13 +114,14 @@ proc ffb::head {corner ckpwl dpwl nff} {
 # Scale a PWL value list by vdd (values are given as 0/1).
 proc ffb::pwl {pts v} {
     set out {}
-    foreach {t x} $pts { lappend out [format %.4g $t] [format %.4g [expr {$x * $v}]] }
+    foreach {t x} $pts { lappend out [format %.7g $t] [format %.7g [expr {$x * $v}]] }
     return $out
 }
 
 # Capture deck.  params: list of dicts {name value ...} (one tran per entry, via
 # alterparam); empty for a fixed netlist.  Returns {deck bits edges}.
 proc ffb::capture_deck {file cell corner activity params {include ""}} {
+    variable tstep; variable cload
     variable period; variable t0; variable ncyc; variable nwarm; variable nff; variable corners
     set v [dict get $corners $corner vdd]
     set bits [concat {1 0} [pattern $ncyc $activity]]
@@ -142,7 +145,7 @@ proc ffb::capture_deck {file cell corner activity params {include ""}} {
     append s ".subckt lload a vp\nXP y a vp vp sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\nXN y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"
     for {set i 1} {$i <= $nff} {incr i} {
         append s "[inst X$i $file $cell [dict create D d CLK clk Q q$i VPWR vff VGND 0 VPB vff VNB 0]]\n"
-        append s "XL$i q$i vl lload\nCw$i q$i 0 1f\n"
+        append s "XL$i q$i vl lload\nCw$i q$i 0 $cload\n"
     }
     set tend [expr {$t0 + $n * $period}]
     set w0 [expr {$t0 + $nwarm * $period - $period / 2}]
@@ -154,24 +157,24 @@ proc ffb::capture_deck {file cell corner activity params {include ""}} {
     foreach pt $points {
         foreach {k val} $pt { append s "alterparam $k=$val\n" }
         if {[llength $pt]} { append s "reset\n" }
-        append s "tran 20p [format %.4g $tend] 0 20p\n"
-        append s "meas tran iff avg i(vvff) from=[format %.4g $w0] to=[format %.4g $w1]\n"
-        append s "meas tran ick avg i(vvck) from=[format %.4g $w0] to=[format %.4g $w1]\n"
+        append s "tran $tstep [format %.7g $tend]\n"
+        append s "meas tran iff avg i(vvff) from=[format %.7g $w0] to=[format %.7g $w1]\n"
+        append s "meas tran ick avg i(vvck) from=[format %.7g $w0] to=[format %.7g $w1]\n"
         # clock-to-Q at every Q toggle of flip-flop 1
         set ed {}
         for {set k 1} {$k < $n} {incr k} {
             if {[lindex $bits $k] != [lindex $bits [expr {$k - 1}]]} {
                 set te [expr {$t0 + $k * $period}]
                 set dir [expr {[lindex $bits $k] ? "rise" : "fall"}]
-                append s "meas tran dq$k trig v(clk) val=[expr {$v / 2}] rise=1 td=[format %.4g [expr {$te - 1e-9}]] targ v(q1) val=[expr {$v / 2}] $dir=1 td=[format %.4g [expr {$te - 1e-9}]]\n"
+                append s "meas tran dq$k trig v(clk) val=[expr {$v / 2}] rise=1 td=[format %.7g [expr {$te - 1e-9}]] targ v(q1) val=[expr {$v / 2}] $dir=1 td=[format %.7g [expr {$te - 1e-9}]]\n"
                 lappend ed $k
             }
         }
         foreach q {q1 q8} {
             for {set k 0} {$k < $n} {incr k} {
                 set te [expr {$t0 + $k * $period}]
-                append s "meas tran h${q}_$k find v($q) at=[format %.4g [expr {$te + 9e-9}]]\n"
-                append s "meas tran l${q}_$k find v($q) at=[format %.4g [expr {$te + 19e-9}]]\n"
+                append s "meas tran h${q}_$k find v($q) at=[format %.7g [expr {$te + 9e-9}]]\n"
+                append s "meas tran l${q}_$k find v($q) at=[format %.7g [expr {$te + 19e-9}]]\n"
             }
         }
         append s "echo \"@@point $i\"\n"
@@ -238,7 +241,7 @@ proc ffb::capture_parse {out bits corner} {
             }
         }
         set ntog 0
-        for {set k [expr {$nwarm + 1}]} {$k < $n} {incr k} { if {[lindex $bits $k] != [lindex $bits [expr {$k-1}]]} { incr ntog } }
+        for {set k 1} {$k < $n} {incr k} { if {[lindex $bits $k] != [lindex $bits [expr {$k-1}]]} { incr ntog } }
         set avg [expr {[llength $ds] ? [tcl::mathop::+ {*}$ds] / [llength $ds] : -1}]
         set mx [expr {[llength $ds] ? [tcl::mathfunc::max {*}$ds] : -1}]
         lappend res [dict create ok [expr {$errs == 0 && [llength $ds] == $ntog}] errors $errs bad $bad \
@@ -262,7 +265,7 @@ proc ffb::capture {file cell corner activity {params {}} {tag cap}} {
 # at the end of each 1 us.  nodes: {name expected-in-4-phases} where expected is
 # 1/0 per phase (CLK high after capturing 1, CLK low with D=0, CLK high after
 # capturing 0, CLK low with D=1); "x" skips a node in a phase.
-proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
+proc ffb::hold_deck {file cell corner nodes {params {}}} {
     variable corners
     set v [dict get $corners $corner vdd]
     set tr 100e-12
@@ -290,11 +293,11 @@ proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
     foreach pt $points {
         foreach {k val} $pt { append s "alterparam $k=$val\n" }
         if {[llength $pt]} { append s "reset\n" }
-        append s "tran 100p [format %.4g [expr {$e1 + 4 * $L + 10e-9}]] 0 2n\n"
+        append s "tran 100p [format %.7g [expr {$e1 + 4 * $L + 10e-9}]] 0 2n\n"
         foreach {nd exp} $nodes {
             for {set ph 0} {$ph < 4} {incr ph} {
                 set ts [expr {$e1 + ($ph + 1) * $L - 2e-9}]
-                append s "meas tran s_${ph}_[string map {. _} $nd] find v($nd) at=[format %.4g $ts]\n"
+                append s "meas tran s_${ph}_[string map {. _} $nd] find v($nd) at=[format %.7g $ts]\n"
             }
         }
         append s "echo \"@@point $i\"\n"
@@ -302,7 +305,12 @@ proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
         incr i
     }
     append s "echo \"@@end\"\n.endc\n.end\n"
-    set out [ngspice $s $tag.$corner]
+    return $s
+}
+
+proc ffb::hold_parse {out corner nodes} {
+    variable corners
+    set v [dict get $corners $corner vdd]
     set res {}
     set parts [split [string map [list "@@point" \x01] $out] \x01]
     foreach part [lrange $parts 1 end] {
@@ -315,7 +323,7 @@ proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
             for {set ph 0} {$ph < 4} {incr ph} {
                 set e [lindex $exp $ph]
                 if {$e eq "x"} continue
-                set key s_${ph}_[string map {. _} $nd]
+                set key [string tolower s_${ph}_[string map {. _} $nd]]
                 if {![dict exists $vals $key]} { lappend bad "$nd/$ph missing"; set worst 9; continue }
                 set got [dict get $vals $key]
                 set dev [expr {abs($got - $e * $v)}]
@@ -327,6 +335,42 @@ proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
         lappend res [dict create ok [expr {![llength $bad]}] worst_mv [format %.2f [expr {$worst * 1000}]] bad $bad samples $samples]
     }
     return $res
+}
+
+proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
+    set out [ngspice [hold_deck $file $cell $corner $nodes $params] $tag.$corner]
+    return [hold_parse $out $corner $nodes]
+}
+
+# Run decks two at a time (the machine is shared).  jobs: {tag deck ...}.
+# Returns a dict tag -> ngspice output.
+proc ffb::run_many {jobs {width 2}} {
+    variable work
+    set pending $jobs
+    set running {}
+    set outs {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[dict size $running] < $width && [llength $pending]} {
+            set pending [lassign $pending tag deck]
+            set d $work/$tag
+            file delete -force $d
+            file mkdir $d
+            file copy -force [file dirname [modeldeck tt]]/spinit $d/.spiceinit
+            writefile $d/deck.cir $deck
+            exec sh -c "cd '$d' && OMP_NUM_THREADS=1 ngspice -b deck.cir > out.txt 2>&1; touch done" &
+            dict set running $tag $d
+        }
+        after 500
+        dict for {tag d} $running {
+            if {[file exists $d/done]} {
+                set out [readfile $d/out.txt]
+                if {![string match *@@end* $out]} { puts stderr "ngspice did not finish: $d/out.txt" }
+                dict set outs $tag $out
+                dict unset running $tag
+            }
+        }
+    }
+    return $outs
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

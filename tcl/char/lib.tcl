@@ -273,4 +273,4 @@ proc ch::settle {c corner} {
     set k [expr {[dict get [corner $corner] model] eq "ss" ? 2.4e5 : 1.3e5}]
     return [expr {0.25e-9 + $k * $c}]
 }
-proc ch::tmax {ramp c} { return [expr {min($ramp / 20.0, (2e-12 + 5e3 * $c) / 8.0)}] }
+proc ch::tmax {ramp c} { return [expr {(1e-12 + 5e3 * $c + 0.03 * $ramp) / 12.0}] }

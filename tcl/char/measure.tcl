@@ -242,7 +242,7 @@ proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
     foreach t $tests {
         lassign $t n nth tedge want
         set e [expr {$want ? "rise" : "fall"}]
-        lappend c "let d$n = -1" "let t$n = -1"
+        lappend c "let d$n = -1" "let t$n = -1" "let e$n = -1"
         lappend c "meas tran d$n trig v($clk) val=$h rise=$nth targ v($q) val=$h td=$tedge $e=1"
         if {$want} {
             lappend c "meas tran t$n trig v($q) val=$lo rise=1 td=$tedge targ v($q) val=$hi rise=1 td=$tedge"
