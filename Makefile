@@ -105,3 +105,149 @@ build/damage/cut/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_cut.
 	@tclsh tests/damage_cut.tcl $* || { rm -f $@; exit 1; }
 damage-logic: build/damage/swap/we_aoi21_1/verdict.txt build/damage/cut/we_nand3_1/verdict.txt
 .PHONY: verilog check-verilog verify damage-logic
+
+# ---- sizing rule (bench/sizing.tcl): FO4 balance of x1 cells, x2/x1 drive
+SIZING_COMB := $(foreach c,$(CELLS),$(if $(filter comb,$(shell tclsh tcl/we.tcl kind $(c))),$(c)))
+SIZING_KIT  := $(sort $(foreach c,$(filter %_1,$(SIZING_COMB)),$(shell tclsh tcl/we.tcl kitcell $(c))))
+build/sizing/tt_025C_1v80/we_%.txt: build/we_%/report.txt bench/sizing.tcl build/models/tt.spice
+	@mkdir -p $(dir $@); tclsh bench/sizing.tcl tt_025C_1v80 we_$* > $@.tmp && mv $@.tmp $@
+build/sizing/tt_025C_1v80/sky130_%.txt: bench/sizing.tcl build/models/tt.spice
+	@mkdir -p $(dir $@); tclsh bench/sizing.tcl tt_025C_1v80 sky130_$* > $@.tmp && mv $@.tmp $@
+sizing: $(SIZING_COMB:%=build/sizing/tt_025C_1v80/%.txt) $(SIZING_KIT:%=build/sizing/tt_025C_1v80/%.txt)
+	@tclsh bench/sizing_report.tcl
+.PHONY: sizing
+
+# ---- Liberty (tcl/char/): characterisation, checks, leakage, kit comparison
+# One ngspice session per cell and corner on build/CELL/CELL.pex.spice (make -j runs
+# cells in parallel); `make lib` assembles lib/weldry__CORNER.lib (committed) and
+# check-lib regenerates and compares.  check-arcs re-simulates one arc per cell in its
+# own deck; sta-check has OpenSTA read both files; leak C=CELL writes build/leak/CELL.txt.
+CORNERS    := tt_025C_1v80 ss_100C_1v60
+CHAR_SRC   := tcl/char/lib.tcl tcl/char/measure.tcl tcl/char/char.tcl tcl/cells.tcl
+LIBS       := $(CORNERS:%=lib/weldry__%.lib)
+CHAR_TT    := $(CELLS:%=build/char/tt_025C_1v80/%.lib)
+CHAR_SS    := $(CELLS:%=build/char/ss_100C_1v60/%.lib)
+KIT_SPICE  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/char/tt_025C_1v80/%.lib: build/%/report.txt build/models/tt.spice $(CHAR_SRC)
+	@tclsh tcl/char/char.tcl $* tt_025C_1v80 $@
+build/char/ss_100C_1v60/%.lib: build/%/report.txt build/models/ss.spice $(CHAR_SRC)
+	@tclsh tcl/char/char.tcl $* ss_100C_1v60 $@
+build/char/weldry__tt_025C_1v80.lib: $(CHAR_TT) tcl/char/assemble.tcl
+	@tclsh tcl/char/assemble.tcl tt_025C_1v80 $@ $(CHAR_TT)
+build/char/weldry__ss_100C_1v60.lib: $(CHAR_SS) tcl/char/assemble.tcl
+	@tclsh tcl/char/assemble.tcl ss_100C_1v60 $@ $(CHAR_SS)
+lib: $(CORNERS:%=build/char/weldry__%.lib)
+	@mkdir -p lib; for c in $(CORNERS); do cp build/char/weldry__$$c.lib lib/; done; echo "lib/: $(LIBS)"
+check-lib: $(CORNERS:%=build/char/weldry__%.lib)
+	@tclsh tcl/char/check_lib.tcl $(foreach c,$(CORNERS),lib/weldry__$(c).lib build/char/weldry__$(c).lib)
+build/check_arcs/%.txt: lib/weldry__%.lib build/models/tt.spice build/models/ss.spice $(CELLS:%=build/%/report.txt) tcl/char/check_arcs.tcl
+	@mkdir -p $(dir $@); tclsh tcl/char/check_arcs.tcl $< $* > $@.tmp; s=$$?; cat $@.tmp; [ $$s = 0 ] && mv $@.tmp $@
+check-arcs: $(CORNERS:%=build/check_arcs/%.txt)
+sta-check: $(LIBS)
+	@tclsh tcl/char/sta_check.tcl $(LIBS)
+leak:
+	@$(WE) require-cell "$(C)" || exit 2
+	@$(MAKE) --no-print-directory build/$(C)/report.txt build/models/tt.spice build/models/ss.spice
+	@tclsh tcl/char/leak.tcl $(C)
+# the nearest kit cells through the same harness (kit netlists, no parasitics)
+KIT_PAIRS  := we_nand2_1:nand2_1 we_aoi21_1:a21oi_1 we_oai22_1:o22ai_1 we_tspcff_1:dfxtp_1
+build/kit_compare/sky130_fd_sc_hd__%.lib: build/models/tt.spice $(CHAR_SRC)
+	@tclsh tcl/char/char.tcl $(firstword $(subst :, ,$(filter %:$*,$(KIT_PAIRS)))) tt_025C_1v80 $@ \
+	    -netlist $(KIT_SPICE) -subckt sky130_fd_sc_hd__$* -name sky130_fd_sc_hd__$* -kit 1
+KIT_CMP    := we_nand2_1 we_aoi21_1 we_oai22_1 we_tspcff_1 we_tgff_1
+reports/kit_compare.md: $(filter $(KIT_CMP:%=build/char/tt_025C_1v80/%.lib),$(CHAR_TT)) \
+                        $(foreach p,$(KIT_PAIRS),build/kit_compare/sky130_fd_sc_hd__$(lastword $(subst :, ,$(p))).lib) \
+                        tcl/char/kit_compare.tcl
+	@tclsh tcl/char/kit_compare.tcl $@ build/kit_compare/leakage.png
+kit-compare: reports/kit_compare.md
+# a Liberty copy with one delay table halved must fail check-arcs
+damage-liberty: $(LIBS) build/models/tt.spice
+	@tclsh tests/damage_liberty.tcl
+# wall time of the whole characterisation, both corners, at -j2 and -j8 (a report, not a test)
+char-timing: $(CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss.spice
+	@tclsh tcl/char/timing.tcl reports/char_timing.md 2 8
+.PHONY: lib check-lib check-arcs sta-check leak kit-compare damage-liberty char-timing
+
+# ---- ring oscillators (tcl/ring.tcl builds, tcl/ring_check.tcl proves)
+# make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K]: we::ring in batch Magic ->
+# build/ro/GATE_N/: layout on rows, GDS, extraction with parasitics, LVS netlist, Magic
+# drc(full) and KLayout DRC, netgen LVS.  ENABLE: the NAND input taking EN (default A);
+# INPUT: the gate input in the ring (default A/A1); the output path divides by 2^K
+# (default 3; K=0 leaves the divider out).
+# make ro-check: one ring per gate at N=31 and we_inv_1 at N=11, 31, 101, ngspice at tt
+# and ss against 2N x the mean Liberty stage delay (make -j runs them in parallel);
+# writes reports/rings.md and fails if any ring fails.
+RO_GATES := we_inv_1 we_buf_1 we_nand2_1 we_nand3_1 we_nor2_1 we_nor3_1 \
+            we_aoi21_1 we_aoi22_1 we_aoi211_1 we_oai21_1 we_oai22_1 we_oai211_1
+RO_RINGS := $(RO_GATES:%=%_31) we_inv_1_11 we_inv_1_101
+RO_SRC   := tcl/ring.tcl tcl/util.tcl tcl/views.tcl tcl/harness.tcl tcl/cells.tcl tcl/char/lib.tcl \
+            $(wildcard cells/*.mag schematics/*.spice)
+N        ?= 31
+ro_n      = $(lastword $(subst _, ,$(1)))
+ro_gate   = $(patsubst %_$(call ro_n,$(1)),%,$(1))
+# the Magic log goes beside the ring (or its .failed folder); bad arguments leave build/ alone
+ro:
+	@test -n "$(G)" || { echo "weldry: give a gate: make ro G=GATE N=N (e.g. G=we_oai22_1 N=31)" >&2; exit 2; }
+	@$(WE) require-tools magic klayout netgen openroad
+	@log=$$(mktemp); d=build/ro/$(G)_$(N); \
+	 WE_CMD="ring $(G) -stages $(N)$(if $(ENABLE), -enable $(ENABLE))$(if $(INPUT), -input $(INPUT))$(if $(K), -divide $(K))" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
+	 grep '^weldry:' $$log >&2; \
+	 if [ -d $$d.failed ]; then mv $$log $$d.failed/magic.log; elif [ $$s = 0 ]; then mv $$log $$d/magic.log; else rm -f $$log; fi; \
+	 [ $$s = 0 ] && awk '{v[$$1]=$$2} END {printf "%s: %s  %s x %s um, drc magic %s klayout %s, lvs %s, %.1f s\n", v["ring"], v["result"], v["width_um"], v["height_um"], v["drc_magic"], v["drc_klayout"], v["lvs"], v["build_ms"]/1000}' $$d/report.txt; \
+	 exit $$s
+build/ro/%/report.txt: $(RO_SRC)
+	@$(MAKE) --no-print-directory ro G=$(call ro_gate,$*) N=$(call ro_n,$*)
+build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_check.tcl $(wildcard lib/weldry__tt_025C_1v80.lib)
+	@tclsh tcl/ring_check.tcl sim build/ro/$* tt || { touch -d @0 $@; exit 1; }
+build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard lib/weldry__ss_100C_1v60.lib)
+	@tclsh tcl/ring_check.tcl sim build/ro/$* ss || { touch -d @0 $@; exit 1; }
+ro-check: build/models/tt.spice build/models/ss.spice
+	@$(MAKE) --no-print-directory -k $(foreach r,$(RO_RINGS),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt); \
+	 tclsh tcl/ring_check.tcl report $(RO_RINGS:%=build/ro/%)
+.PHONY: ro ro-check
+
+# ---- flip-flop comparison (bench/ff/ffbench.tcl): we_tspcff_1, we_tgff_1 (extracted, with
+# parasitics) and the kit's dfxtp_1 on one bench at tt and ss; writes reports/ff_compare.md
+FF_CELLS := $(filter we_tspcff_1 we_tgff_1,$(CELLS))
+ffbench: $(FF_CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss.spice
+	@tclsh bench/ff/ffbench.tcl
+.PHONY: ffbench
+
+# ---- blocks placed and routed by OpenROAD-flow-scripts, signed off (blocks/, blocks/flow.tcl)
+# make sr MODE=1x32|4x8 [FF=tspc|tg|dfxtp]  build/sr/MODE[_FF]/: ORFS, Magic+KLayout DRC,
+#      netgen LVS, OpenSTA tt/ss, report.txt, PNG (a bad MODE/FF: the allowed ones, exit 2)
+# make sr-sim MODE=.. [CORNER=tt|ss] [ACT=0|12.5|100] [FF=..]  ngspice on the extracted
+#      register (default: both corners, all three activities)
+# make sr-power      reports/sr_power.md: tspc, tg and the kit's dfxtp_1, both modes, tt
+# make block         build/every/: one of every present row cell, routed and signed off
+#      (CI runs it on every landing); make block-report writes reports/block_timing.md
+FF        ?= tspc
+SR_FF_tspc  := we_tspcff_1
+SR_FF_tg    := we_tgff_1
+SR_FF_dfxtp :=
+sr_work    = build/sr/$(if $(filter tspc,$(2)),$(1),$(1)_$(2))
+SR_CORNERS := $(if $(CORNER),$(CORNER),tt ss)
+SR_ACTS    := $(if $(ACT),$(ACT),0 12.5 100)
+sr:
+	@tclsh blocks/sr/sr.tcl check "$(MODE)" "$(FF)" || exit 2
+	@$(WE) require-tools openroad magic klayout netgen sta
+	@$(MAKE) --no-print-directory build/we_buf_2/report.txt $(if $(SR_FF_$(FF)),build/$(SR_FF_$(FF))/report.txt)
+	@tclsh blocks/sr/sr.tcl "$(MODE)" "$(FF)"
+tests/cases/lfsr_%.txt: blocks/sr/lfsr.tcl
+	@tclsh blocks/sr/lfsr.tcl $* $@
+sr-sim: build/models/tt.spice build/models/ss.spice $(SR_ACTS:%=tests/cases/lfsr_%.txt)
+	@for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl check "$(MODE)" $$c $$a "$(FF)" || exit 2; done; done
+	@test -f $(call sr_work,$(MODE),$(FF))/report.txt || $(MAKE) --no-print-directory sr MODE=$(MODE) FF=$(FF)
+	@s=0; for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl $(MODE) $$c $$a $(FF) || s=1; done; done; exit $$s
+sr-power: build/models/tt.spice tests/cases/lfsr_0.txt tests/cases/lfsr_12.5.txt tests/cases/lfsr_100.txt
+	@for f in tspc tg dfxtp; do for m in 1x32 4x8; do \
+	   test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/report.txt || $(MAKE) --no-print-directory sr MODE=$$m FF=$$f || true; \
+	   for a in 0 12.5 100; do test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/sim/tt_$$a.txt || tclsh blocks/sr/sim.tcl $$m tt $$a $$f || true; done; \
+	 done; done
+	@tclsh blocks/sr/power.tcl reports/sr_power.md
+block: $(CELLS:%=build/%/report.txt)
+	@$(WE) require-tools openroad magic klayout netgen sta
+	@tclsh blocks/every/every.tcl
+block-report:
+	@tclsh blocks/every/timing.tcl reports/block_timing.md
+.PHONY: sr sr-sim sr-power block block-report

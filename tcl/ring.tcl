@@ -384,7 +384,7 @@ proc we::ring_build {plan tmp} {
     foreach it [dict get $plan insts] { load [lindex $it 1] }
     if {[lsearch -exact [cellname list allcells] $top] >= 0} { cellname delete $top }
     load $top
-    def read $tmp/ring.def
+    def read $tmp/ring.def -labels
     # rail straps outside the rows, met1 only: VGND on the left joins the even
     # rails (y = 2k * 2.72), VPWR on the right the odd ones
     set w [dict get $plan width]
@@ -394,6 +394,7 @@ proc we::ring_build {plan tmp} {
     paint metal1
     box -200 -48 -104 48
     label VGND FreeSans 100 0 0 0 c metal1
+    port make
     box [expr {$w + 104}] -48 [expr {$w + 200}] [expr {$h + 48}]
     paint metal1
     for {set k 0} {$k <= $nr} {incr k} {
@@ -401,16 +402,17 @@ proc we::ring_build {plan tmp} {
         if {$k % 2 == 0} { box -200 [expr {$y - 48}] 0 [expr {$y + 48}] } \
         else { box $w [expr {$y - 48}] [expr {$w + 200}] [expr {$y + 48}] }
         paint metal1
-        if {$k == 1} { label VPWR FreeSans 100 0 0 0 c metal1 }
+        if {$k == 1} { label VPWR FreeSans 100 0 0 0 c metal1; port make }
     }
     foreach {p u} {VPWR power VGND ground} {
-        port $p make
         port $p use $u
         port $p class bidirectional
     }
     property FIXED_BBOX "0 0 $w $h"
     select top cell
-    save $tmp/$top.mag
+    # save by name from the folder: a path would rename the cell
+    cd $tmp
+    save $top
     gds write $tmp/$top.gds
 
     # extraction, in the build folder (extresist writes .res.ext to the working dir)
@@ -422,23 +424,26 @@ proc we::ring_build {plan tmp} {
     extract all
     extract do resistance
     extract all
+    # resistance extraction reports nwell/pwell overlaps where abutted rows share a
+    # rail (the same on the cell harness with kit cells only): counted, reported
+    set extract_warnings [feedback count]
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    # Magic drc(full) on the flattened ring
+    lassign [magic_drc_count $top] drc_magic why_magic
+    # LVS extraction of the flattened ring (loaded by magic_drc_count): hierarchical
+    # extraction leaves each cell's substrate node a dangling port in some instances
     cd $tmp/lvs
     extract path $tmp/lvs
     extract no all
-    extract do local
     extract all
     ext2spice lvs
     ext2spice extresist off
     ext2spice -p $tmp/lvs -o $tmp/$top.spice
     extract do all
     extract no resistance
-
-    # Magic drc(full) on the flattened ring
-    lassign [magic_drc_count $top] drc_magic why_magic
     # the kit's KLayout deck
     set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
     run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/$top.gds -rd top_cell=$top \
@@ -447,9 +452,9 @@ proc we::ring_build {plan tmp} {
     set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
     # LVS against the generator's netlist
     cd $tmp
-    run $tmp/netgen.log netgen -batch lvs "$tmp/$top.spice $top" "$tmp/$top.schematic.spice $top" \
+    run $tmp/netgen.log netgen -batch lvs "$tmp/$top.spice ${top}_flat" "$tmp/$top.schematic.spice $top" \
         $kit/libs.tech/netgen/sky130A_setup.tcl $tmp/lvs.report -json
-    set lvs [lvs_verdict $tmp/lvs.json $tmp/lvs.report $top]
+    set lvs [lvs_verdict $tmp/lvs.json $tmp/lvs.report ${top}_flat]
     run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$top.gds -rd cell=$top -rd out=$tmp/$top.png
 
     # the plan for the simulation check (tcl/ring_check.tcl)
@@ -468,7 +473,7 @@ proc we::ring_build {plan tmp} {
         enable [dict get $plan enable] input [dict get $plan input] divide [dict get $plan divide] \
         flipflop [expr {[dict get $plan ff] eq "" ? "none" : [dict get $plan ff]}] \
         rows $nr width_um [format %.2f [expr {$w * 0.005}]] height_um [format %.2f [expr {$h * 0.005}]] \
-        instances [llength [dict get $plan insts]] route_violations $route_viol \
+        instances [llength [dict get $plan insts]] route_violations $route_viol extract_warnings $extract_warnings \
         drc_magic $drc_magic drc_klayout $drc_kl lvs [expr {[dict get $lvs ok] ? "match" : "mismatch"}] \
         build_ms [expr {[time_ms] - $t0}] result [expr {[llength $failed] ? "FAIL" : "PASS"}] failed $failed]
     set txt ""

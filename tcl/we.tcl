@@ -35,5 +35,7 @@ switch -- $cmd {
         puts "check-lef: [expr {[llength $args] - $bad}] equal, $bad differ"
         exit [expr {$bad > 0}]
     }
+    kind { puts [we::cellinfo [lindex $args 0] kind] }
+    kitcell { puts [we::kitcell [lindex $args 0]] }
     default { puts stderr "we.tcl: unknown command '$cmd'"; exit 2 }
 }

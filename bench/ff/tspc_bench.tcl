@@ -23,7 +23,7 @@ namespace eval ffb {
     variable nwarm 2        ;# cycles before the window (first sets a known state)
     variable nff 8
     variable vdd 1.8
-    variable work /tmp/ffb.[pid]
+    variable work $root/build/tspcff_sweep/runs   ;# one folder per deck; an identical finished deck is reused
     variable tstep 20p      ;# transient step (sets the largest step); the sweep uses 100p
     variable cload 1f       ;# wire load on each Q besides the minimum inverter
     # corner name -> model deck and temperature; sf/fs decks are made on demand
@@ -212,7 +212,8 @@ proc ffb::capture_parse {out bits corner} {
     foreach part [lrange $parts 1 end] {
         set vals {}
         foreach line [split $part \n] {
-            if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> k x]} { dict set vals $k $x }
+            # only `print` lines ("name = value"): meas echoes its result with more spacing
+            if {[regexp {^(\w+) = (\S+)\s*$} $line -> k x]} { dict set vals $k $x }
         }
         if {![dict exists $vals iff]} { lappend res [dict create ok 0 err "no result"]; continue }
         set pff [expr {-[dict get $vals iff] * $v / $nff}]
@@ -316,7 +317,8 @@ proc ffb::hold_parse {out corner nodes} {
     foreach part [lrange $parts 1 end] {
         set vals {}
         foreach line [split $part \n] {
-            if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> k x]} { dict set vals $k $x }
+            # only `print` lines ("name = value"): meas echoes its result with more spacing
+            if {[regexp {^(\w+) = (\S+)\s*$} $line -> k x]} { dict set vals $k $x }
         }
         set worst 0.0; set bad {}; set samples {}
         foreach {nd exp} $nodes {
@@ -353,6 +355,11 @@ proc ffb::run_many {jobs {width 2}} {
         while {[dict size $running] < $width && [llength $pending]} {
             set pending [lassign $pending tag deck]
             set d $work/$tag
+            if {[file exists $d/done] && [file exists $d/deck.cir] && [readfile $d/deck.cir] eq $deck
+                && [string match *@@end* [readfile $d/out.txt]]} {
+                dict set outs $tag [readfile $d/out.txt]
+                continue
+            }
             file delete -force $d
             file mkdir $d
             file copy -force [file dirname [modeldeck tt]]/spinit $d/.spiceinit

@@ -15,6 +15,8 @@ namespace eval srsim {
     variable corners {tt {tt 25} ss {ss 100}}
     variable acts {0 12.5 100}
     variable cload 0.005
+    # bits compared per chain after the chain is filled (sets the simulated length)
+    variable compare 48
 }
 
 # Flattened extraction with parasitics (cached next to the routed result).
@@ -67,7 +69,7 @@ proc srsim::ports {sp top} {
 
 # One simulation; returns a dict of results (also written to the result file).
 proc srsim::run {work top mode corner act} {
-    variable period; variable vdd; variable edge; variable corners; variable cload
+    variable period; variable vdd; variable edge; variable corners; variable cload; variable compare
     lassign [dict get $corners $corner] model temp
     set models $we::root/build/models/$model.spice
     if {![file exists $models]} { error "no $models (make models)" }
@@ -76,7 +78,8 @@ proc srsim::run {work top mode corner act} {
     set nchains [expr {$mode eq "1x32" ? 1 : 4}]
     set len [expr {32 / $nchains}]
     set st [streams $act]
-    set ncyc [string length [dict get $st 0]]
+    set ncyc [expr {min($len - 1 + $compare, [string length [dict get $st 0]])}]
+    dict for {k v} $st { dict set st $k [string range $v 0 [expr {$ncyc - 1}]] }
     set sim $work/sim
     file mkdir $sim
     file copy -force $we::root/build/models/spinit $sim/.spiceinit
@@ -85,7 +88,7 @@ proc srsim::run {work top mode corner act} {
     set tstop [expr {$ncyc * $period}]
     set tleak 300.0
     set d "* $top: $mode, corner $corner, activity $act %, written by blocks/sr/sim.tcl\n"
-    append d ".include $models\n.include $sp\n.temp $temp\n.option noinit\n"
+    append d ".include $models\n.include $sp\n.temp $temp\n.option noinit klu\n"
     append d "Vdd VDD 0 $vdd\nVss VSS 0 0\n"
     append d "Vclk CLK 0 PULSE(0 $vdd [expr {$period/2}]n ${edge}n ${edge}n [expr {$period/2 - $edge}]n ${period}n $ncyc)\n"
     set ins {}; set outs {}
@@ -101,7 +104,9 @@ proc srsim::run {work top mode corner act} {
     }
     append d "X1 [join $ports] ${top}_flat\n"
     set t1 [expr {$len * $period}]
-    append d ".control\nset num_threads=2\ntran 20p [expr {$tstop + $tleak}]n\n"
+    # step ceiling 0.25 ns (the 100 ps edges get finer steps from the error control);
+    # tstep alone would also be the ceiling and cost 10x the time
+    append d ".control\nset num_threads=2\ntran 0.1n [expr {$tstop + $tleak}]n 0 0.25n\nrusage all\n"
     append d "meas tran iavg avg i(Vdd) from=${t1}n to=${tstop}n\n"
     append d "meas tran ileak avg i(Vdd) from=[expr {$tstop + $tleak - 50}]n to=[expr {$tstop + $tleak}]n\n"
     append d "print iavg ileak > $sim/$name.meas\n"

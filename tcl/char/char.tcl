@@ -67,16 +67,11 @@ set dat [dict create cell $cell libname $libname corner $corner kind $kind area 
 set pf [ch::pfets [dict get $opts -netlist] [dict get $opts -subckt]]
 proc leakage {} {
     global cell corner kind ins pf dat
-    ch::leak_options
     set st {}
+    if {$kind ne "seq"} { ch::leak_options }
     if {$kind eq "seq"} {
-        lassign [ch::ffpins $cell] D CLK Q
-        foreach s [ch::states [list $D $CLK]] {
-            foreach q {0 1} {
-                set r [ch::leak_seq $cell $corner $s $q $pf]
-                dict set st "[ch::whenstr $s]&[expr {$q ? $Q : "!$Q"}]" $r
-            }
-        }
+        global opts run
+        set st [ch::leak_seq_all $cell $corner [file normalize [dict get $opts -netlist]] [dict get $opts -subckt] $pf $run]
     } elseif {$kind eq "tie"} {
         dict set st "" [ch::leak_comb $cell $corner {} $pf]
     } else {

@@ -186,19 +186,7 @@ proc ch::deck {cell corner dir args} {
     append d ".option method=gear\n"
     foreach r {VPWR VPB} { append d "$r [string tolower $r] 0 $vdd\n" }
     foreach r {VGND VNB} { append d "$r [string tolower $r] 0 0\n" }
-    if {[we::cellinfo $cell kind] eq "seq"} {
-        # leakage states of a flip-flop: each input is its PWL source in series with a
-        # helper source that is 0 V unless the DC sweep of vs moves it (see leak_seq)
-        append d "Vs s 0 0\n"
-        foreach p $ins {
-            set lp [string tolower $p]
-            append d "Vin_$lp $lp ${lp}_l pwl(0 0 1 0)\n"
-            foreach k {1 2 3} { append d "Vl${k}_$lp l${k}_$lp 0 0\n" }
-            append d "Bl_$lp ${lp}_l 0 V = v(l1_$lp)*min(max(v(s),0),1) + v(l2_$lp)*min(max(v(s)-1,0),1) + v(l3_$lp)*min(max(v(s)-2,0),1)\n"
-        }
-    } else {
-        foreach p $ins { append d "Vin_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n" }
-    }
+    foreach p $ins { append d "Vin_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n" }
     set nodes {}
     foreach p $ports {
         set lp [string tolower $p]
@@ -273,4 +261,4 @@ proc ch::settle {c corner} {
     set k [expr {[dict get [corner $corner] model] eq "ss" ? 2.4e5 : 1.3e5}]
     return [expr {0.25e-9 + $k * $c}]
 }
-proc ch::tmax {ramp c} { return [expr {(1e-12 + 5e3 * $c + 0.03 * $ramp) / 12.0}] }
+proc ch::tmax {ramp c} { return [expr {(2e-12 + 5e3 * $c + 0.05 * $ramp) / 16.0}] }

@@ -50,7 +50,7 @@ proc ch::comb_point {cell corner pin side sense slew load} {
     if {$sense eq "negative_unate"} { set e1 fall; set e2 rise } else { set e1 rise; set e2 fall }
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     foreach {n in e td} [list 1 rise $e1 $t0 2 fall $e2 [expr {$t0 + $hp}]] {
-        lappend c "let d$n = -1" "let t$n = -1"
+        lappend c "let d$n = 1e30" "let t$n = 1e30"
         lappend c "meas tran d$n trig v($p) val=$h $in=1 targ v($out) val=$h $e=1"
         if {$e eq "rise"} {
             lappend c "meas tran t$n trig v($out) val=$lo rise=1 td=$td targ v($out) val=$hi rise=1 td=$td"
@@ -69,7 +69,7 @@ proc ch::comb_point {cell corner pin side sense slew load} {
     if {![settled $o1 [expr {$e1 eq "rise"}] $vdd] || ![settled $o2 [expr {$e2 eq "rise"}] $vdd]} {
         die "$cell $pin slew $slew load $load: output did not settle in its window ($o1, $o2)"
     }
-    foreach x {d1 d2 t1 t2} { if {[set $x] <= 0} { die "$cell $pin slew $slew load $load: measurement $x failed" } }
+    foreach x {d1 d2 t1 t2} { if {[set $x] >= 1e29} { die "$cell $pin slew $slew load $load: measurement $x failed" } }
     set half [expr {0.5 * $load * $vdd * $vdd}]
     set E1 [expr {-$vdd * ($qp1 + $qb1) - $half}]
     set E2 [expr {-$vdd * ($qp2 + $qb2) - $half}]
@@ -124,48 +124,135 @@ proc ch::leak_comb {cell corner vals pfets} {
     return [leak_result $v $nodes $pfets $cell $vdd]
 }
 
-# Sequential cells: the stored state comes from a DC sweep of the helper source vs
-# (continuation keeps the latch states): s 0->1 raises CLK with D=Q (Q := q),
-# s 1->2 moves D to d, s 2->3 brings CLK to its final value.  The helper sources
-# add 0 V during transients.
-proc ch::leak_seq {cell corner vals q pfets} {
+# Sequential cells: a DC solution of a latch is not unique, so each stored state is first
+# reached by a transient in the session (CLK rises with D = q, then CLK and D move to
+# their final values); every node voltage at its end becomes a .nodeset for one copy of
+# the cell in a leakage deck holding one copy per state, each with its own supplies, and
+# one operating point of that deck gives every state's DC currents (a second ngspice run).
+proc ch::seq_state_nodes {cell corner vals q nodes} {
     set vdd [dict get [corner $corner] vdd]
-    set clk [we::cellinfo $cell clock]
+    lassign [ffpins $cell] D CLK Q
+    set r 20e-12
+    set ced [list [list 0.1e-9 $r $vdd]]
+    if {![dict get $vals $CLK]} { lappend ced [list 0.6e-9 $r 0] }
+    set ded [list [expr {$q * $vdd}]]
+    if {[dict get $vals $D] != $q} { lappend ded [list 1.0e-9 $r [expr {[dict get $vals $D] * $vdd}]] }
     set c {}
-    foreach pin [we::cellinfo $cell in] {
-        set lp [string tolower $pin]
-        set steps {0 0 0}
-        if {$pin eq $clk} {
-            lappend c [set_const $pin 0]
-            set steps [list $vdd 0 [expr {[dict get $vals $pin] ? 0 : -$vdd}]]
-        } else {
-            lappend c [set_const $pin [expr {$q * $vdd}]]
-            set steps [list 0 [expr {([dict get $vals $pin] - $q) * $vdd}] 0]
-        }
-        foreach k {1 2 3} st $steps { lappend c "alter vl${k}_$lp = $st" }
-    }
-    lappend c "dc vs 0 3 0.05"
+    lappend c [set_input $CLK [wave 0 $ced 3e-9]]
+    lappend c [set_input $D [wave [lindex $ded 0] [lrange $ded 1 end] 3e-9]]
+    lappend c "alter cl = 1e-15" "tran 1e-12 3e-9"
+    set i 0
+    foreach n $nodes { lappend c "meas tran nv$i find v($n) at=2.99e-9"; incr i }
     sp_cmd [join $c \n]
-    set names {i(vpwr) i(vpb) i(vgnd) i(vnb)}
-    set nodes [pfet_nodes $cell $pfets]
-    set out [string tolower [we::cellinfo $cell out]]
-    set lets {}
-    set i 0
-    foreach n [concat $names [list v($out)] [lmap x $nodes {string cat v($x)}]] {
-        lappend lets "let lk$i = ${n}\[60\]"
-        incr i
-    }
-    sp_cmd [join $lets \n]
-    set raw [sp_values [lmap k [lsearch -all [lrepeat $i x] x] {string cat lk$k}]]
+    set names [lmap k [lsearch -all $nodes *] {string cat nv$k}]
+    set v [sp_values $names]
     sp_cmd "destroy all"
-    set v [dict create]
+    set out [dict create]
     set i 0
-    foreach n [concat $names [list v($out)] [lmap x $nodes {string cat v($x)}]] {
-        dict set v [string tolower $n] [dict get $raw lk$i]; incr i
+    foreach n $nodes { dict set out $n [dict get $v nv$i]; incr i }
+    return $out
+}
+
+# Internal nodes of subckt SUB (terminals of devices, resistors and capacitors).
+proc ch::internal_nodes {file sub ports} {
+    set text [string map [list "\n+" " "] [readfile $file]]
+    set in 0; set out {}
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [expr {[lindex $w 1] eq $sub}]; continue }
+        if {$k eq ".ends"} { set in 0; continue }
+        if {!$in || $k eq ""} continue
+        switch -glob -- $k {
+            [xm]* { set t [lrange $w 1 4] }
+            [rc]* { set t [lrange $w 1 2] }
+            default { set t {} }
+        }
+        foreach n $t { if {$n ni $ports && $n ni $out} { lappend out $n } }
     }
-    set qv [dict get $v v($out)]
-    if {![settled $qv $q $vdd]} { die "$cell state [whenstr $vals] Q=$q: stored state not reached (Q at $qv V)" }
-    return [leak_result $v $nodes $pfets $cell $vdd]
+    return $out
+}
+
+# All 8 D/CLK/Q states of a flip-flop.  Returns dict when -> leak_result.
+proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    lassign [ffpins $cell] D CLK Q
+    set ports [subckt_ports $netlist $sub]
+    set inner [internal_nodes $netlist $sub $ports]
+    set nodes [concat [list [string tolower $Q]] [lmap n $inner {string cat xdut. [string tolower $n]}]]
+    set states {}
+    foreach s [states [list $D $CLK]] { foreach q {0 1} { lappend states [list $s $q] } }
+    set deck "* Weldry leakage states of $sub ($cell) at $corner\n"
+    append deck ".include $we::root/build/models/[dict get $c model].spice\n.include $netlist\n"
+    append deck ".temp [dict get $c temp]\n.option gmin=1e-18 abstol=1e-18\n"
+    set k 0
+    foreach st $states {
+        lassign $st vals q
+        set nv [seq_state_nodes $cell $corner $vals $q $nodes]
+        set conn {}
+        foreach p $ports {
+            set lp [string tolower $p]
+            if {$p in $we::rails} {
+                append deck "V${k}_$lp ${lp}_$k 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]\n"
+            } elseif {[dict exists $vals $p]} {
+                append deck "V${k}_$lp ${lp}_$k 0 [expr {[dict get $vals $p] * $vdd}]\n"
+            }
+            lappend conn ${lp}_$k
+        }
+        append deck "Xs$k [join $conn] $sub\n"
+        set ns {}
+        dict for {n v} $nv {
+            set nn [expr {[string match xdut.* $n] ? "xs$k.[string range $n 5 end]" : "${n}_$k"}]
+            lappend ns "v($nn)=$v"
+        }
+        append deck ".nodeset [join $ns]\n"
+        incr k
+    }
+    append deck ".control\nset numdgt=10\nop\n"
+    set k 0
+    foreach st $states {
+        set names {}
+        foreach s {vpwr vpb vgnd vnb} { lappend names "i(v${k}_$s)" }
+        lappend names "v([string tolower $Q]_$k)"
+        foreach n [pfet_nodes $cell $pfets] {
+            lappend names [expr {[string match xdut.* $n] ? "v(xs$k.[string range $n 5 end])" : "v(${n}_$k)"}]
+        }
+        append deck "print [join $names]\n"
+        incr k
+    }
+    append deck "quit\n.endc\n.end\n"
+    file mkdir $rundir
+    set f $rundir/leak_[string tolower $sub]_$corner.sp
+    writefile $f $deck
+    file copy -force $we::root/build/models/spinit $rundir/.spiceinit
+    set here [pwd]; cd $rundir
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b [file tail $f] 2>@1} log]} { set log $log }
+    cd $here
+    set vals [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> n v]} { dict set vals $n $v }
+    }
+    set res [dict create]
+    set k 0
+    foreach st $states {
+        lassign $st sv q
+        set v [dict create]
+        foreach s {vpwr vpb vgnd vnb} {
+            if {![dict exists $vals "i(v${k}_$s)"]} { die "leakage deck $f gave no i(v${k}_$s):\n[string range $log end-2000 end]" }
+            dict set v "i($s)" [dict get $vals "i(v${k}_$s)"]
+        }
+        foreach n [pfet_nodes $cell $pfets] {
+            set nn [expr {[string match xdut.* $n] ? "v(xs$k.[string range $n 5 end])" : "v(${n}_$k)"}]
+            dict set v "v($n)" [dict get $vals $nn]
+        }
+        set qv [dict get $vals "v([string tolower $Q]_$k)"]
+        if {![settled $qv $q $vdd]} { die "$cell state [whenstr $sv] $Q=$q: stored state lost in the leakage deck (Q at $qv V)" }
+        dict set res "[whenstr $sv]&[expr {$q ? $Q : "!$Q"}]" [leak_result $v [pfet_nodes $cell $pfets] $pfets $cell $vdd]
+        incr k
+    }
+    return $res
 }
 
 # Top-level node name of a subckt terminal (ports map to the harness nodes).
@@ -214,7 +301,7 @@ proc ch::leak_result {v nodes pfets cell vdd} {
 # ---------------------------------------------------------------- flip-flops
 # Positive-edge D flip-flop (pins from cells.tcl: data input, clock, output).
 # The D ramp of clock-to-Q and power runs has the fixed slew ch::dslew.
-namespace eval ch { variable dslew 0.0531329e-9 }
+namespace eval ch { variable dslew 0.0531329e-9; variable coarse 0 }
 
 proc ch::ffpins {cell} {
     set clk [we::cellinfo $cell clock]
@@ -237,12 +324,15 @@ proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
     lappend c "alter cl = $load"
     set rmin 1e-9
     foreach e [concat $cedges [lrange $dedges 1 end]] { set rmin [expr {min($rmin, [lindex $e 1])}] }
-    lappend c "tran [tmax $rmin $load] $tstop"
+    # pass/fail runs (bisections) need the edge order, not 1% waveforms: a coarser step
+    variable coarse
+    set step [expr {$coarse ? max([tmax $rmin $load], 5e-12) : [tmax $rmin $load]}]
+    lappend c "tran $step $tstop"
     set names {}
     foreach t $tests {
         lassign $t n nth tedge want
         set e [expr {$want ? "rise" : "fall"}]
-        lappend c "let d$n = -1" "let t$n = -1" "let e$n = -1"
+        lappend c "let d$n = 1e30" "let t$n = 1e30" "let e$n = -1"
         lappend c "meas tran d$n trig v($clk) val=$h rise=$nth targ v($q) val=$h td=$tedge $e=1"
         if {$want} {
             lappend c "meas tran t$n trig v($q) val=$lo rise=1 td=$tedge targ v($q) val=$hi rise=1 td=$tedge"
@@ -268,7 +358,7 @@ proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
         lassign $t n nth tedge want
         dict set r ${n}_delay [dict get $v d$n]
         dict set r ${n}_tran [dict get $v t$n]
-        dict set r ${n}_ok [expr {[dict get $v d$n] > 0 && [settled [dict get $v e$n] $want $vdd]}]
+        dict set r ${n}_ok [expr {[dict get $v d$n] < 1e29 && [settled [dict get $v e$n] $want $vdd]}]
     }
     foreach w $windows {
         set n [lindex $w 0]
@@ -286,7 +376,7 @@ proc ch::c2q_point {cell corner cs load} {
     set vdd [dict get [corner $corner] vdd]
     set rc [expr {$cs / 0.6}]; set rd [expr {$dslew / 0.6}]
     set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set L [expr {$rc + $rd + 1.2e-9}]
+    set L [expr {$rc + $rd + 0.8e-9}]
     set tA 20e-12
     set fA [expr {$tA + $S}]
     set tB [expr {$fA + $L}]
@@ -307,19 +397,21 @@ proc ch::c2q_point {cell corner cs load} {
 
 # Bisection for the smallest passing x in (lo, hi]; RUN x -> dict with T_ok, T_delay.
 # Pass: Q reaches the right value and its clock-to-Q delay is at most 1.1 times the
-# delay at hi (the kit's violation_delay_degrade_pct 10).  15 halvings of a few ns
-# give sub-picosecond resolution.
+# delay at hi (the kit's violation_delay_degrade_pct 10).  12 halvings of 3-4 ns give
+# about 1 ps resolution; these runs use a step of at least 5 ps.
 proc ch::bisect {what run lo hi} {
+    variable coarse 1
     set nom [{*}$run $hi]
-    if {![dict get $nom T_ok]} { die "$what: fails even at [expr {$hi * 1e9}] ns" }
+    if {![dict get $nom T_ok]} { set coarse 0; die "$what: fails even at [expr {$hi * 1e9}] ns" }
     set limit [expr {1.1 * [dict get $nom T_delay]}]
     set r [{*}$run $lo]
-    if {[dict get $r T_ok] && [dict get $r T_delay] <= $limit} { return $lo }
-    for {set i 0} {$i < 15} {incr i} {
+    if {[dict get $r T_ok] && [dict get $r T_delay] <= $limit} { set coarse 0; return $lo }
+    for {set i 0} {$i < 12} {incr i} {
         set m [expr {($lo + $hi) / 2}]
         set r [{*}$run $m]
         if {[dict get $r T_ok] && [dict get $r T_delay] <= $limit} { set hi $m } else { set lo $m }
     }
+    set coarse 0
     return $hi
 }
 
@@ -331,7 +423,7 @@ proc ch::constraint {cell corner kind dir cs ds load} {
     set vdd [dict get [corner $corner] vdd]
     set rc [expr {$cs / 0.6}]; set rd [expr {$ds / 0.6}]
     set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set LP [expr {$rc + 2 * $rd + 4.0e-9}]
+    set LP [expr {$rc + 2 * $rd + 2.5e-9}]
     set t1 20e-12
     set f1 [expr {$t1 + $S}]
     set t2 [expr {$f1 + $rc + $LP}]

@@ -1,0 +1,435 @@
+# The proof of a ring built by we::ring (tclsh):
+#   tclsh tcl/ring_check.tcl sim DIR CORNER   ngspice on DIR/TOP.pex.spice (extracted, R and C)
+#                                             against 2N x the mean Liberty stage delay
+#                                             -> DIR/sim_CORNER.txt; exit 1 when outside 10%
+#   tclsh tcl/ring_check.tcl report DIR...    reports/rings.md from the sim_*.txt and report.txt
+# CORNER is a model corner of tcl/cells.tcl (tt, ss).  Liberty: lib/weldry__NAME.lib
+# (WE_LIBDIR may point elsewhere).  Models: build/models/CORNER.spice (make models).
+#
+# The Liberty figure: every stage's load is the input capacitance of the pins on its
+# output net (Liberty) plus the wire: the extracted top-level capacitance on that net
+# (the cells' own parasitics are inside their characterised netlists).  An edge is
+# walked twice round the ring (an odd loop returns it inverted after one turn), each
+# stage's delay and output transition read from its arc at the incoming transition
+# and its load (bilinear, linear past the table's edge), until the transitions settle;
+# the sum of the 2N delays is the Liberty period, 2N x the mean stage delay.
+set here [file dirname [file normalize [info script]]]
+namespace eval we { variable root [file dirname $here] }
+source $here/cells.tcl
+source $here/util.tcl
+source $here/verify/liberty.tcl
+set root $we::root
+set TOL 0.10
+
+proc die {msg {code 2}} { puts stderr "ring_check: $msg"; exit $code }
+
+proc corner_of {model} {
+    dict for {name c} $we::corners { if {[dict get $c model] eq $model} { return [dict merge $c [dict create name $name]] } }
+    die "unknown corner '$model'; known: [lmap {n c} $we::corners {dict get $c model}]"
+}
+
+proc libfile {name} {
+    set dir $::root/lib
+    if {[info exists ::env(WE_LIBDIR)] && $::env(WE_LIBDIR) ne ""} { set dir $::env(WE_LIBDIR) }
+    return [file normalize $dir/weldry__$name.lib]
+}
+
+# ------------------------------------------------------------------ Liberty
+proc lib_cell {lib cell} {
+    set g [we::lib::groups $lib cell $cell]
+    if {![llength $g]} { error "cell $cell is not in the Liberty" }
+    return [lindex $g 0]
+}
+# pin capacitance in pF: {rise fall}
+proc lib_pincap {lib cell pin} {
+    set p [lindex [we::lib::groups [lib_cell $lib $cell] pin $pin] 0]
+    if {$p eq ""} { error "$cell/$pin is not in the Liberty" }
+    set c [we::lib::attr $p capacitance]
+    set r [we::lib::attr $p rise_capacitance $c]
+    set f [we::lib::attr $p fall_capacitance $c]
+    if {$r eq "" || $f eq ""} { error "$cell/$pin has no capacitance in the Liberty" }
+    return [list $r $f]
+}
+# the arc of CELL from PIN to OUT: dict table -> {idx1 idx2 values}
+proc lib_arc {lib cell pin out} {
+    set o [lindex [we::lib::groups [lib_cell $lib $cell] pin $out] 0]
+    foreach t [we::lib::groups $o timing] {
+        if {[we::lib::attr $t related_pin] ne $pin} continue
+        set arc {}
+        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+            set g [lindex [we::lib::groups $t $tab] 0]
+            if {$g eq ""} { error "$cell $pin->$out: no $tab" }
+            set tpl [lindex $g 2 0]
+            foreach tg [we::lib::groups $lib lu_table_template $tpl] {
+                if {[we::lib::attr $tg variable_1] ne "input_net_transition" ||
+                    [we::lib::attr $tg variable_2] ne "total_output_net_capacitance"} {
+                    error "template $tpl: expected input_net_transition x total_output_net_capacitance"
+                }
+            }
+            dict set arc $tab [list [we::lib::table_index $lib $g 1] [we::lib::table_index $lib $g 2] \
+                                    [we::lib::rows [we::lib::attr $g values]]]
+        }
+        return $arc
+    }
+    error "$cell: no timing arc from $pin to $out in the Liberty"
+}
+# segment of a sorted index holding X (the end segments when X is outside)
+proc seg {idx x} {
+    set n [llength $idx]
+    if {$n < 2} { return 0 }
+    for {set i 0} {$i < $n - 2} {incr i} { if {$x < [lindex $idx [expr {$i + 1}]]} break }
+    return $i
+}
+proc lerp {x x0 x1 y0 y1} { expr {$x1 == $x0 ? $y0 : $y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)} }
+proc interp {table s c} {
+    lassign $table i1 i2 v
+    set a [seg $i1 $s]; set b [seg $i2 $c]
+    set a1 [expr {min($a + 1, [llength $i1] - 1)}]; set b1 [expr {min($b + 1, [llength $i2] - 1)}]
+    set r0 [lerp $c [lindex $i2 $b] [lindex $i2 $b1] [lindex $v $a $b] [lindex $v $a $b1]]
+    set r1 [lerp $c [lindex $i2 $b] [lindex $i2 $b1] [lindex $v $a1 $b] [lindex $v $a1 $b1]]
+    return [lerp $s [lindex $i1 $a] [lindex $i1 $a1] $r0 $r1]
+}
+
+# ------------------------------------------------------------------ extracted wire
+# Top-level capacitance per net of the extracted ring, in pF: every C of the top
+# subckt with one end on the net (nodes NET and NET.xxx from the R split), the other
+# end anywhere else; couplings count on both nets.
+proc wire_caps {pex top} {
+    set caps {}
+    set in 0
+    foreach line [split [string map [list "\n+" " "] [we::readfile $pex]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} { set in [expr {[lindex $w 1] eq $top}]; continue }
+        if {!$in || ![string match {[Cc]*} [lindex $w 0]]} continue
+        lassign $w - a b v
+        set na [lindex [split $a .] 0]; set nb [lindex [split $b .] 0]
+        if {$na eq $nb} continue
+        set f [siunit $v]
+        dict set caps $na [expr {[dict_get0 $caps $na] + $f * 1e12}]
+        dict set caps $nb [expr {[dict_get0 $caps $nb] + $f * 1e12}]
+    }
+    return $caps
+}
+proc dict_get0 {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : 0.0} }
+proc siunit {v} {
+    set v [string tolower $v]
+    if {![regexp {^([-+0-9.e]+)([a-z]*)$} $v -> x u]} { error "value '$v' not understood" }
+    set m [dict create "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6]
+    foreach k {meg f p n u m k} { if {[string match $k* $u]} { return [expr {$x * [dict get $m $k]}] } }
+    return $x
+}
+
+# ------------------------------------------------------------------ prediction
+proc predict {plan lib wires} {
+    set insts [dict get $plan insts]
+    set stages [dict get $plan stages]
+    set n [llength $stages]
+    # receivers of each net
+    set recv {}
+    foreach it $insts {
+        lassign $it name cell pins
+        if {![we::known $cell]} continue
+        set out [we::cellinfo $cell out]
+        dict for {p net} $pins { if {$p ne $out} { dict lappend recv $net [list $cell $p] } }
+    }
+    set st {}
+    foreach s $stages {
+        lassign $s name cell pins pin
+        set out [we::cellinfo $cell out]
+        set net [dict get $pins $out]
+        set cr 0.0; set cf 0.0
+        foreach r [dict get $recv $net] {
+            lassign [lib_pincap $lib {*}$r] a b
+            set cr [expr {$cr + $a}]; set cf [expr {$cf + $b}]
+        }
+        set w [dict_get0 $wires $net]
+        set inv [expr {$name eq "x0" ? 1 : [dict get $plan inverting]}]
+        lappend st [dict create cell $cell pin $pin net $net pinrise $cr pinfall $cf wire $w inv $inv \
+                        arc [lib_arc $lib $cell $pin $out]]
+    }
+    # walk an edge round until the transitions settle
+    set edge rise; set slew 0.1
+    set prev ""
+    for {set lap 0} {$lap < 20} {incr lap} {
+        set sum 0.0; set loads {}; set slews {}
+        for {set t 0} {$t < 2 * $n} {incr t} {
+            set s [lindex $st [expr {$t % $n}]]
+            set oe [expr {[dict get $s inv] ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
+            set c [expr {[dict get $s wire] + ($oe eq "rise" ? [dict get $s pinrise] : [dict get $s pinfall])}]
+            set arc [dict get $s arc]
+            set d [interp [dict get $arc cell_$oe] $slew $c]
+            lappend slews $slew
+            set slew [interp [dict get $arc ${oe}_transition] $slew $c]
+            set sum [expr {$sum + $d}]
+            lappend loads $c
+            set edge $oe
+        }
+        if {$prev ne "" && abs($sum - $prev) < 1e-6 * $sum} break
+        set prev $sum
+    }
+    set m [expr {2.0 * $n}]
+    set wsum 0.0
+    foreach s $st { set wsum [expr {$wsum + [dict get $s wire]}] }
+    return [dict create period $sum stage [expr {$sum / $m}] load [expr {[tcl::mathop::+ {*}$loads] / $m}] \
+        wire [expr {$wsum / $n}] slew [expr {[tcl::mathop::+ {*}$slews] / $m}]]
+}
+
+# ------------------------------------------------------------------ simulation
+proc subckt_ports {file top} {
+    foreach line [split [string map [list "\n+" " "] [we::readfile $file]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $top} { return [lrange $w 2 end] }
+    }
+    error "no .subckt $top in $file"
+}
+
+# ngspice: EN rises at 0.2 ns; the ring period from the rising crossings of r0
+# (cycles 2 to 2+M); with DIVIDER, OUT's period from its 2nd and 3rd crossings (this
+# needs 2^(K+1) ring cycles: done at the first corner only, the ring alone elsewhere).
+proc simulate {plan dir corner pex guess divider} {
+    set top [dict get $plan top]
+    set vdd [dict get $corner vdd]
+    set model [dict get $corner model]
+    set k [dict get $plan divide]
+    set run $dir/sim_$model
+    file delete -force $run
+    file mkdir $run
+    file copy -force $::root/build/models/spinit $run/.spiceinit
+    set M 3
+    set cycles [expr {2 + $M + 1}]
+    if {$k > 0 && $divider} { set cycles [expr {max($cycles, (2 << $k) + 3)}] }
+    set tstop [expr {0.3e-9 + $cycles * $guess * 1.3}]
+    set step [expr {$guess / 200.0}]
+    set conns {}
+    foreach p [subckt_ports $pex $top] {
+        switch -- $p { VPWR { lappend conns vdd } VGND { lappend conns 0 } EN { lappend conns en } OUT { lappend conns out } default { error "unexpected port $p of $top" } }
+    }
+    set half [expr {$vdd / 2.0}]
+    set s "* ring $top at $model: written by tcl/ring_check.tcl\n"
+    append s ".include $::root/build/models/$model.spice\n.include $pex\n"
+    append s ".temp [dict get $corner temp]\n"
+    append s "vdd vdd 0 $vdd\nven en 0 pwl(0 0 0.2n 0 0.25n $vdd)\n"
+    append s "xr [join $conns] $top\ncout out 0 5f\n"
+    # the ring's static state with EN low (NAND output high), so the operating point
+    # converges at once and the ring starts from one clean edge
+    set ns {}
+    set v 1
+    for {set i 0} {$i < [dict get $plan n]} {incr i} {
+        lappend ns "v(xr.r$i)=[expr {$v ? $vdd : 0}]"
+        if {[dict get $plan inverting]} { set v [expr {!$v}] }
+    }
+    append s ".nodeset [join $ns]\n"
+    append s ".tran $step $tstop\n.control\nrun\n"
+    append s "meas tran ta when v(xr.r0)=$half rise=2\n"
+    append s "meas tran tb when v(xr.r0)=$half rise=[expr {2 + $M}]\n"
+    if {$k > 0 && $divider} {
+        # crossings 2 and 3: half an OUT period (the first may be a latch settling)
+        append s "meas tran oa when v(out)=$half cross=2\nmeas tran ob when v(out)=$half cross=3\n"
+    }
+    append s ".endc\n.end\n"
+    we::writefile $run/ring.sp $s
+    set here [pwd]
+    cd $run
+    set t0 [clock milliseconds]
+    catch {exec ngspice -b ring.sp >& ngspice.log}
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    cd $here
+    set log [we::readfile $run/ngspice.log]
+    set r [dict create secs $secs]
+    foreach v {ta tb oa ob} {
+        if {[regexp -line "^$v\\s*=\\s*(\[-+0-9.eE\]+)" $log -> x]} { dict set r $v $x }
+    }
+    if {![dict exists $r ta] || ![dict exists $r tb]} {
+        error "ngspice gave no ring period (see $run/ngspice.log)"
+    }
+    dict set r period [expr {([dict get $r tb] - [dict get $r ta]) / $M}]
+    if {$k > 0 && [dict exists $r oa] && [dict exists $r ob]} {
+        dict set r outperiod [expr {2 * ([dict get $r ob] - [dict get $r oa])}]
+    }
+    return $r
+}
+
+proc cmd_sim {dir model} {
+    global TOL
+    set dir [file normalize $dir]
+    if {![file exists $dir/plan.tcl]} { die "no ring in $dir (make ro G=GATE N=N first)" }
+    set plan [we::readfile $dir/plan.tcl]
+    set corner [corner_of $model]
+    set top [dict get $plan top]
+    set pex $dir/$top.pex.spice
+    if {![file exists $::root/build/models/$model.spice]} { die "no build/models/$model.spice (make models)" }
+    set out $dir/sim_$model.txt
+    set res [dict create gate [dict get $plan gate] stages [dict get $plan n] corner [dict get $corner name] \
+        divide [dict get $plan divide]]
+    set why {}
+    # the Liberty figure first: it sets the simulated time
+    set lf [libfile [dict get $corner name]]
+    set pred ""
+    if {![file exists $lf]} {
+        lappend why "no Liberty $lf"
+    } elseif {[catch {
+        set lib [we::lib::library [we::lib::parse $lf]]
+        set tu [we::lib::time_ns $lib]
+        set cu [we::lib::attr $lib capacitive_load_unit]
+        if {[lindex $cu 1] ne "pf" || [lindex $cu 0] != 1} { error "capacitive_load_unit $cu: expected 1 pf" }
+        set pred [predict $plan $lib [wire_caps $pex $top]]
+    } msg]} {
+        lappend why "Liberty: $msg"
+        set pred ""
+    }
+    if {$pred ne ""} {
+        set guess [expr {[dict get $pred period] * $tu * 1e-9}]
+    } else {
+        # no figure to go by: 70 ps a stage at tt, twice that at ss
+        set guess [expr {2 * [dict get $plan n] * ($model eq "tt" ? 70e-12 : 140e-12)}]
+    }
+    set divider [expr {$model eq [dict get [lindex $we::corners 1] model]}]
+    if {[catch {simulate $plan $dir $corner $pex $guess $divider} sim]} {
+        lappend why $sim
+        set sim {}
+    }
+    if {[dict exists $sim period]} {
+        dict set res period_sim_ns [format %.4f [expr {[dict get $sim period] * 1e9}]]
+        dict set res f_ring_mhz [format %.1f [expr {1e-6 / [dict get $sim period]}]]
+        dict set res sim_s [dict get $sim secs]
+    }
+    if {$pred ne ""} {
+        dict set res period_lib_ns [format %.4f [expr {[dict get $pred period] * $tu}]]
+        dict set res stage_lib_ps [format %.2f [expr {[dict get $pred stage] * $tu * 1000}]]
+        dict set res load_ff [format %.3f [expr {[dict get $pred load] * 1000}]]
+        dict set res wire_ff [format %.3f [expr {[dict get $pred wire] * 1000}]]
+        dict set res slew_ps [format %.1f [expr {[dict get $pred slew] * $tu * 1000}]]
+    }
+    if {[dict exists $res period_sim_ns] && [dict exists $res period_lib_ns]} {
+        set e [expr {[dict get $res period_sim_ns] / [dict get $res period_lib_ns] - 1.0}]
+        dict set res error_pct [format %+.2f [expr {$e * 100}]]
+        if {abs($e) > $TOL} { lappend why "period [dict get $res period_sim_ns] ns is [format %+.1f [expr {$e*100}]]% from 2N x the Liberty stage delay ([dict get $res period_lib_ns] ns)" }
+    }
+    set k [dict get $plan divide]
+    if {$k > 0 && $divider && [dict exists $sim period]} {
+        if {![dict exists $sim outperiod]} {
+            lappend why "no OUT edges from the divide-by-[expr {1 << $k}]"
+        } else {
+            set ratio [expr {[dict get $sim outperiod] / [dict get $sim period]}]
+            dict set res out_period_ns [format %.3f [expr {[dict get $sim outperiod] * 1e9}]]
+            dict set res out_ratio [format %.3f $ratio]
+            if {abs($ratio / (1 << $k) - 1.0) > 0.02} { lappend why "OUT period is [format %.3f $ratio] ring periods, not [expr {1 << $k}]" }
+        }
+    }
+    dict set res result [expr {[llength $why] ? "FAIL" : "PASS"}]
+    set txt ""
+    dict for {a b} $res { append txt "$a $b\n" }
+    foreach w $why { append txt "why $w\n" }
+    set tmp $out.tmp
+    we::writefile $tmp $txt
+    file rename -force $tmp $out
+    puts "ring [dict get $plan gate] N=[dict get $plan n] [dict get $corner name]: [dict get $res result]\
+[expr {[dict exists $res period_sim_ns] ? "sim [dict get $res period_sim_ns] ns" : ""}]\
+[expr {[dict exists $res period_lib_ns] ? "lib [dict get $res period_lib_ns] ns" : ""}]\
+[expr {[dict exists $res error_pct] ? "([dict get $res error_pct]%)" : ""}] [join $why {; }]"
+    return [expr {[llength $why] == 0}]
+}
+
+# ------------------------------------------------------------------ report
+proc readkv {f} {
+    set d {}
+    if {![file exists $f]} { return $d }
+    foreach line [split [we::readfile $f] \n] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} {
+            if {$k in {why failed}} { dict lappend d $k $v } else { dict set d $k $v }
+        }
+    }
+    return $d
+}
+proc g {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "-"} }
+
+proc cmd_report {dirs} {
+    set corners {}
+    dict for {name c} $we::corners { lappend corners [dict get $c model] }
+    set main {}; set sweep {}
+    foreach d $dirs {
+        set rep [readkv $d/report.txt]
+        set name [file tail $d]
+        if {![regexp {^(.*)_(\d+)$} $name -> gate n]} continue
+        if {![dict size $rep]} { set rep [readkv $d.failed/report.txt] }
+        set row [dict create gate $gate n $n rep $rep]
+        foreach m $corners { dict set row $m [readkv $d/sim_$m.txt] }
+        if {$n == 31} { lappend main $row }
+        lappend sweep $row
+    }
+    set s "# Ring oscillators\n\nGenerated by `make ro-check` (tcl/ring.tcl builds, tcl/ring_check.tcl simulates and\nwrites this file). "
+    append s "Each ring: stage 0 we_nand2_1 (EN), N-1 stages of the gate, output path\nwe_buf_1, divide-by-2^K, we_buf_2. "
+    append s "Simulated: ngspice on the Magic extraction with R and C, EN rising\nat 0.2 ns, period over 3 cycles of r0 from the second. "
+    append s "Liberty: 2N x the mean stage delay from\nlib/weldry__CORNER.lib at each stage's load (pin capacitance of its fanout plus the extracted\n"
+    append s "top-level wire) and its incoming transition. Pass: within 10%.\n\n"
+    append s "## Every gate, N = 31\n\n"
+    append s "| gate | area um2 | DRC Magic / KLayout | LVS |"
+    foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error |" }
+    append s " f tt MHz | OUT / ring | load fF | wire fF | result |\n|---|---|---|---|"
+    foreach m $corners { append s "---|---|---|" }
+    append s "---|---|---|---|---|\n"
+    foreach r [lsort -command {apply {{a b} {string compare [dict get $a gate] [dict get $b gate]}}} $main] {
+        set rep [dict get $r rep]
+        set area [expr {[dict exists $rep width_um] ? [format %.1f [expr {[dict get $rep width_um] * [dict get $rep height_um]}]] : "-"}]
+        set ok [expr {[g $rep result] eq "PASS"}]
+        append s "| [dict get $r gate] | $area | [g $rep drc_magic] / [g $rep drc_klayout] | [g $rep lvs] |"
+        foreach m $corners {
+            set c [dict get $r $m]
+            append s " [g $c period_sim_ns] | [g $c period_lib_ns] | [g $c error_pct]% |"
+            if {[g $c result] ne "PASS"} { set ok 0 }
+        }
+        set tt [dict get $r [lindex $corners 0]]
+        append s " [g $tt f_ring_mhz] | [g $tt out_ratio] | [g $tt load_ff] | [g $tt wire_ff] | [expr {$ok ? "PASS" : "FAIL"}] |\n"
+    }
+    # the sweep: the gate with the most lengths
+    set count {}
+    foreach r $sweep { dict incr count [dict get $r gate] }
+    set best ""; set bn 0
+    dict for {gname c} $count { if {$c > $bn} { set best $gname; set bn $c } }
+    if {$bn > 1} {
+        append s "\n## Period against N: $best\n\n| N |"
+        foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error | $m sim ns / N |" }
+        append s "\n|---|"
+        foreach m $corners { append s "---|---|---|---|" }
+        append s "\n"
+        foreach r [lsort -command {apply {{a b} {expr {[dict get $a n] - [dict get $b n]}}}} $sweep] {
+            if {[dict get $r gate] ne $best} continue
+            append s "| [dict get $r n] |"
+            foreach m $corners {
+                set c [dict get $r $m]
+                set per [g $c period_sim_ns]
+                append s " $per | [g $c period_lib_ns] | [g $c error_pct]% | [expr {$per eq "-" ? "-" : [format %.4f [expr {$per / [dict get $r n]}]]}] |"
+            }
+            append s "\n"
+        }
+    }
+    set fails {}
+    foreach r $sweep {
+        foreach m $corners {
+            foreach w [g [dict get $r $m] why] { if {$w ne "-"} { lappend fails "[dict get $r gate] N=[dict get $r n] $m: $w" } }
+        }
+        foreach w [g [dict get $r rep] failed] { if {$w ne "-"} { lappend fails "[dict get $r gate] N=[dict get $r n] build: $w" } }
+        if {![dict size [dict get $r rep]]} { lappend fails "[dict get $r gate] N=[dict get $r n]: not built (make ro G=[dict get $r gate] N=[dict get $r n])" }
+        foreach m $corners {
+            if {![dict size [dict get $r $m]]} { lappend fails "[dict get $r gate] N=[dict get $r n] $m: not simulated" }
+        }
+    }
+    if {[llength $fails]} {
+        append s "\n## Failures\n\n"
+        foreach f $fails { append s "- $f\n" }
+    }
+    we::writefile $::root/reports/rings.md $s
+    puts "reports/rings.md: [llength $main] rings at N=31, [llength $fails] failure(s)"
+    return [expr {[llength $fails] == 0}]
+}
+
+set cmd [lindex $argv 0]
+switch -- $cmd {
+    sim {
+        lassign [lrange $argv 1 end] dir model
+        if {$dir eq "" || $model eq ""} { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER" }
+        exit [expr {[cmd_sim $dir $model] ? 0 : 1}]
+    }
+    report { exit [expr {[cmd_report [lrange $argv 1 end]] ? 0 : 1}] }
+    default { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER | report DIR..." }
+}
