@@ -169,14 +169,14 @@ char-timing: $(CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss
 .PHONY: lib check-lib check-arcs sta-check leak kit-compare damage-liberty char-timing
 
 # ---- ring oscillators (tcl/ring.tcl builds, tcl/ring_check.tcl proves)
-# make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K]: we::ring in batch Magic ->
+# make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K] [FF=CELL]: we::ring in batch Magic ->
 # build/ro/GATE_N/: layout on rows, GDS, extraction with parasitics, LVS netlist, Magic
 # drc(full) and KLayout DRC, netgen LVS.  ENABLE: the NAND input taking EN (default A);
 # INPUT: the gate input in the ring (default A/A1); the output path divides by 2^K
 # (default 3; K=0 leaves the divider out).
-# make ro-check: one ring per gate at N=31 and we_inv_1 at N=11, 31, 101, ngspice at tt
-# and ss against 2N x the mean Liberty stage delay (make -j runs them in parallel);
-# writes reports/rings.md and fails if any ring fails.
+# make ro-check: one ring per gate at N=31 and we_inv_1 at N=11, 31, 101 (those two
+# without the divider), ngspice at tt and ss against 2N x the mean Liberty stage delay
+# (make -j runs them in parallel); writes reports/rings.md and fails if any ring fails.
 RO_GATES := we_inv_1 we_buf_1 we_nand2_1 we_nand3_1 we_nor2_1 we_nor3_1 \
             we_aoi21_1 we_aoi22_1 we_aoi211_1 we_oai21_1 we_oai22_1 we_oai211_1
 RO_RINGS := $(RO_GATES:%=%_31) we_inv_1_11 we_inv_1_101
@@ -190,13 +190,15 @@ ro:
 	@test -n "$(G)" || { echo "weldry: give a gate: make ro G=GATE N=N (e.g. G=we_oai22_1 N=31)" >&2; exit 2; }
 	@$(WE) require-tools magic klayout netgen openroad
 	@log=$$(mktemp); d=build/ro/$(G)_$(N); \
-	 WE_CMD="ring $(G) -stages $(N)$(if $(ENABLE), -enable $(ENABLE))$(if $(INPUT), -input $(INPUT))$(if $(K), -divide $(K))" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
+	 WE_CMD="ring $(G) -stages $(N)$(if $(ENABLE), -enable $(ENABLE))$(if $(INPUT), -input $(INPUT))$(if $(K), -divide $(K))$(if $(FF), -ff $(FF))" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
 	 grep '^weldry:' $$log >&2; \
 	 if [ -d $$d.failed ]; then mv $$log $$d.failed/magic.log; elif [ $$s = 0 ]; then mv $$log $$d/magic.log; else rm -f $$log; fi; \
 	 [ $$s = 0 ] && awk '{v[$$1]=$$2} END {printf "%s: %s  %s x %s um, drc magic %s klayout %s, lvs %s, %.1f s\n", v["ring"], v["result"], v["width_um"], v["height_um"], v["drc_magic"], v["drc_klayout"], v["lvs"], v["build_ms"]/1000}' $$d/report.txt; \
 	 exit $$s
 build/ro/%/report.txt: $(RO_SRC)
-	@$(MAKE) --no-print-directory ro G=$(call ro_gate,$*) N=$(call ro_n,$*)
+	@$(MAKE) --no-print-directory ro G=$(call ro_gate,$*) N=$(call ro_n,$*) $(if $(RO_K),K=$(RO_K))
+# the N sweep is about the ring: built without the divider (its simulation would be long)
+build/ro/we_inv_1_11/report.txt build/ro/we_inv_1_101/report.txt: RO_K := 0
 build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_check.tcl $(wildcard lib/weldry__tt_025C_1v80.lib)
 	@tclsh tcl/ring_check.tcl sim build/ro/$* tt || { touch -d @0 $@; exit 1; }
 build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard lib/weldry__ss_100C_1v60.lib)

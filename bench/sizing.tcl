@@ -73,10 +73,13 @@ foreach cell $cells {
     }
     foreach pin $ins {
         set others [lsearch -all -inline -not -exact $ins $pin]
+        # the sensitising states of the other inputs; the first and the last in binary
+        # order bound the cases (fewest and most side inputs high) and keep the deck small
+        set sens {}
         foreach c [combos $others] {
-            set v0 [logic $func [concat $c [list $pin 0]]]
-            set v1 [logic $func [concat $c [list $pin 1]]]
-            if {$v0 == $v1} continue
+            if {[logic $func [concat $c [list $pin 0]]] != [logic $func [concat $c [list $pin 1]]]} { lappend sens $c }
+        }
+        foreach c [lsort -unique [list [lindex $sens 0] [lindex $sens end]]] {
             incr n
             # driver: a copy of the cell, its own pin driven by a 100 ps ramp, same side inputs
             set drvin "in$n"
@@ -90,16 +93,16 @@ foreach cell $cells {
                 set lm $m; dict set lm $pin "y$n"; dict set lm $out "z${n}_$k"
                 append d [inst l${n}_$k $cell $ports $lm]
             }
-            append d "V$n $drvin 0 PWL(0 0 1n 0 1.1n $vdd 6n $vdd 6.1n 0)\n"
+            append d "V$n $drvin 0 PWL(0 0 1n 0 1.1n $vdd 4.5n $vdd 4.6n 0)\n"
             # a$n moves opposite to in$n when the driver inverts; y$n follows its own sense
             set half [expr {$vdd / 2.0}]
             append meas "meas tran d${n}a TRIG v(a$n) VAL=$half CROSS=1 TARG v(y$n) VAL=$half CROSS=1\n"
             append meas "meas tran d${n}b TRIG v(a$n) VAL=$half CROSS=2 TARG v(y$n) VAL=$half CROSS=2\n"
             append meas "let yend$n = v(y$n)\[length(v(y$n))-1\]\n"
-            append meas "meas tran y${n}mid FIND v(y$n) AT=5n\n"
+            append meas "meas tran y${n}mid FIND v(y$n) AT=4.4n\n"
         }
     }
-    append d ".control\ntran 2p 11n\n$meas"
+    append d ".control\ntran 4p 9n\n$meas"
     append d "echo ENDMEAS\n.endc\n.end\n"
     we::writefile $dir/bench.spice $d
     set log [exec sh -c "cd $dir && ngspice -b bench.spice 2>&1"]
@@ -110,7 +113,7 @@ foreach cell $cells {
             ![regexp -line "^y${i}mid\\s*=\\s*(\\S+)" $log -> ymid]} {
             puts stderr "sizing: $cell circuit $i did not measure (see $dir/bench.log)"; exit 1
         }
-        # at 5 ns the driver input is high: y's level there tells which crossing rose
+        # at 4.4 ns the driver input is high: y's level there tells which crossing rose
         if {$ymid > $vdd / 2} { set r $ta; set f $tb } else { set r $tb; set f $ta }
         set rise [expr {max($rise, $r)}]; set fall [expr {max($fall, $f)}]
     }

@@ -60,7 +60,8 @@ proc blk::lib_cells {lib} {
 }
 
 # cfg: dict with name, netlist, cells (Weldry cells used), kitcells (kit logic cells
-# allowed, the dfxtp comparison only), work, clock (port), util (core utilisation %).
+# allowed, the dfxtp comparison only), work, clock (port), die and core (um, from
+# blk::floorplan), density (global placement), cores (for ORFS and KLayout).
 proc blk::prepare {cfg} {
     set work [dict get $cfg work]
     set name [dict get $cfg name]

@@ -1,4 +1,4 @@
-# we::ring GATE ?-stages N? ?-enable PIN? ?-input PIN? ?-divide K? ?-magdir DIRS? ?-schdir DIRS? ?-out DIR?
+# we::ring GATE ?-stages N? ?-enable PIN? ?-input PIN? ?-divide K? ?-ff CELL? ?-magdir DIRS? ?-schdir DIRS? ?-out DIR?
 # An enabled ring oscillator of GATE to build/ro/GATE_N/: a .mag of Weldry cells on
 # mirrored hd rows (kit taps and fill), routed by a lean OpenROAD run (fixed placement,
 # global_route + detailed_route, DEF read back into Magic), its GDS, extraction with
@@ -13,7 +13,8 @@
 # non-inverting gate (buf) runs as N-1 buffers and the NAND, the NAND the only
 # inversion: the loop still inverts once, and the period is still the sum of every
 # stage's rise and fall delay.  Output path for a pad: stage 0's output -> we_buf_1 ->
-# K toggle flip-flops (Q -> we_inv_1 -> D; we_tspcff_1, else we_tgff_1) -> we_buf_2 -> OUT.
+# K toggle flip-flops (Q -> we_inv_1 -> D; -ff, else we_tspcff_1, else we_tgff_1) ->
+# we_buf_2 -> OUT.
 # Outputs go to OUT.tmp and move to OUT only when every check passes (else OUT.failed);
 # argument errors are raised before anything is written.
 
@@ -27,6 +28,9 @@ namespace eval we {
     # kit fill cells (sites -> cell) to square off the rows
     variable ring_fills {8 sky130_fd_sc_hd__fill_8 4 sky130_fd_sc_hd__fill_4 2 sky130_fd_sc_hd__fill_2 1 sky130_fd_sc_hd__fill_1}
     variable ring_site 92
+    # gates per tie pair (the pair sits amid them), and fill sites between neighbours
+    variable ring_tie_span 2
+    variable ring_gap 0
 }
 
 # ---------------------------------------------------------------- the plan (plain Tcl)
@@ -63,11 +67,11 @@ proc we::ring_plan {gate args} {
     variable root
     variable ring_nand; variable ring_tie; variable ring_tapbuf; variable ring_padbuf
     variable ring_divinv; variable ring_ffs
-    set opts [dict merge [dict create -stages 31 -enable A -input "" -divide 3 \
+    set opts [dict merge [dict create -stages 31 -enable A -input "" -divide 3 -ff "" \
         -magdir [list $root/cells] -schdir [list $root/schematics] -out ""] $args]
     foreach k [dict keys $opts] {
-        if {$k ni {-stages -enable -input -divide -magdir -schdir -out}} {
-            error "we::ring: unknown option '$k' (use -stages -enable -input -divide -magdir -schdir -out)"
+        if {$k ni {-stages -enable -input -divide -ff -magdir -schdir -out}} {
+            error "we::ring: unknown option '$k' (use -stages -enable -input -divide -ff -magdir -schdir -out)"
         }
     }
     if {$gate eq ""} { error "we::ring: give a gate, e.g. we::ring we_nor2_1 -stages 31 -enable A" }
@@ -98,12 +102,17 @@ proc we::ring_plan {gate args} {
     dict for {p v} $sidevals { lappend need [dict get $ring_tie $v] }
     set ff ""
     lappend need $ring_tapbuf $ring_padbuf
+    set ffs $ring_ffs
+    if {[dict get $opts -ff] ne ""} {
+        set ffs [list [dict get $opts -ff]]
+        if {[dict get $opts -ff] ni $ring_ffs} { error "flip-flop '[dict get $opts -ff]': the divider takes [join $ring_ffs { or }]" }
+    }
     if {$k > 0} {
-        foreach c $ring_ffs {
+        foreach c $ffs {
             if {[ring_locate $c [dict get $opts -magdir] [dict get $opts -schdir]] ne ""} { set ff $c; break }
         }
         if {$ff eq ""} {
-            error "no flip-flop cell ([join $ring_ffs { or }]) is present for the divide-by-2^$k: give -divide 0 (make ro K=0) to build the ring without the divider"
+            error "no flip-flop cell ([join $ffs { or }]) is present for the divide-by-2^$k: give -divide 0 (make ro K=0) to build the ring without the divider"
         }
         lappend need $ff $ring_divinv
     }
@@ -152,10 +161,14 @@ proc we::ring_place {plan} {
     set items {}
     foreach s [dict get $plan stages] { lappend items [lrange $s 0 2] }
     foreach s [dict get $plan outpath] { lappend items $s }
+    variable ring_tie_span; variable ring_gap
     set tiew 0
     dict for {v c} $ring_tie { incr tiew [cellwidth $c $dirs] }
     set total 0
-    foreach it $items { incr total [cellwidth [lindex $it 1] $dirs] }
+    foreach it $items { incr total [expr {[cellwidth [lindex $it 1] $dirs] + $ring_gap * $ring_site}] }
+    if {[dict size [dict get $plan side]]} {
+        incr total [expr {$tiew * int(ceil(double([dict get $plan n]) / $ring_tie_span))}]
+    }
     # about square: R rows of 2.72 um for a width near R * 2.72 um
     set nrows [expr {max(1, round(sqrt(($total + 0.0) / $rowh)))}]
     set target [expr {double($total) / $nrows}]
@@ -167,31 +180,51 @@ proc we::ring_place {plan} {
             lappend rowsitems $cur; set cur {}; set w 0
         }
         lappend cur $it; incr w $cw
+        if {[dict size [dict get $plan side]]} { incr w [expr {$tiew / $ring_tie_span}] }
     }
     lappend rowsitems $cur
-    # each row: tap, ties, cells with taps in between, fill, tap
+    # each row: tap, cells (a tie pair amid every span of gates, kit taps between), fill, tap
     set rows {}
     set r 0
     set insts {}
     foreach ri $rowsitems {
+        if {$r % 2} { set ri [lreverse $ri] }
         set seq {}
-        set ties {}
-        foreach it $ri {
-            set pins [lindex $it 2]
-            dict for {p net} $pins {
-                if {$net in {TIEHI TIELO}} { dict set pins $p ${net}_$r; dict set ties $net 1 }
+        set g 0
+        for {set i 0} {$i < [llength $ri]} {incr i $ring_tie_span} {
+            set chunk [lrange $ri $i [expr {$i + $ring_tie_span - 1}]]
+            set ties {}
+            set cs {}
+            foreach it $chunk {
+                set pins [lindex $it 2]
+                dict for {p net} $pins {
+                    if {$net in {TIEHI TIELO}} { dict set pins $p ${net}_${r}_$g; dict set ties $net 1 }
+                }
+                lappend cs [list [lindex $it 0] [lindex $it 1] $pins]
             }
-            lappend seq [list [lindex $it 0] [lindex $it 1] $pins]
-        }
-        if {$r % 2} { set seq [lreverse $seq] }
-        set pre {}
-        foreach {net v} {TIEHI 1 TIELO 0} {
-            if {[dict exists $ties $net]} {
-                set c [dict get $ring_tie $v]
-                lappend pre [list [string tolower $net]_$r $c [dict create [cellinfo $c out] ${net}_$r]]
+            set tc {}
+            foreach {net v} {TIEHI 1 TIELO 0} {
+                if {[dict exists $ties $net]} {
+                    set c [dict get $ring_tie $v]
+                    lappend tc [list [string tolower $net]_${r}_$g $c [dict create [cellinfo $c out] ${net}_${r}_$g]]
+                }
             }
+            set mid [expr {[llength $cs] / 2}]
+            lappend seq {*}[concat [lrange $cs 0 [expr {$mid - 1}]] $tc [lrange $cs $mid end]]
+            incr g
         }
-        set seq [concat $pre $seq]
+        # a gap of fill between neighbours eases pin access for the router
+        if {$ring_gap > 0} {
+            set spaced {}
+            set f 0
+            foreach it $seq {
+                if {[llength $spaced]} {
+                    for {set k 0} {$k < $ring_gap} {incr k} { lappend spaced [list gap${r}_[incr f] sky130_fd_sc_hd__fill_1 {}] }
+                }
+                lappend spaced $it
+            }
+            set seq $spaced
+        }
         # taps
         set tapped [list [list tap${r}_0 $tapcell {}]]
         set run 0; set t 1
@@ -314,6 +347,13 @@ proc we::ring_route {plan tmp lefs} {
         lassign $p x y o
         append s "place_inst -name $inst -location {[expr {$x * $um}] [expr {$y * $um}]} -orientation $o -status FIRM\n"
     }
+    # met1 followpin rails as special nets, so the router keeps off the cells' rails
+    append s "add_global_connection -net VPWR -pin_pattern {^VPWR$} -power\n"
+    append s "add_global_connection -net VGND -pin_pattern {^VGND$} -ground\n"
+    append s "add_global_connection -net VPWR -pin_pattern {^VPB$}\n"
+    append s "add_global_connection -net VGND -pin_pattern {^VNB$}\n"
+    append s "global_connect\nset_voltage_domain -power VPWR -ground VGND\n"
+    append s "define_pdn_grid -name rails\nadd_pdn_stripe -layer met1 -width 0.48 -followpins\npdngen\n"
     append s "place_pins -hor_layers met3 -ver_layers met2\n"
     append s "set_routing_layers -signal met1-met3\n"
     append s "global_route\n"
@@ -341,7 +381,13 @@ proc we::ring {gate args} {
     file delete -force $tmp $out.failed
     file mkdir $tmp
     set here [pwd]
-    if {[catch {ring_build $plan $tmp} rep opts]} {
+    # an interactive session gets its search path and snap back
+    set oldpath [path search]
+    set oldsnap [snap]
+    set failed [catch {ring_build $plan $tmp} rep opts]
+    path search $oldpath
+    snap $oldsnap
+    if {$failed} {
         cd $here
         file delete -force $out
         file rename $tmp $out.failed

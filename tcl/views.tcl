@@ -1,4 +1,5 @@
-# we::views CELL ?-magdir DIR? ?-schematic FILE? ?-out DIR?
+# we::views CELL ?-magdir DIR? ?-schematic FILE? ?-out DIR? ?-quick 1?
+# (-quick 1, for damaged copies: the tap harness only, no abutment array, XOR or PNG)
 # From cells/CELL.mag to build/CELL/: GDS, LEF, extracted SPICE with parasitics,
 # LVS netlist, harness DRC (Magic full style and the kit's KLayout deck), netgen
 # LVS, device count, XOR against the kit, a PNG and report.txt.  Outputs are
@@ -31,9 +32,9 @@ proc we::views {cell args} {
     variable root
     require_env
     set opts [dict merge [dict create -magdir $root/cells -schematic $root/schematics/$cell.spice \
-                              -out $root/build/$cell] $args]
+                              -out $root/build/$cell -quick 0] $args]
     foreach k [dict keys $opts] {
-        if {$k ni {-magdir -schematic -out}} { error "we::views: unknown option $k (use -magdir -schematic -out)" }
+        if {$k ni {-magdir -schematic -out -quick}} { error "we::views: unknown option $k (use -magdir -schematic -out -quick)" }
     }
     if {![known $cell]} { error "unknown cell '$cell'; known cells: [cellnames]" }
     set magdir [file normalize [dict get $opts -magdir]]
@@ -46,7 +47,7 @@ proc we::views {cell args} {
     file delete -force $tmp $out.failed
     file mkdir $tmp
     set here [pwd]
-    if {[catch {views_build $cell $magdir $schem $tmp} rep opts2]} {
+    if {[catch {views_build $cell $magdir $schem $tmp [dict get $opts -quick]} rep opts2]} {
         cd $here
         file delete -force $out
         file rename $tmp $out.failed
@@ -62,7 +63,7 @@ proc we::views {cell args} {
     error "$cell failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
 }
 
-proc we::views_build {cell magdir schem tmp} {
+proc we::views_build {cell magdir schem tmp {quick 0}} {
     variable root
     set kit [kitdir]
     set kitmag $kit/libs.ref/sky130_fd_sc_hd/mag
@@ -99,14 +100,20 @@ proc we::views_build {cell magdir schem tmp} {
     file mkdir $tmp/harness
     write_harnesses $cell $tmp/harness $dirs
     lassign [magic_drc_count ${cell}_taps] drc_taps why_taps
-    lassign [magic_drc_count ${cell}_abut] drc_abut why_abut
-    load ${cell}_harness
+    if {$quick} {
+        set drc_abut 0; set why_abut {}
+        set htop ${cell}_taps
+    } else {
+        lassign [magic_drc_count ${cell}_abut] drc_abut why_abut
+        set htop ${cell}_harness
+    }
+    load $htop
     select top cell
     gds write $tmp/harness.gds
 
     # --- the kit's KLayout deck on both harnesses
     set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
-    run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/harness.gds -rd top_cell=${cell}_harness \
+    run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/harness.gds -rd top_cell=$htop \
         -rd report=$tmp/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
     run $tmp/rdb_count.log klayout -b -r $root/klayout/rdb_count.py -rd rdb=$tmp/klayout_drc.lyrdb
     set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
@@ -121,16 +128,19 @@ proc we::views_build {cell magdir schem tmp} {
     set cnt [count_devices $tmp/$cell.spice $cell [cellinfo $cell clock]]
 
     # --- XOR of the front layers against every kit cell of the same width
+    set kit_equal 0; set kit_compared 0
+    if {!$quick} {
     run $tmp/xor.log klayout -b -r $root/klayout/xor_kit.py -rd gds=$tmp/$cell.gds -rd cell=$cell \
         -rd kitgds=$kit/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
     lassign [readfile $tmp/xor.log] - kit_equal - kit_compared
+    }
 
     # --- LEF pins on their shapes
     run $tmp/lef_check.log klayout -b -r $root/klayout/lef_check.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd lef=$tmp/$cell.lef
     set lef_bad [lindex [readfile $tmp/lef_check.log] 1]
 
     # --- picture
-    run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd out=$tmp/$cell.png
+    if {!$quick} { run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd out=$tmp/$cell.png }
 
     # --- figures
     lassign [magbbox $magdir/$cell.mag] x0 y0 x1 y1

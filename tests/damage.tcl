@@ -62,7 +62,7 @@ proc poly_groups {text} {
 }
 
 proc run_flow {cell dir} {
-    set ::env(WE_CMD) "views $cell -magdir $dir/mag -out $dir/out"
+    set ::env(WE_CMD) "views $cell -magdir $dir/mag -out $dir/out -quick 1"
     set rc [catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
         $we::root/tcl/batch.tcl >& $dir/flow.log}]
     set rep ""

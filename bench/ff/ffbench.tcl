@@ -14,7 +14,7 @@
 #              Q still takes the right value with clk-Q at most 10% above nominal
 #   power      50 MHz, 32 measured cycles after 2 warm-up cycles; activity = share of
 #              cycles in which D changes (0%: D held, mean of D=0 and D=1)
-#   leakage    supply current x VDD in each static state (D, CLK, Q)
+#   leakage    supply current x VDD in each static state (D, CLK, Q), after 50 us
 source [file join [file dirname [info script]] ffbench_spice.tcl]
 
 namespace eval ffb {
@@ -113,7 +113,7 @@ proc ffb::probe {b dset dback which} {
     ffs::set_pwl vdin [pwl $a $d 40e-9]
     set h [expr {$vdd / 2}]
     set tdD [expr {($which eq "setup" ? $dset : $dback) - 0.3e-9}]
-    set r [ffs::tran 10p 36n [list \
+    set r [ffs::tran 10p 36n 10p [list \
         [list tclk when v(clk)=$h rise=2] \
         [list tq when v(q)=$h cross=1 td=[expr {$t2 - 0.2e-9}]] \
         [list qend find v(q) at=[expr {$t2 + 9e-9}]] \
@@ -184,7 +184,7 @@ proc ffb::power {bits} {
     set to [expr {$from + $ncyc * $T}]
     set m {}
     foreach s {vdut vcl vcu vdl vdu} { lappend m [list i$s avg i(v$s) from=$from to=$to] }
-    set r [ffs::tran 20p $tend $m]
+    set r [ffs::tran 20p $tend 50p $m]
     foreach s {vdut vcl vcu vdl vdu} {
         if {![dict exists $r i$s]} { error "power: no average current of $s" }
         set i($s) [expr {-[dict get $r i$s]}]
@@ -208,15 +208,18 @@ proc ffb::bits {act d0} {
     return $b
 }
 
-# Leakage power in state (D, CLK, Q): Q set by an edge at 5 ns, then CLK and D
-# moved to their final levels; the current is averaged over 130..150 ns.
+# Leakage power in state (D, CLK, Q): Q set by an edge at 5 ns, then CLK and D moved
+# to their final levels.  Stack nodes settle through leakage alone (time constants of
+# microseconds), so the state is held 50 us and the current averaged over the last 5 us
+# (20 us and 200 us agreed to 0.1 pW on we_tgff_1; 150 ns was off by up to 300 pW).
 proc ffb::leakage {d c q} {
     variable vdd
+    set tend 50e-6
     set ch [list [list 5e-9 1]]
     if {!$c} { lappend ch [list 10e-9 0] }
-    ffs::set_pwl vclkin [pwl 0 $ch 150e-9]
-    ffs::set_pwl vdin [pwl $q [list [list 15e-9 $d]] 150e-9]
-    set r [ffs::tran 1n 150n [list [list il avg i(vvdut) from=130n to=150n] [list qend find v(q) at=150n]]]
+    ffs::set_pwl vclkin [pwl 0 $ch $tend]
+    ffs::set_pwl vdin [pwl $q [list [list 15e-9 $d]] $tend]
+    set r [ffs::tran 1n $tend 500n [list [list il avg i(vvdut) from=45u to=50u] [list qend find v(q) at=50u]]]
     if {![dict exists $r il] || ![dict exists $r qend]} { error "leakage: no result for D=$d CLK=$c Q=$q" }
     if {$q ? [dict get $r qend] < 0.9 * $vdd : [dict get $r qend] > 0.1 * $vdd} {
         error "leakage: state D=$d CLK=$c Q=$q not reached (Q=[dict get $r qend])"

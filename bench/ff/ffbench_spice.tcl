@@ -48,7 +48,7 @@ proc ffs::write_deck {dir cell netlist kitlib modeldeck temp vdd} {
     }
     set d "* flip-flop bench: $cell\n"
     append d ".include $modeldeck\n.include $netlist\n.include $kitlib\n"
-    append d ".temp $temp\n.option abstol=1e-15\n"
+    append d ".temp $temp\n.option method=gear abstol=1e-15\n"
     foreach v {vdut vcl vcu vdl vdu vql} { append d "V$v $v 0 $vdd\n" }
     append d "Vclkin clkin 0 pwl(0 0 1 0)\nVdin din 0 pwl(0 0 1 0)\n"
     append d "XBC clkin 0 0 vcl vcl clk sky130_fd_sc_hd__buf_1\n"
@@ -110,11 +110,15 @@ proc ffs::values {names} {
     return $res
 }
 proc ffs::set_pwl {src pts} { cmd "alter @$src\[pwl\] = \[ [join $pts] \]" }
-# Transient to TSTOP with the largest step TMAX, then the measurements MEAS (each
+# Transient to TSTOP (print step TSTEP, largest step TMAX), then the measurements MEAS (each
 # {name spec...}).  Old plots are destroyed first, so a failed meas leaves no value.
-proc ffs::tran {tmax tstop meas} {
+proc ffs::tran {tstep tstop tmax meas} {
     cmd "destroy all"
-    cmd "tran $tmax $tstop 0 $tmax"
+    set out [cmd "tran $tstep $tstop 0 $tmax"]
+    # an aborted transient still leaves a (short) plot: refuse to measure on it
+    if {[string match "*aborted*" $out] || [string match "*too small*" $out]} {
+        error "transient aborted: [lsearch -inline -glob $out {*too small*}]"
+    }
     foreach m $meas { cmd "meas tran [join $m]" }
     return [values [lmap m $meas {lindex $m 0}]]
 }

@@ -14,7 +14,7 @@
 #   tclsh bench/ff/tspc_bench.tcl capture FILE CELL CORNER ?ACTIVITY?
 #   tclsh bench/ff/tspc_bench.tcl hold FILE CELL CORNER
 
-namespace eval ffb {
+namespace eval tspcb {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize $here/../..]
     variable period 20e-9
@@ -34,11 +34,11 @@ namespace eval ffb {
     }
 }
 
-proc ffb::readfile {f} { set h [open $f]; set s [read $h]; close $h; return $s }
-proc ffb::writefile {f s} { set h [open $f w]; puts -nonewline $h $s; close $h }
+proc tspcb::readfile {f} { set h [open $f]; set s [read $h]; close $h; return $s }
+proc tspcb::writefile {f s} { set h [open $f w]; puts -nonewline $h $s; close $h }
 
 # Model deck of a corner: build/models/X.spice, made by tcl/models.tcl if absent.
-proc ffb::modeldeck {model} {
+proc tspcb::modeldeck {model} {
     variable root
     set f $root/build/models/$model.spice
     if {![file exists $f]} { exec tclsh $root/tcl/models.tcl $model $f }
@@ -47,7 +47,7 @@ proc ffb::modeldeck {model} {
 
 # Data pattern: N bits starting at 0 with round(N*activity) toggles at positions
 # picked by a fixed LCG (reproducible; no Tcl rand state involved).
-proc ffb::pattern {n activity {seed 12345}} {
+proc tspcb::pattern {n activity {seed 12345}} {
     set ntog [expr {round($n * $activity)}]
     set pos {}
     set s $seed
@@ -70,7 +70,7 @@ proc ffb::pattern {n activity {seed 12345}} {
 }
 
 # Port list of subcircuit CELL in FILE.
-proc ffb::ports {file cell} {
+proc tspcb::ports {file cell} {
     set text [string map [list "\n+" " "] [readfile $file]]
     foreach line [split $text \n] {
         set w [regexp -all -inline {\S+} $line]
@@ -82,7 +82,7 @@ proc ffb::ports {file cell} {
 }
 
 # Instance line of CELL with pins mapped by name.
-proc ffb::inst {name file cell map} {
+proc tspcb::inst {name file cell map} {
     set nodes {}
     foreach p [ports $file $cell] {
         if {![dict exists $map $p]} { error "$cell pin $p not mapped (have [dict keys $map])" }
@@ -93,7 +93,7 @@ proc ffb::inst {name file cell map} {
 
 # Common deck head: models, supplies, clock and data buffers.
 #   ckpwl / dpwl: PWL points {t v ...} of the ideal sources before the buffers
-proc ffb::head {corner ckpwl dpwl nff} {
+proc tspcb::head {corner ckpwl dpwl nff} {
     variable corners
     set c [dict get $corners $corner]
     set v [dict get $c vdd]
@@ -112,7 +112,7 @@ proc ffb::head {corner ckpwl dpwl nff} {
 }
 
 # Scale a PWL value list by vdd (values are given as 0/1).
-proc ffb::pwl {pts v} {
+proc tspcb::pwl {pts v} {
     set out {}
     foreach {t x} $pts { lappend out [format %.7g $t] [format %.7g [expr {$x * $v}]] }
     return $out
@@ -120,7 +120,7 @@ proc ffb::pwl {pts v} {
 
 # Capture deck.  params: list of dicts {name value ...} (one tran per entry, via
 # alterparam); empty for a fixed netlist.  Returns {deck bits edges}.
-proc ffb::capture_deck {file cell corner activity params {include ""}} {
+proc tspcb::capture_deck {file cell corner activity params {include ""}} {
     variable tstep; variable cload
     variable period; variable t0; variable ncyc; variable nwarm; variable nff; variable corners
     set v [dict get $corners $corner vdd]
@@ -188,7 +188,7 @@ proc ffb::capture_deck {file cell corner activity params {include ""}} {
 }
 
 # Run a deck in a fresh folder; return ngspice's stdout.
-proc ffb::ngspice {deck tag} {
+proc tspcb::ngspice {deck tag} {
     variable work; variable root
     set d $work/$tag
     file mkdir $d
@@ -204,7 +204,7 @@ proc ffb::ngspice {deck tag} {
 }
 
 # Parse a capture run: per point a dict with power (W per flip-flop), delays, errors.
-proc ffb::capture_parse {out bits corner} {
+proc tspcb::capture_parse {out bits corner} {
     variable nff; variable corners; variable nwarm
     set v [dict get $corners $corner vdd]
     set res {}
@@ -255,7 +255,7 @@ proc ffb::capture_parse {out bits corner} {
     return $res
 }
 
-proc ffb::capture {file cell corner activity {params {}} {tag cap}} {
+proc tspcb::capture {file cell corner activity {params {}} {tag cap}} {
     lassign [capture_deck $file $cell $corner $activity $params] deck bits
     set out [ngspice $deck $tag.$corner]
     return [capture_parse $out $bits $corner]
@@ -266,7 +266,7 @@ proc ffb::capture {file cell corner activity {params {}} {tag cap}} {
 # at the end of each 1 us.  nodes: {name expected-in-4-phases} where expected is
 # 1/0 per phase (CLK high after capturing 1, CLK low with D=0, CLK high after
 # capturing 0, CLK low with D=1); "x" skips a node in a phase.
-proc ffb::hold_deck {file cell corner nodes {params {}}} {
+proc tspcb::hold_deck {file cell corner nodes {params {}}} {
     variable corners
     set v [dict get $corners $corner vdd]
     set tr 100e-12
@@ -309,7 +309,7 @@ proc ffb::hold_deck {file cell corner nodes {params {}}} {
     return $s
 }
 
-proc ffb::hold_parse {out corner nodes} {
+proc tspcb::hold_parse {out corner nodes} {
     variable corners
     set v [dict get $corners $corner vdd]
     set res {}
@@ -339,14 +339,14 @@ proc ffb::hold_parse {out corner nodes} {
     return $res
 }
 
-proc ffb::hold {file cell corner nodes {params {}} {tag hold}} {
+proc tspcb::hold {file cell corner nodes {params {}} {tag hold}} {
     set out [ngspice [hold_deck $file $cell $corner $nodes $params] $tag.$corner]
     return [hold_parse $out $corner $nodes]
 }
 
 # Run decks two at a time (the machine is shared).  jobs: {tag deck ...}.
 # Returns a dict tag -> ngspice output.
-proc ffb::run_many {jobs {width 2}} {
+proc tspcb::run_many {jobs {width 2}} {
     variable work
     set pending $jobs
     set running {}
@@ -384,8 +384,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv what file cell corner act
     if {$act eq ""} { set act 0.125 }
     switch -- $what {
-        capture { puts [ffb::capture [file normalize $file] $cell $corner $act] }
-        hold    { puts [ffb::hold [file normalize $file] $cell $corner {X1.m {1 0 0 1}}] }
+        capture { puts [tspcb::capture [file normalize $file] $cell $corner $act] }
+        hold    { puts [tspcb::hold [file normalize $file] $cell $corner {X1.m {1 0 0 1}}] }
         default { puts stderr "usage: tclsh tspc_bench.tcl capture|hold FILE CELL CORNER ?ACTIVITY?"; exit 2 }
     }
 }

@@ -9,7 +9,7 @@
 source [file join [file dirname [info script]] tspc_bench.tcl]
 
 namespace eval ffs {
-    variable out $ffb::root/build/tspcff_sweep
+    variable out $tspcb::root/build/tspcff_sweep
     variable cell we_tspcff_1
     # every device line: name d g s b model width-parameter
     variable cands {
@@ -58,6 +58,12 @@ namespace eval ffs {
             }
         }
     }
+    # Widths the 15-site floorplan of cells/we_tspcff_1.mag can take: n diffusion
+    # sits between 0.235 um above the cell edge (poly end cap) and 0.19 um below
+    # the row of poly contacts, so at most 0.45 um; p at most 0.80 um.
+    variable nparams {wni wck1 wnm wnr wnb wns wacc wbcc wst}
+    variable nmax 0.45
+    variable pmax 0.80
     # sweep points: candidate and parameter changes from its defaults
     variable points {
         R {} R {wpm 0.42 wacc 0.42} C2 {} C2 {wnr 1.0 wacc 0.64} J {}
@@ -66,7 +72,9 @@ namespace eval ffs {
         P {wnr 0.55} P {wnr 0.64} P {wps 0.5} P {wpb 0.55}
         P {wpi 0.55} P {wck1 0.55 wnm 0.55}
         P {wpm 0.55} P {wpm 0.55 wnr 0.55} P {wpm 0.5 wbcc 0.55}
+        P#2 {wnr 0.45} P#2 {wnr 0.45 wpb 0.55} P#2 {wnr 0.45 wpb 0.55 wacc 0.45}
     }
+    # NAME#k: candidate NAME in its own ngspice session k (finished sessions are reused)
 }
 
 # Subcircuit text of a candidate (widths as parameters; model names from the brief).
@@ -100,36 +108,41 @@ proc ffs::main {} {
     variable out; variable cands; variable points; variable cell
     file mkdir $out
     set t0 [exec date +%s]
-    foreach name [dict keys $cands] { ffb::writefile $out/$name.spice [cand_text $name] }
+    foreach name [dict keys $cands] { tspcb::writefile $out/$name.spice [cand_text $name] }
     set holdnodes {X1.m {1 0 0 1} X1.mb {0 1 1 0} q {1 1 0 0} X1.qb {0 0 1 1}}
     # group points per candidate: one ngspice session per candidate and corner
     set groups {}
     set i 0
-    foreach {name ch} $points {
+    foreach {key ch} $points {
+        set name [lindex [split $key #] 0]
         set full [dict merge [dict get $cands $name params] $ch]
-        dict lappend groups $name [list $i $ch $full]
+        dict lappend groups $key [list $i $ch $full]
         incr i
     }
-    set ffb::tstep 100p
+    set tspcb::tstep 100p
     set jobs {}
     set bitsof {}
-    dict for {name pts} $groups {
+    dict for {key pts} $groups {
+        set name [lindex [split $key #] 0]
+        set tag [string map {# _} $key]
         set plist {}
         foreach p $pts { lappend plist [lindex $p 2] }
         foreach corner {tt ss} {
-            lassign [ffb::capture_deck $out/$name.spice $cell $corner 0.125 $plist] deck bits
+            lassign [tspcb::capture_deck $out/$name.spice $cell $corner 0.125 $plist] deck bits
             dict set bitsof $corner $bits
-            lappend jobs cap.$name.$corner $deck
-            lappend jobs hold.$name.$corner [ffb::hold_deck $out/$name.spice $cell $corner $holdnodes $plist]
+            lappend jobs cap.$tag.$corner $deck
+            lappend jobs hold.$tag.$corner [tspcb::hold_deck $out/$name.spice $cell $corner $holdnodes $plist]
         }
     }
-    set outs [ffb::run_many $jobs]
+    set outs [tspcb::run_many $jobs]
     # results per point index
     set rows {}
-    dict for {name pts} $groups {
+    dict for {key pts} $groups {
+        set name [lindex [split $key #] 0]
+        set tag [string map {# _} $key]
         foreach corner {tt ss} {
-            set cr [ffb::capture_parse [dict get $outs cap.$name.$corner] [dict get $bitsof $corner] $corner]
-            set hr [ffb::hold_parse [dict get $outs hold.$name.$corner] $corner $holdnodes]
+            set cr [tspcb::capture_parse [dict get $outs cap.$tag.$corner] [dict get $bitsof $corner] $corner]
+            set hr [tspcb::hold_parse [dict get $outs hold.$tag.$corner] $corner $holdnodes]
             foreach p $pts c $cr h $hr {
                 set idx [lindex $p 0]
                 dict set rows $idx name $name
@@ -141,20 +154,26 @@ proc ffs::main {} {
         }
     }
     # the 24T reference on the same bench
-    set tg $ffb::root/schematics/we_tgff_1.spice
+    set tg $tspcb::root/schematics/we_tgff_1.spice
     set tgnodes {X1.m2 {1 0 0 1} X1.s1 {1 1 0 0} X1.s2 {0 0 1 1} q {1 1 0 0}}
     set jobs {}
     foreach corner {tt ss} {
-        lappend jobs tg.$corner [lindex [ffb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
+        lappend jobs tg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
-    set touts [ffb::run_many $jobs]
+    set touts [tspcb::run_many $jobs]
     foreach corner {tt ss} {
-        dict set tgres $corner [lindex [ffb::capture_parse [dict get $touts tg.$corner] [dict get $bitsof $corner] $corner] 0]
+        dict set tgres $corner [lindex [tspcb::capture_parse [dict get $touts tg.$corner] [dict get $bitsof $corner] $corner] 0]
     }
     # choose
     set best ""
+    variable nparams; variable nmax; variable pmax
     dict for {idx r} $rows {
-        set ok [expr {[dict get $r cap.tt ok] && [dict get $r cap.ss ok] && [dict get $r hold.tt ok] && [dict get $r hold.ss ok] && [dict get $r name] ne "J"}]
+        set fits 1
+        dict for {k v} [dict get $r full] {
+            if {$v > ($k in $nparams ? $nmax : $pmax) + 1e-9} { set fits 0 }
+        }
+        dict set rows $idx fits $fits
+        set ok [expr {$fits && [dict get $r cap.tt ok] && [dict get $r cap.ss ok] && [dict get $r hold.tt ok] && [dict get $r hold.ss ok] && [dict get $r name] ne "J"}]
         dict set rows $idx keep $ok
         set pdp [expr {[dict get $r cap.tt p_total] * [dict get $r cap.tt tcq_avg]}]
         dict set rows $idx pdp $pdp
@@ -162,35 +181,35 @@ proc ffs::main {} {
     }
     if {$best eq ""} { error "no point passes" }
     # the chosen point: every corner, finer step, three activities; the 24T beside it
-    set ffb::tstep 20p
+    set tspcb::tstep 20p
     set bp [dict get $rows $best]
     set bname [dict get $bp name]
     set plist [list [dict get $bp full]]
     set jobs {}
     set fin {tt ss ff sf fs ss100}
     foreach corner $fin {
-        lassign [ffb::capture_deck $out/$bname.spice $cell $corner 0.125 $plist] deck bits
+        lassign [tspcb::capture_deck $out/$bname.spice $cell $corner 0.125 $plist] deck bits
         dict set bitsof $corner $bits
         lappend jobs fcap.$corner $deck
-        lappend jobs fhold.$corner [ffb::hold_deck $out/$bname.spice $cell $corner $holdnodes $plist]
-        lappend jobs ftg.$corner [lindex [ffb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
+        lappend jobs fhold.$corner [tspcb::hold_deck $out/$bname.spice $cell $corner $holdnodes $plist]
+        lappend jobs ftg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
     foreach act {0.0 1.0} {
         foreach corner {tt ss} {
-            lassign [ffb::capture_deck $out/$bname.spice $cell $corner $act $plist] deck bits
+            lassign [tspcb::capture_deck $out/$bname.spice $cell $corner $act $plist] deck bits
             dict set bitsof $corner.$act $bits
             lappend jobs acap.$act.$corner $deck
-            lappend jobs atg.$act.$corner [lindex [ffb::capture_deck $tg we_tgff_1 $corner $act {}] 0]
+            lappend jobs atg.$act.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner $act {}] 0]
         }
     }
     # Q load: 20 fF more on every Q, both flip-flops
-    set ffb::cload 21f
+    set tspcb::cload 21f
     foreach corner {tt ss} {
-        lappend jobs lcap.$corner [lindex [ffb::capture_deck $out/$bname.spice $cell $corner 0.125 $plist] 0]
-        lappend jobs ltg.$corner [lindex [ffb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
+        lappend jobs lcap.$corner [lindex [tspcb::capture_deck $out/$bname.spice $cell $corner 0.125 $plist] 0]
+        lappend jobs ltg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
-    set ffb::cload 1f
-    set fouts [ffb::run_many $jobs]
+    set tspcb::cload 1f
+    set fouts [tspcb::run_many $jobs]
     set t1 [exec date +%s]
 
     # --- report
@@ -215,9 +234,10 @@ proc ffs::main {} {
         if {$ch eq ""} { set ch "defaults" }
         append r "| $idx | [dict get $x name] | $ch | $capt | $caps | [dict get $x hold.tt worst_mv] / [dict get $x hold.ss worst_mv] | "
         append r "[fmt [dict get $ct p_total] 1e6 3] | [fmt [dict get $ct tcq_avg] 1e12 1] | [fmt [dict get $x pdp] 1e15 4] | "
-        append r "[fmt [dict get $cs p_total] 1e6 3] | [fmt [dict get $cs tcq_avg] 1e12 1] | [expr {[dict get $x keep] ? "yes" : "no"}][expr {$idx == $best ? " **chosen**" : ""}] |\n"
+        append r "[fmt [dict get $cs p_total] 1e6 3] | [fmt [dict get $cs tcq_avg] 1e12 1] | [expr {[dict get $x keep] ? "yes" : ([dict get $x fits] ? "no" : "no (too wide for the layout)")}][expr {$idx == $best ? " **chosen**" : ""}] |\n"
     }
-    append r "\nCandidate J is excluded by design (its m floats while CLK=1 when it holds 0), whatever its numbers; its 1 us hold only shows that leakage is slow.\n"
+    append r "\nKept: captures at tt and ss, holds at tt and ss, and fits the floorplan (n <= $nmax um, p <= $pmax um). "
+    append r "Candidate J is excluded by design (its m floats while CLK=1 when it holds 0), whatever its numbers; its 1 us hold only shows that leakage is slow.\n"
     append r "\n## 24T we_tgff_1 on the same bench (sweep step, 12.5%)\n\n"
     foreach corner {tt ss} {
         set t [dict get $tgres $corner]
@@ -232,9 +252,9 @@ proc ffs::main {} {
     append r "| corner | capture | hold worst mV | P uW | P_ff / P_clk uW | tcq rise / fall ps | PDP fJ | 24T capture | 24T P uW | 24T tcq ps | 24T PDP fJ | P ratio |\n"
     append r "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $fin {
-        set c [lindex [ffb::capture_parse [dict get $fouts fcap.$corner] [dict get $bitsof $corner] $corner] 0]
-        set h [lindex [ffb::hold_parse [dict get $fouts fhold.$corner] $corner $holdnodes] 0]
-        set t [lindex [ffb::capture_parse [dict get $fouts ftg.$corner] [dict get $bitsof $corner] $corner] 0]
+        set c [lindex [tspcb::capture_parse [dict get $fouts fcap.$corner] [dict get $bitsof $corner] $corner] 0]
+        set h [lindex [tspcb::hold_parse [dict get $fouts fhold.$corner] $corner $holdnodes] 0]
+        set t [lindex [tspcb::capture_parse [dict get $fouts ftg.$corner] [dict get $bitsof $corner] $corner] 0]
         set lab [expr {$corner eq "ss100" ? "ss 100C 1.6V" : "$corner 25C 1.8V"}]
         append r "| $lab | [expr {[dict get $c ok] ? "ok" : "FAIL ([dict get $c errors])"}] | [dict get $h worst_mv][expr {[dict get $h ok] ? "" : " FAIL"}] | "
         append r "[fmt [dict get $c p_total] 1e6 3] | [fmt [dict get $c p_ff] 1e6 3] / [fmt [dict get $c p_clk] 1e6 3] | "
@@ -246,21 +266,21 @@ proc ffs::main {} {
     append r "\nOther activities (20 ps step):\n\n| activity | corner | capture | P uW | 24T P uW | ratio |\n|---|---|---|---|---|---|\n"
     foreach act {0.0 1.0} {
         foreach corner {tt ss} {
-            set c [lindex [ffb::capture_parse [dict get $fouts acap.$act.$corner] [dict get $bitsof $corner.$act] $corner] 0]
-            set t [lindex [ffb::capture_parse [dict get $fouts atg.$act.$corner] [dict get $bitsof $corner.$act] $corner] 0]
+            set c [lindex [tspcb::capture_parse [dict get $fouts acap.$act.$corner] [dict get $bitsof $corner.$act] $corner] 0]
+            set t [lindex [tspcb::capture_parse [dict get $fouts atg.$act.$corner] [dict get $bitsof $corner.$act] $corner] 0]
             append r "| [expr {int($act * 100)}]% | $corner | [expr {[dict get $c ok] ? "ok" : "FAIL"}] | [fmt [dict get $c p_total] 1e6 3] | [fmt [dict get $t p_total] 1e6 3] | [format %.2f [expr {[dict get $c p_total] / [dict get $t p_total]}]] |\n"
         }
     }
     append r "\nQ loaded with 20 fF more (12.5%, 20 ps step):\n\n| corner | capture | tcq ps | 24T capture | 24T tcq ps |\n|---|---|---|---|---|\n"
     foreach corner {tt ss} {
-        set c [lindex [ffb::capture_parse [dict get $fouts lcap.$corner] [dict get $bitsof $corner] $corner] 0]
-        set t [lindex [ffb::capture_parse [dict get $fouts ltg.$corner] [dict get $bitsof $corner] $corner] 0]
+        set c [lindex [tspcb::capture_parse [dict get $fouts lcap.$corner] [dict get $bitsof $corner] $corner] 0]
+        set t [lindex [tspcb::capture_parse [dict get $fouts ltg.$corner] [dict get $bitsof $corner] $corner] 0]
         append r "| $corner | [expr {[dict get $c ok] ? "ok" : "FAIL"}] | [fmt [dict get $c tcq_avg] 1e12 1] | [expr {[dict get $t ok] ? "ok" : "FAIL"}] | [fmt [dict get $t tcq_avg] 1e12 1] |\n"
     }
     lassign [dict get $fin_res tt] c t
     set goal [expr {[dict get $c p_total] < [dict get $t p_total]}]
     append r "\nPower goal (below the 24T at 12.5%, tt): [expr {$goal ? "met" : "NOT met"}] ([fmt [dict get $c p_total] 1e6 3] uW against [fmt [dict get $t p_total] 1e6 3] uW).\n"
-    ffb::writefile $ffb::root/reports/tspcff_sizing.md $r
+    tspcb::writefile $tspcb::root/reports/tspcff_sizing.md $r
     puts "wrote reports/tspcff_sizing.md; chosen point $best ($bname [dict get $bp ch])"
 }
 

@@ -104,9 +104,9 @@ proc srsim::run {work top mode corner act} {
     }
     append d "X1 [join $ports] ${top}_flat\n"
     set t1 [expr {$len * $period}]
-    # step ceiling 0.25 ns (the 100 ps edges get finer steps from the error control);
+    # step ceiling 1 ns (the 100 ps edges get finer steps from the error control);
     # tstep alone would also be the ceiling and cost 10x the time
-    append d ".control\nset num_threads=2\ntran 0.1n [expr {$tstop + $tleak}]n 0 0.25n\nrusage all\n"
+    append d ".control\nset num_threads=2\ntran 0.1n [expr {$tstop + $tleak}]n 0 1n\nrusage all\n"
     append d "meas tran iavg avg i(Vdd) from=${t1}n to=${tstop}n\n"
     append d "meas tran ileak avg i(Vdd) from=[expr {$tstop + $tleak - 50}]n to=[expr {$tstop + $tleak}]n\n"
     append d "print iavg ileak > $sim/$name.meas\n"
@@ -200,6 +200,8 @@ proc srsim::sample {rows ts col} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "sim.tcl"} {
+    set check [expr {[lindex $argv 0] eq "check"}]
+    if {$check} { set argv [lrange $argv 1 end] }
     lassign $argv mode corner act ff
     if {$ff eq ""} { set ff tspc }
     set bad {}
@@ -208,6 +210,7 @@ if {[info exists argv0] && [file tail $argv0] eq "sim.tcl"} {
     if {$act ni $srsim::acts} { lappend bad "ACT must be one of: [join $srsim::acts {, }] (got '$act')" }
     if {![dict exists $sr::ffs $ff]} { lappend bad "FF must be one of: [join [dict keys $sr::ffs] {, }] (got '$ff')" }
     if {[llength $bad]} { foreach b $bad { puts stderr "sr-sim: $b" }; exit 2 }
+    if {$check} { exit 0 }
     set work $we::root/build/sr/[expr {$ff eq "tspc" ? $mode : "${mode}_$ff"}]
     if {[catch {srsim::run $work [sr::module_name $mode $ff] $mode $corner $act} r]} {
         puts stderr "sr-sim: $r"

@@ -4,6 +4,9 @@
 # allowed values on stderr, exit 2, nothing written.
 source [file join [file dirname [file normalize [info script]]] .. flow.tcl]
 source [file join $blk::here sr gen.tcl]
+# first word "check": validate only; "workdir": print the work folder
+set cmd run
+if {[lindex $argv 0] in {check workdir}} { set cmd [lindex $argv 0]; set argv [lrange $argv 1 end] }
 lassign $argv mode ff
 if {$ff eq ""} { set ff tspc }
 if {$mode ni $sr::modes} {
@@ -15,6 +18,8 @@ if {![dict exists $sr::ffs $ff]} {
     exit 2
 }
 set work $we::root/build/sr/[expr {$ff eq "tspc" ? $mode : "${mode}_$ff"}]
+if {$cmd eq "check"} { exit 0 }
+if {$cmd eq "workdir"} { puts $work; exit 0 }
 if {[catch {
     set cells {}
     set kitcells {}

@@ -423,19 +423,24 @@ proc ch::constraint {cell corner kind dir cs ds load} {
     set vdd [dict get [corner $corner] vdd]
     set rc [expr {$cs / 0.6}]; set rd [expr {$ds / 0.6}]
     set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set LP [expr {$rc + 2 * $rd + 2.5e-9}]
+    set LP [expr {$rc + 2 * $rd + 1.5e-9}]
     set t1 20e-12
     set f1 [expr {$t1 + $S}]
     set t2 [expr {$f1 + $rc + $LP}]
     set c50 [expr {$t2 + $rc / 2}]
-    set tstop [expr {$t2 + $rc + $S + 2.5e-9 + $rd}]
+    if {$kind eq "setup"} {
+        set tstop [expr {$t2 + $rc + $S}]
+    } else {
+        # D leaves the captured value up to rc/2 + 1 ns after the edge: Q must still hold after that
+        set tstop [expr {max($t2 + $rc + $S, $t2 + $rc + 1.0e-9 + $rd + 0.5e-9)}]
+    }
     set ced [list [list $t1 $rc $vdd] [list $f1 $rc 0] [list $t2 $rc $vdd]]
     set early [expr {$f1 + $rc + 0.1e-9}]
     set up [expr {$dir eq "rise"}]
     if {$kind eq "setup"} {
         set lo -1.0e-9; set hi [expr {$LP - 2 * $rd - 0.3e-9}]
     } else {
-        set lo [expr {-1.5e-9 - $rd}]; set hi [expr {$rc / 2 + 2.0e-9}]
+        set lo [expr {-1.0e-9 - $rd}]; set hi [expr {$rc / 2 + 1.0e-9}]
     }
     set run [list ::ch::constraint_run $cell $corner $kind $up $ced $tstop $t2 $c50 $rd $early $vdd $load]
     return [bisect "$cell $kind $dir cs $cs ds $ds" $run $lo $hi]

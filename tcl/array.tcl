@@ -1,0 +1,813 @@
+# we::array ?-cells {CELL ...}? ?-rows R? ?-cols C? ?-magdir DIRS? ?-schdir DIRS? ?-out DIR?
+# An addressable array of DUT sites to build/array/ (default 8x8, default cells: the
+# x1 gates and whichever flip-flops are present, see array_default).
+#
+# Logic (all Weldry cells):
+#   row select   RA2..0 -> we_inv_1 (complements) -> we_nand3_1 per row -> we_inv_2: rsel_R
+#   col select   CA2..0 -> the same -> csel_C;  data DINk -> we_inv_2 -> dinn_k (shared bus)
+#   site R,C     we_nand2_1 (rsel_R, csel_C) -> sn; one we_nor2_1 per DUT input k:
+#                (sn, dinn_k) -> DUT input = sel & DINk, so an unselected DUT sees all 0;
+#                we_nand3_1 (rsel_R, csel_C, DUT out) -> z, low only for the selected DUT
+#   sense        per row a nand2/nor2 tree ORs the z's, a second tree ORs the rows:
+#                SENSE = output of the selected DUT
+# Supplies: decoders and selection logic on VPWR; the DUTs sit in row pairs of their own
+# whose shared rail and n-well are a separate net VPWR_DUT, brought in on met4, so the
+# DUT leakage is read on VPWR_DUT alone.  Row pairs share a VPWR/VPWR_DUT rail and
+# meet the next pair on a VGND rail, so the two supplies never share an n-well.
+#
+# Layout: rows of Weldry cells, kit taps (sky130_fd_sc_hd__tapvpwrvgnd_1) at the row ends
+# and at most every 10 um, kit fill; each DUT sits under its site's logic.  Signals are
+# routed by a lean OpenROAD run (fixed placement, global + detailed route, met1-met3),
+# the DEF read back into Magic over the cells' own layouts; supplies are drawn here:
+# VGND met1 strap on the left, VPWR met2 strap and VPWR_DUT met4 strap on the right.
+# Sign-off: Magic drc(full) on the flattened array, the kit's KLayout deck (feol beol
+# offgrid), netgen LVS against a netlist written here from the array's logical
+# description with the cells expanded from schematics/*.spice.  Outputs go to OUT.tmp
+# and move to OUT only when every check passes (else OUT.failed); argument errors are
+# raised before anything is written.  tcl/array_check.tcl runs the ngspice proofs.
+
+namespace eval we {
+    # default DUT mix: x1 gates, then the flip-flops (used when present)
+    variable array_default {we_nand2_1 we_nor2_1 we_aoi21_1 we_oai21_1 we_aoi22_1 we_oai22_1
+        we_nand3_1 we_nor3_1 we_aoi211_1 we_oai211_1 we_inv_1 we_buf_1 we_tspcff_1 we_tgff_1}
+    variable array_ffs {we_tspcff_1 we_tgff_1}
+    # the decoders are 3-to-8
+    variable array_max 8
+    variable array_logic {we_inv_1 we_inv_2 we_nand2_1 we_nor2_1 we_nand3_1 we_buf_2}
+}
+
+proc we::array_locate {cell magdirs schdirs} {
+    set mag ""; set sch ""
+    foreach d $magdirs { if {[file exists $d/$cell.mag]} { set mag [file normalize $d/$cell.mag]; break } }
+    foreach d $schdirs { if {[file exists $d/$cell.spice]} { set sch [file normalize $d/$cell.spice]; break } }
+    if {$mag eq "" || $sch eq ""} { return {} }
+    return [list $mag $sch]
+}
+
+# Ports of subckt CELL in FILE, in order.
+proc we::array_ports {file cell} {
+    foreach line [split [string map [list "\n+" " "] [readfile $file]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} { return [lrange $w 2 end] }
+    }
+    error "$file has no .subckt $cell"
+}
+
+# ---------------------------------------------------------------- the plan (plain Tcl)
+
+# Validates the arguments; returns the logical description.  Nothing is written.
+proc we::array_plan {args} {
+    variable root
+    variable array_default; variable array_max; variable array_logic
+    set opts [dict create -cells "" -rows 8 -cols 8 -out "" \
+                  -magdir [list $root/cells] -schdir [list $root/schematics]]
+    set keys [dict keys $opts]
+    if {[llength $args] % 2} {
+        set last [lindex $args end]
+        if {$last in $keys} { error "we::array: option $last needs a value" }
+        error "we::array: arguments come as -option value pairs (got '$last' alone); options: [join $keys { }]"
+    }
+    foreach {k v} $args {
+        if {$k ni $keys} { error "we::array: unknown option '$k' (use [join $keys { }])" }
+        dict set opts $k $v
+    }
+    set magdirs [dict get $opts -magdir]
+    set schdirs [dict get $opts -schdir]
+    foreach k {-rows -cols} {
+        set v [dict get $opts $k]
+        if {$v eq ""} { error "we::array: $k needs a value (1..$array_max)" }
+        if {![string is integer -strict $v]} { error "we::array: $k '$v' is not an integer (1..$array_max)" }
+        if {$v < 1 || $v > $array_max} {
+            error "we::array: $k $v is outside 1..$array_max (the [string range $k 1 end-1] decoder is 3-to-8)"
+        }
+    }
+    set nr [dict get $opts -rows]
+    set nc [dict get $opts -cols]
+    set cells [dict get $opts -cells]
+    set defaulted 0
+    set absent {}
+    if {![llength $cells]} {
+        set defaulted 1
+        foreach c $array_default {
+            if {[known $c] && [array_locate $c $magdirs $schdirs] ne ""} { lappend cells $c } else { lappend absent $c }
+        }
+        if {![llength $cells]} { error "we::array: none of the default cells is present ($array_default)" }
+    }
+    set where [dict create]
+    foreach c $cells {
+        if {![known $c]} { error "we::array: unknown cell '$c'; known cells: [cellnames]" }
+        set kind [cellinfo $c kind]
+        if {$kind ni {comb seq}} { error "we::array: '$c' is a $kind cell: a DUT needs inputs (give gates or flip-flops)" }
+        set loc [array_locate $c $magdirs $schdirs]
+        if {$loc eq ""} { error "we::array: cell '$c' is not present (no $c.mag in $magdirs or no $c.spice in $schdirs)" }
+        dict set where $c $loc
+    }
+    foreach c $array_logic {
+        set loc [array_locate $c $magdirs $schdirs]
+        if {$loc eq ""} { error "we::array: the selection logic needs $c, which is not present" }
+        dict set where $c $loc
+    }
+    set k 0
+    foreach c $cells { set k [expr {max($k, [llength [cellinfo $c in]])}] }
+
+    # instances: {name cell pins group ?wantsite?}; groups dec0 dec1 L<r> D<r>
+    set insts {}
+    foreach {pre grp n} [list R dec0 $nr C dec1 $nc] {
+        set lo [string tolower $pre]
+        for {set b 0} {$b < 3} {incr b} {
+            lappend insts [list ${lo}inv$b we_inv_1 [dict create A ${pre}A$b Y ${lo}an_$b] $grp]
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set pins {}
+            foreach b {0 1 2} p {A B C} {
+                dict set pins $p [expr {($i >> $b) & 1 ? "${pre}A$b" : "${lo}an_$b"}]
+            }
+            dict set pins Y ${lo}seln_$i
+            lappend insts [list ${lo}dec$i we_nand3_1 $pins $grp]
+            lappend insts [list ${lo}drv$i we_inv_2 [dict create A ${lo}seln_$i Y ${lo}sel_$i] $grp]
+        }
+    }
+    for {set i 0} {$i < $k} {incr i} {
+        lappend insts [list dinv$i we_inv_2 [dict create A DIN$i Y dinn_$i] dec0]
+    }
+    set sites {}
+    set rowout {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set zs {}
+        for {set c 0} {$c < $nc} {incr c} {
+            set cell [lindex $cells [expr {($r * $nc + $c) % [llength $cells]}]]
+            set ins [cellinfo $cell in]
+            set dpins [dict create [cellinfo $cell out] y_${r}_$c]
+            lappend insts [list s${r}_${c}_sel we_nand2_1 [dict create A rsel_$r B csel_$c Y sn_${r}_$c] L$r $c]
+            set i 0
+            foreach p $ins {
+                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A sn_${r}_$c B dinn_$i Y in_${r}_${c}_$i] L$r $c]
+                dict set dpins $p in_${r}_${c}_$i
+                incr i
+            }
+            lappend insts [list s${r}_${c}_out we_nand3_1 [dict create A rsel_$r B csel_$c C y_${r}_$c Y z_${r}_$c] L$r $c]
+            lappend insts [list dut_${r}_$c $cell $dpins D$r $c]
+            lappend zs z_${r}_$c
+            dict set sites $r,$c [dict create cell $cell inst dut_${r}_$c out y_${r}_$c \
+                pins [lmap p $ins {list $p DIN[lsearch -exact $ins $p]}]]
+        }
+        lassign [array_tree t$r $zs low L$r] net pol tins
+        lappend insts {*}$tins
+        lappend rowout $net
+    }
+    lassign [array_tree tt $rowout $pol dec1] net pol tins
+    lappend insts {*}$tins
+    lappend insts [list sense_drv [expr {$pol eq "low" ? "we_inv_2" : "we_buf_2"}] [dict create A $net Y SENSE] dec1]
+
+    set out [dict get $opts -out]
+    if {$out eq ""} { set out $root/build/array }
+    set ports {}
+    foreach b {0 1 2} { lappend ports RA$b }
+    foreach b {0 1 2} { lappend ports CA$b }
+    for {set i 0} {$i < $k} {incr i} { lappend ports DIN$i }
+    lappend ports SENSE
+    return [dict create rows $nr cols $nc cells $cells defaulted $defaulted absent $absent \
+        ninputs $k top dut_array_${nr}x$nc out [file normalize $out] insts $insts sites $sites \
+        ports $ports where $where magdirs $magdirs schdirs $schdirs]
+}
+
+# OR of NETS (all of polarity POL: low = asserted at 0) as a nand2/nor2 tree in GROUP:
+# a pair of active-low nets through a nand2 is an active-high OR, a pair of active-high
+# nets through a nor2 an active-low OR; an odd net out goes through an inverter so the
+# level keeps one polarity.  Returns {net polarity instances}.
+proc we::array_tree {prefix nets pol group} {
+    set insts {}
+    set lvl 0
+    while {[llength $nets] > 1} {
+        set next {}
+        set j 0
+        foreach {a b} $nets {
+            set y ${prefix}_${lvl}_$j
+            if {$b eq ""} {
+                lappend insts [list ${prefix}_i${lvl}_$j we_inv_1 [dict create A $a Y $y] $group]
+            } else {
+                set g [expr {$pol eq "low" ? "we_nand2_1" : "we_nor2_1"}]
+                lappend insts [list ${prefix}_g${lvl}_$j $g [dict create A $a B $b Y $y] $group]
+            }
+            lappend next $y
+            incr j
+        }
+        set nets $next
+        set pol [expr {$pol eq "low" ? "high" : "low"}]
+        incr lvl
+    }
+    return [list [lindex $nets 0] $pol $insts]
+}
+
+# Rows, bottom up, in mirrored pairs (R0 then MX) that share their middle rail:
+#   pair 0: dec0, dec1 (VPWR); then per two array rows a logic pair L(2k), L(2k+1)
+#   (VPWR) and a DUT pair D(2k), D(2k+1) (VPWR_DUT).  Each row: a tap at both ends and
+# at most tap_every apart, cells in order, DUTs centred under their site's logic,
+# fill to the common width.  Adds rows, place, width, height, pairs, dirs, insts (with
+# taps and fill) to the plan.
+proc we::array_place {plan} {
+    variable tapcell; variable rowh; variable tap_every
+    set dirs {}
+    dict for {c loc} [dict get $plan where] { lappend dirs [file dirname [lindex $loc 0]] }
+    lappend dirs [kitdir]/libs.ref/sky130_fd_sc_hd/mag
+    set dirs [lsort -unique $dirs]
+    dict set plan dirs $dirs
+    set nr [dict get $plan rows]
+    set groups {dec0 dec1}
+    set supplies {VPWR}
+    for {set k 0} {2 * $k < $nr} {incr k} {
+        lappend groups L[expr {2 * $k}] L[expr {2 * $k + 1}] D[expr {2 * $k}] D[expr {2 * $k + 1}]
+        lappend supplies VPWR VPWR_DUT
+    }
+    set bygroup [dict create]
+    foreach g $groups { dict set bygroup $g {} }
+    foreach it [dict get $plan insts] {
+        set g [lindex $it 3]
+        if {[dict exists $bygroup $g]} { dict lappend bygroup $g $it }
+    }
+    # logic and decoder rows packed tight; the centre of each site's logic group
+    set packed [dict create]
+    set centre [dict create]
+    foreach g $groups {
+        if {[string index $g 0] eq "D"} continue
+        set items {}
+        foreach it [dict get $bygroup $g] { lappend items [list {*}[lrange $it 0 2] ""] }
+        set row [array_pack $g $items $dirs]
+        dict set packed $g $row
+        foreach p $row {
+            lassign $p name cell pins x
+            set src [lsearch -inline -index 0 [dict get $bygroup $g] $name]
+            if {[llength $src] > 4} {
+                set c [lindex $src 4]
+                set w [cellwidth $cell $dirs]
+                dict lappend centre $g,$c [expr {$x + $w / 2.0}]
+            }
+        }
+    }
+    foreach g $groups {
+        if {[string index $g 0] ne "D"} continue
+        set r [string range $g 1 end]
+        set items {}
+        foreach it [dict get $bygroup $g] {
+            set c [lindex $it 4]
+            set xs [dict get $centre L$r,$c]
+            set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            lappend items [list {*}[lrange $it 0 2] $mid]
+        }
+        dict set packed $g [array_pack $g $items $dirs]
+    }
+    set tapw [cellwidth $tapcell $dirs]
+    set width 0
+    dict for {g row} $packed {
+        lassign [lindex $row end] name cell pins x
+        set width [expr {max($width, $x + [cellwidth $cell $dirs] + $tapw + 92)}]
+    }
+    set insts {}
+    set place {}
+    set rows {}
+    set i 0
+    foreach g $groups {
+        set row [array_pad $g [dict get $packed $g] $width $dirs]
+        set orient [expr {$i % 2 ? "MX" : "R0"}]
+        foreach p $row {
+            lassign $p name cell pins x
+            dict set place $name [list $x [expr {$i * $rowh}] $orient]
+            lappend insts [list $name $cell $pins]
+        }
+        lappend rows [list $g $orient [lindex $supplies [expr {$i / 2}]]]
+        incr i
+    }
+    dict set plan insts $insts
+    dict set plan place $place
+    dict set plan rowlist $rows
+    dict set plan width $width
+    dict set plan height [expr {[llength $rows] * $rowh}]
+    return $plan
+}
+
+# One row: ITEMS {name cell pins wantx} in order (wantx "" = next free place, else the
+# centre wanted), a tap first and whenever the run since the last tap would pass
+# tap_every, fill in gaps.  Returns {name cell pins x} ... (no closing tap yet).
+proc we::array_pack {g items dirs} {
+    variable tapcell; variable tap_every
+    set site 92
+    set nt 0; set nf 0
+    set out [list [list ${g}_tap[incr nt] $tapcell {} 0]]
+    set x [cellwidth $tapcell $dirs]
+    set run 0
+    foreach it $items {
+        lassign $it name cell pins want
+        set w [cellwidth $cell $dirs]
+        if {$want ne ""} {
+            set target [expr {max($x, $site * round(($want - $w / 2.0) / $site))}]
+            # a tap needed in this gap goes in its middle: a tap right beside a cell can
+            # leave the router no access to a pin near that cell's edge
+            set gap [expr {($target - $x) / $site}]
+            while {$gap > 0} {
+                if {$run + $gap * $site + $w <= $tap_every} {
+                    array_fill out $g nf x $gap
+                    incr run [expr {$gap * $site}]
+                    break
+                }
+                set before [expr {max(0, min(($gap - 1) / 2, ($tap_every - $run) / $site))}]
+                array_fill out $g nf x $before
+                lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
+                incr x [cellwidth $tapcell $dirs]; set run 0
+                incr gap [expr {-$before - 1}]
+            }
+        }
+        if {$run + $w > $tap_every} {
+            lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
+            incr x [cellwidth $tapcell $dirs]; set run 0
+        }
+        lappend out [list $name $cell $pins $x]
+        incr x $w; incr run $w
+    }
+    return $out
+}
+# Fill of N sites at X in kit fill pieces, appended to the caller's OUT; X advances.
+proc we::array_fill {outv g nfv xv n} {
+    upvar $outv out $nfv nf $xv x
+    while {$n > 0} {
+        set f [array_fillpiece $n]
+        lappend out [list ${g}_fill[incr nf] sky130_fd_sc_hd__fill_$f {} $x]
+        incr x [expr {$f * 92}]
+        incr n -$f
+    }
+}
+proc we::array_fillpiece {sites} {
+    foreach s {8 4 2 1} { if {$sites >= $s} { return $s } }
+    return 1
+}
+
+# Fill ROW up to WIDTH (taps kept within tap_every) and close it with a tap.
+proc we::array_pad {g row width dirs} {
+    variable tapcell; variable tap_every
+    set site 92
+    set tapw [cellwidth $tapcell $dirs]
+    lassign [lindex $row end] name cell pins x
+    set x [expr {$x + [cellwidth $cell $dirs]}]
+    # run since the last tap
+    set run 0
+    foreach p $row {
+        lassign $p n c - px
+        if {$c eq $tapcell} { set run [expr {$x - $px - $tapw}] }
+    }
+    set nf 1000; set nt 1000
+    # a site of fill after the last cell, so no tap abuts it (see array_pack)
+    if {![string match *fill* $cell] && $cell ne $tapcell && $x < $width - $tapw} {
+        array_fill row $g nf x 1
+        incr run $site
+    }
+    while {$x < $width - $tapw} {
+        set f [array_fillpiece [expr {($width - $tapw - $x) / $site}]]
+        set fw [expr {$f * $site}]
+        if {$run + $fw > $tap_every && $width - $tapw - $x >= $tapw + $site} {
+            lappend row [list ${g}_tap[incr nt] $tapcell {} $x]
+            incr x $tapw; set run 0
+            continue
+        }
+        lappend row [list ${g}_fill[incr nf] sky130_fd_sc_hd__fill_$f {} $x]
+        incr x $fw; incr run $fw
+    }
+    lappend row [list ${g}_tapend $tapcell {} $x]
+    return $row
+}
+
+# Structural Verilog for OpenROAD (signal pins only; rails by abutment and straps).
+proc we::array_verilog {plan file} {
+    set top [dict get $plan top]
+    set ports [dict get $plan ports]
+    set wires {}
+    set body ""
+    foreach it [dict get $plan insts] {
+        lassign $it name cell pins
+        set conns {}
+        dict for {p net} $pins {
+            lappend conns ".$p\($net\)"
+            if {$net ni $ports} { dict set wires $net 1 }
+        }
+        append body "  $cell $name ([join $conns {, }]);\n"
+    }
+    set s "// DUT array [dict get $plan rows]x[dict get $plan cols]: written by we::array\nmodule $top ([join $ports {, }]);\n"
+    foreach p $ports { append s "  [expr {$p eq "SENSE" ? "output" : "input"}] $p;\n" }
+    foreach w [lsort -dictionary [dict keys $wires]] { append s "  wire $w;\n" }
+    append s $body "endmodule\n"
+    writefile $file $s
+}
+
+# The LVS reference: the array's instances over the cells' hand-written schematics
+# (the layout plays no part in it).  DUT rails go to VPWR_DUT, the rest to VPWR.
+proc we::array_schematic {plan file} {
+    set top [dict get $plan top]
+    set s "* DUT array [dict get $plan rows]x[dict get $plan cols]: LVS reference written by we::array\n"
+    append s "* from the array's logical description and schematics/*.spice, not from the layout\n"
+    set used {}
+    set body ""
+    foreach it [dict get $plan insts] {
+        lassign $it name cell pins
+        if {![dict exists [dict get $plan where] $cell]} continue
+        set sch [lindex [dict get $plan where $cell] 1]
+        dict set used $cell $sch
+        set vp [expr {[string match dut_* $name] ? "VPWR_DUT" : "VPWR"}]
+        set rails [dict create VPWR $vp VPB $vp VGND VGND VNB VGND]
+        set nets {}
+        foreach p [array_ports $sch $cell] {
+            if {[dict exists $pins $p]} { lappend nets [dict get $pins $p] } \
+            elseif {[dict exists $rails $p]} { lappend nets [dict get $rails $p] } \
+            else { error "$cell: schematic port $p has no connection in the array" }
+        }
+        append body "X$name [join $nets] $cell\n"
+    }
+    dict for {cell sch} $used { append s "\n" [string trimright [readfile $sch]] "\n" }
+    append s "\n.subckt $top [join [dict get $plan ports]] VPWR VPWR_DUT VGND\n" $body ".ends\n"
+    writefile $file $s
+}
+
+# OpenROAD: the cells at their fixed places, IO pins on the top and bottom edges
+# (the supply straps take the sides), global and detailed route on met1-met3, DEF.
+proc we::array_route {plan tmp lefs} {
+    set kit [kitdir]/libs.ref/sky130_fd_sc_hd
+    set um 0.005
+    set s "# written by we::array: route a fixed placement\n"
+    append s "set_thread_count 2\n"
+    append s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\n"
+    foreach l $lefs { append s "read_lef $l\n" }
+    append s "read_verilog $tmp/array.v\nlink_design [dict get $plan top]\n"
+    set w [expr {[dict get $plan width] * $um}]
+    set h [expr {[dict get $plan height] * $um}]
+    append s "initialize_floorplan -die_area {0 0 $w $h} -core_area {0 0 $w $h} -site unithd\n"
+    # the hd platform's routing tracks
+    append s "make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34\n"
+    append s "make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34\n"
+    append s "make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46\n"
+    append s "make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68\n"
+    append s "make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92\n"
+    append s "make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40\n"
+    dict for {inst p} [dict get $plan place] {
+        lassign $p x y o
+        append s "place_inst -name $inst -location {[expr {$x * $um}] [expr {$y * $um}]} -orientation $o -status FIRM\n"
+    }
+    append s "place_pins -hor_layers met3 -ver_layers met2 -exclude left:* -exclude right:*\n"
+    append s "set_routing_layers -signal met1-met3\n"
+    append s "global_route\n"
+    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 0\n"
+    append s "write_def $tmp/array.def\n"
+    writefile $tmp/route.tcl $s
+    file delete -force $tmp/array.def
+    catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl}
+    if {![file exists $tmp/array.def]} {
+        # no access point to a pin at this offset from the tracks: report the instances
+        set stuck [regexp -all -inline {No access point for \S+/(\S+) \((\S+)\)} [readfile $tmp/route.log]]
+        set cps {}
+        foreach {- p c} $stuck { lappend cps [list $c $p] }
+        # no joint pattern for a cell's pins: every input of the cell
+        foreach {- c} [regexp -all -inline {No valid pattern for unique instance \S+, master is (\S+)\.} [readfile $tmp/route.log]] {
+            foreach p [cellinfo $c in] { lappend cps [list $c $p] }
+        }
+        if {[llength $cps]} { return [list noaccess [lsort -unique $cps]] }
+        error "OpenROAD wrote no DEF; see $tmp/route.log"
+    }
+    set nv 0
+    if {[file exists $tmp/route_drc.rpt]} {
+        set nv [regexp -all -line {^\s*violation type} [readfile $tmp/route_drc.rpt]]
+    }
+    return [list routed $nv]
+}
+
+# The li1 rectangles of PIN in a Magic-written LEF (um): {x0 y0 x1 y1} ...
+proc we::array_lef_pin {lef pin} {
+    set in 0; set layer ""; set rects {}
+    foreach line [split [readfile $lef] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq "PIN"} { set in [expr {[lindex $w 1] eq $pin}]; continue }
+        if {!$in} continue
+        if {[lindex $w 0] eq "END" && [lindex $w 1] eq $pin} break
+        if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
+        if {[lindex $w 0] eq "RECT" && $layer eq "li1"} { lappend rects [lrange $w 1 4] }
+    }
+    if {![llength $rects]} { error "$lef: pin $pin has no li1 shape" }
+    return $rects
+}
+# An access pad for PIN, in cell coordinates (um): the mcon inside the largest li1
+# rectangle, on the met2 half-track grid (0.23) in x and a met1 track (0.17 + 0.34k) in
+# y where the rectangle allows, else centred; met1 0.29 x 0.34 around it (met1 area).
+# Returns {mcon {x0 y0 x1 y1} met1 {x0 y0 x1 y1}}.
+proc we::array_pad_box {lef pin} {
+    set best {}; set ba -1
+    foreach r [array_lef_pin $lef $pin] {
+        lassign $r x0 y0 x1 y1
+        set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {$a > $ba} { set ba $a; set best $r }
+    }
+    lassign $best x0 y0 x1 y1
+    if {$x1 - $x0 < 0.169 || $y1 - $y0 < 0.169} { error "$lef: pin $pin is narrower than an mcon" }
+    set cx [array_snap_in [expr {$x0 + 0.085}] [expr {$x1 - 0.085}] 0.0 0.23]
+    set cy [array_snap_in [expr {$y0 + 0.085}] [expr {$y1 - 0.085}] 0.17 0.34]
+    return [dict create mcon [list [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]] \
+                        met1 [list [expr {$cx - 0.145}] [expr {$cy - 0.17}] [expr {$cx + 0.145}] [expr {$cy + 0.17}]]]
+}
+# A point of OFF + k * PITCH within LO..HI (um, to 0.005), else the middle.
+proc we::array_snap_in {lo hi off pitch} {
+    set k [expr {ceil(($lo - $off) / $pitch - 1e-9)}]
+    set v [expr {$off + $k * $pitch}]
+    if {$v <= $hi + 1e-9} { return [expr {round($v / 0.005) * 0.005}] }
+    return [expr {round(($lo + $hi) / 2.0 / 0.005) * 0.005}]
+}
+proc we::array_pad_list {pads} {
+    set l {}
+    dict for {c ps} $pads { foreach p [dict keys $ps] { lappend l $c/$p } }
+    return [expr {[llength $l] ? [join $l ,] : "none"}]
+}
+# The abstracts the router reads: the cells' LEFs, a padded pin's met1 pad added to its port.
+proc we::array_route_lefs {tmp lefs pads} {
+    if {![dict size $pads]} { return $lefs }
+    file mkdir $tmp/lef_route
+    set out {}
+    foreach l $lefs {
+        set c [file rootname [file tail $l]]
+        if {![dict exists $pads $c]} { lappend out $l; continue }
+        set txt ""
+        set pin ""
+        foreach line [split [string trimright [readfile $l]] \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[lindex $w 0] eq "PIN"} { set pin [lindex $w 1] }
+            if {[lindex $w 0] eq "END" && [llength $w] == 1 && $pin ne "" && [dict exists $pads $c $pin]} {
+                # end of a PORT of a padded pin: the pad first
+                lassign [dict get $pads $c $pin met1] x0 y0 x1 y1
+                append txt "      LAYER met1 ;\n        RECT $x0 $y0 $x1 $y1 ;\n"
+            }
+            if {[lindex $w 0] eq "END" && [lindex $w 1] eq $pin} { set pin "" }
+            append txt $line \n
+        }
+        writefile $tmp/lef_route/$c.lef $txt
+        lappend out $tmp/lef_route/$c.lef
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- Magic side
+
+# The access pads over every instance of a padded cell (top-level mcon + met1).
+proc we::array_pads {plan pads} {
+    variable rowh
+    if {![dict size $pads]} return
+    foreach it [dict get $plan insts] {
+        lassign $it name cell
+        if {![dict exists $pads $cell]} continue
+        lassign [dict get $plan place $name] x y o
+        dict for {p pad} [dict get $pads $cell] {
+            foreach {layer key} {metal1 met1 viali mcon} {
+                lassign [dict get $pad $key] x0 y0 x1 y1
+                set bx0 [expr {$x + round($x0 / 0.005)}]; set bx1 [expr {$x + round($x1 / 0.005)}]
+                if {$o eq "MX"} {
+                    set by0 [expr {$y + $rowh - round($y1 / 0.005)}]; set by1 [expr {$y + $rowh - round($y0 / 0.005)}]
+                } else {
+                    set by0 [expr {$y + round($y0 / 0.005)}]; set by1 [expr {$y + round($y1 / 0.005)}]
+                }
+                box $bx0 $by0 $bx1 $by1
+                paint $layer
+            }
+        }
+    }
+}
+
+proc we::array {args} {
+    require_env
+    set plan [array_plan {*}$args]
+    require_tools openroad klayout netgen
+    set out [dict get $plan out]
+    set tmp $out.tmp
+    file delete -force $tmp $out.failed
+    file mkdir $tmp
+    set here [pwd]
+    if {[catch {array_build $plan $tmp} rep opts]} {
+        cd $here
+        file delete -force $out
+        file rename $tmp $out.failed
+        return -options $opts "$rep (partial outputs in $out.failed)"
+    }
+    cd $here
+    file delete -force $out
+    if {[dict get $rep result] eq "PASS"} {
+        file rename $tmp $out
+        return $rep
+    }
+    file rename $tmp $out.failed
+    error "array [dict get $plan rows]x[dict get $plan cols] failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
+}
+
+# Supply straps outside the rows.  Rail k sits at y = k * rowh: even k VGND, odd k the
+# middle rail of pair (k-1)/2 (VPWR or VPWR_DUT).  VGND: met1 strap on the left.
+# VPWR: met1 stubs right to a met2 strap (via1).  VPWR_DUT: longer met1 stubs under
+# that strap, via1 -> met2 -> via2 -> met3 -> via3 to a met4 strap, its pin.
+proc we::array_straps {plan} {
+    variable rowh
+    set w [dict get $plan width]
+    set rows [dict get $plan rowlist]
+    set h [expr {[llength $rows] * $rowh}]
+    box -200 -48 -104 [expr {$h + 48}]
+    paint metal1
+    box -200 -48 -104 48
+    label VGND FreeSans 100 0 0 0 c metal1
+    port make
+    set vp {}; set vd {}
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set y [expr {$k * $rowh}]
+        if {$k % 2 == 0} {
+            box -200 [expr {$y - 48}] 0 [expr {$y + 48}]
+            paint metal1
+            continue
+        }
+        set sup [lindex $rows [expr {$k - 1}] 2]
+        if {$sup eq "VPWR"} {
+            box $w [expr {$y - 48}] [expr {$w + 204}] [expr {$y + 48}]
+            paint metal1
+            box [expr {$w + 114}] [expr {$y - 40}] [expr {$w + 194}] [expr {$y + 40}]
+            paint via1
+            lappend vp $y
+        } else {
+            box $w [expr {$y - 48}] [expr {$w + 380}] [expr {$y + 48}]
+            paint metal1
+            box [expr {$w + 300}] [expr {$y - 40}] [expr {$w + 480}] [expr {$y + 40}]
+            paint metal2
+            box [expr {$w + 300}] [expr {$y - 40}] [expr {$w + 380}] [expr {$y + 40}]
+            paint via1
+            box [expr {$w + 400}] [expr {$y - 40}] [expr {$w + 580}] [expr {$y + 40}]
+            paint metal3
+            box [expr {$w + 400}] [expr {$y - 40}] [expr {$w + 480}] [expr {$y + 40}]
+            paint via2
+            lappend vd $y
+        }
+    }
+    # VPWR met2 strap
+    set y0 [tcl::mathfunc::min {*}$vp]; set y1 [tcl::mathfunc::max {*}$vp]
+    box [expr {$w + 104}] [expr {$y0 - 48}] [expr {$w + 204}] [expr {$y1 + 48}]
+    paint metal2
+    foreach y $vp {
+        box [expr {$w + 114}] [expr {$y - 40}] [expr {$w + 194}] [expr {$y + 40}]
+        paint via1
+    }
+    box [expr {$w + 104}] [expr {$y0 - 40}] [expr {$w + 204}] [expr {$y0 + 40}]
+    label VPWR FreeSans 100 0 0 0 c metal2
+    port make
+    # VPWR_DUT met4 strap
+    set y0 [tcl::mathfunc::min {*}$vd]; set y1 [tcl::mathfunc::max {*}$vd]
+    box [expr {$w + 500}] [expr {$y0 - 48}] [expr {$w + 660}] [expr {$y1 + 48}]
+    paint metal4
+    foreach y $vd {
+        box [expr {$w + 500}] [expr {$y - 40}] [expr {$w + 580}] [expr {$y + 40}]
+        paint via3
+    }
+    box [expr {$w + 500}] [expr {$y0 - 40}] [expr {$w + 660}] [expr {$y0 + 40}]
+    label VPWR_DUT FreeSans 100 0 0 0 c metal4
+    port make
+    foreach {p u} {VPWR power VPWR_DUT power VGND ground} {
+        port $p use $u
+        port $p class bidirectional
+    }
+}
+
+proc we::array_build {plan tmp} {
+    variable root
+    variable rowh
+    set t0 [time_ms]
+    set kit [kitdir]
+    set plan0 $plan
+    set plan [array_place $plan0]
+    set top [dict get $plan top]
+    path search [join [dict get $plan dirs] " "]
+    snap internal
+
+    # abstracts of the very layouts placed: LEF from Magic
+    file mkdir $tmp/lef
+    set lefs {}
+    dict for {c loc} [dict get $plan where] {
+        load $c
+        lef write $tmp/lef/$c.lef -toplayer
+        lappend lefs $tmp/lef/$c.lef
+    }
+    set tr [time_ms]
+    # Some hand-drawn pins (a 0.17 um li1 patch off the 0.23 um grid) give the router
+    # no access point at any placement: such a pin gets an access pad (mcon + met1,
+    # drawn here over every instance, see array_pads) that the router's abstract
+    # lists as part of the pin, and the route is run again.
+    set pads {}
+    for {set try 1} {1} {incr try} {
+        array_verilog $plan $tmp/array.v
+        set rlefs [array_route_lefs $tmp $lefs $pads]
+        lassign [array_route $plan $tmp $rlefs] status v
+        if {$status eq "routed"} { set route_viol $v; break }
+        set new 0
+        foreach cp $v {
+            lassign $cp c p
+            if {![dict exists $pads $c $p]} { dict set pads $c $p [array_pad_box $tmp/lef/$c.lef $p]; incr new }
+        }
+        if {!$new || $try >= 6} { error "router found no pin access for [join $v {, }] after $try tries; see $tmp/route.log" }
+    }
+    set route_tries $try
+    array_schematic $plan $tmp/$top.schematic.spice
+    set route_ms [expr {[time_ms] - $tr}]
+
+    # DEF into Magic over the cells' own layouts
+    lef read $kit/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    foreach it [dict get $plan insts] { load [lindex $it 1] }
+    if {[lsearch -exact [cellname list allcells] $top] >= 0} { cellname delete $top }
+    load $top
+    def read $tmp/array.def -labels
+    array_straps $plan
+    array_pads $plan $pads
+    set w [dict get $plan width]
+    set h [dict get $plan height]
+    property FIXED_BBOX "0 0 $w $h"
+    select top cell
+    cd $tmp
+    save $top
+    gds write $tmp/$top.gds
+
+    # extraction with parasitics, hierarchical, in the build folder
+    set te [time_ms]
+    file mkdir $tmp/pex $tmp/lvs
+    cd $tmp/pex
+    load $top
+    select top cell
+    extract path $tmp/pex
+    extract all
+    extract do resistance
+    extract all
+    set extract_warnings [feedback count]
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    set pex_ms [expr {[time_ms] - $te}]
+    # Magic drc(full) on the flattened array
+    set td [time_ms]
+    lassign [magic_drc_count $top] drc_magic why_magic
+    set drc_ms [expr {[time_ms] - $td}]
+    # LVS extraction of the array flattened without the cells' labels (every DUT's
+    # rail is labelled VPWR inside the cell; the net is VPWR_DUT)
+    load $top
+    flatten -nolabels ${top}_lvs
+    load ${top}_lvs
+    select top cell
+    cd $tmp/lvs
+    extract path $tmp/lvs
+    extract no all
+    extract all
+    ext2spice lvs
+    ext2spice extresist off
+    ext2spice -p $tmp/lvs -o $tmp/$top.spice
+    extract do all
+    extract no resistance
+    # the kit's KLayout deck
+    set tk [time_ms]
+    set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
+    run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/$top.gds -rd top_cell=$top \
+        -rd report=$tmp/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
+    run $tmp/rdb_count.log klayout -b -r $root/klayout/rdb_count.py -rd rdb=$tmp/klayout_drc.lyrdb
+    set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
+    set kl_ms [expr {[time_ms] - $tk}]
+    # LVS against the generator's netlist
+    cd $tmp
+    run $tmp/netgen.log netgen -batch lvs "$tmp/$top.spice ${top}_lvs" "$tmp/$top.schematic.spice $top" \
+        $kit/libs.tech/netgen/sky130A_setup.tcl $tmp/lvs.report -json
+    set lvs [lvs_verdict $tmp/lvs.json $tmp/lvs.report ${top}_lvs]
+    run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$top.gds -rd cell=$top -rd out=$tmp/$top.png
+
+    # the plan for the simulation proofs (tcl/array_check.tcl)
+    set keep {}
+    foreach k {rows cols cells ninputs top sites ports width height rowlist} { dict set keep $k [dict get $plan $k] }
+    writefile $tmp/plan.tcl $keep\n
+
+    set ndut 0; set ncell 0; set ntap 0; set nfill 0
+    foreach it [dict get $plan insts] {
+        set c [lindex $it 1]
+        if {[string match dut_* [lindex $it 0]]} { incr ndut } \
+        elseif {[string match *tapvpwrvgnd* $c]} { incr ntap } \
+        elseif {[string match *fill* $c]} { incr nfill } \
+        else { incr ncell }
+    }
+    set failed {}
+    if {$route_viol != 0} { lappend failed "route_violations $route_viol" }
+    if {$drc_magic != 0} { lappend failed "drc_magic $drc_magic" }
+    if {$drc_kl != 0} { lappend failed "drc_klayout $drc_kl" }
+    if {![dict get $lvs ok]} { lappend failed "lvs: [join [dict get $lvs why] {; }]" }
+    set rep [dict create array $top rows_x_cols "[dict get $plan rows]x[dict get $plan cols]" \
+        cells [join [dict get $plan cells] ,] \
+        default_absent [expr {[llength [dict get $plan absent]] ? [join [dict get $plan absent] ,] : "none"}] \
+        dut_inputs [dict get $plan ninputs] duts $ndut logic_cells $ncell taps $ntap fills $nfill \
+        layout_rows [llength [dict get $plan rowlist]] \
+        width_um [format %.2f [expr {$w * 0.005}]] height_um [format %.2f [expr {$h * 0.005}]] \
+        route_tries $route_tries access_pads [array_pad_list $pads] route_violations $route_viol extract_warnings $extract_warnings \
+        drc_magic $drc_magic drc_klayout $drc_kl lvs [expr {[dict get $lvs ok] ? "match" : "mismatch"}] \
+        route_ms $route_ms pex_ms $pex_ms drc_magic_ms $drc_ms drc_klayout_ms $kl_ms \
+        build_ms [expr {[time_ms] - $t0}] result [expr {[llength $failed] ? "FAIL" : "PASS"}] failed $failed]
+    set txt ""
+    dict for {k v} $rep { if {$k ne "failed"} { append txt "$k $v\n" } }
+    foreach f $failed { append txt "failed $f\n" }
+    foreach k $why_magic { append txt "why_magic $k\n" }
+    foreach k [dict get $lvs why] { append txt "why_lvs $k\n" }
+    writefile $tmp/report.txt $txt
+    return $rep
+}

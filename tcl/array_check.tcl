@@ -1,0 +1,385 @@
+# The proofs of an array built by we::array (tclsh), on DIR/TOP.pex.spice (extracted
+# with parasitics):
+#   tclsh tcl/array_check.tcl walk DIR        ngspice transient at tt that walks several
+#       addresses: at each, the selected DUT is driven through input vectors (a gate: to
+#       output 1, 0, 1; a flip-flop: clocks a 1 then a 0 in); after every step SENSE and
+#       the selected DUT's output must be the cell's function and every other DUT's
+#       output unchanged from the start.  -> DIR/walk.txt; exit 1 on any failure.
+#   tclsh tcl/array_check.tcl leak DIR LEAKFILE   DC operating points at tt (gmin and
+#       abstol 1e-18, as make leak) of the selected DUT in every input state, the
+#       current read on VPWR_DUT.  The array must hold one cell type: with all N DUTs at
+#       rest I0 = N x L(0), so one DUT in state X reads R(X) = I(X) - (N-1)/N x I0.
+#       Compared with I_VPWR + I_VPB of LEAKFILE (make leak's build/leak/CELL.txt, tt)
+#       within 10%.  -> DIR/leak.txt; exit 1 when any state is outside.
+#   tclsh tcl/array_check.tcl report OUT.md WALKDIR LEAKDIR SECONDS   the report.
+set here [file dirname [file normalize [info script]]]
+namespace eval we { variable root [file dirname $here] }
+source $here/cells.tcl
+source $here/util.tcl
+set TOL 0.10
+set VDD 1.8
+
+proc die {msg {code 2}} { puts stderr "array_check: $msg"; exit $code }
+
+proc load_dir {dir} {
+    if {![file exists $dir/plan.tcl]} { die "no $dir/plan.tcl (run: make array)" }
+    set plan [we::readfile $dir/plan.tcl]
+    set top [dict get $plan top]
+    set pex $dir/$top.pex.spice
+    if {![file exists $pex]} { die "no $pex" }
+    set mdeck $we::root/build/models/tt.spice
+    if {![file exists $mdeck]} { die "no $mdeck (run: make models)" }
+    return [list $plan $pex $mdeck]
+}
+
+# Ports of the top subckt in order.
+proc top_ports {pex top} {
+    foreach line [split [string map [list "\n+" " "] [we::readfile $pex]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $top} { return [lrange $w 2 end] }
+    }
+    die "$pex has no .subckt $top"
+}
+
+# The cell's output for input values VALS (dict pin -> 0/1), from its Verilog function.
+proc cellfunc {cell vals} {
+    set e [we::cellinfo $cell func]
+    dict for {p v} $vals { set e [regsub -all "\\m$p\\M" $e $v] }
+    set e [string map {~ !} $e]
+    return [expr "($e) ? 1 : 0"]
+}
+
+# Deck header: models, the array, supplies; the address and data pins as PWL sources.
+proc deck_head {plan pex mdeck title} {
+    set top [dict get $plan top]
+    set d "* $title\n.include $mdeck\n.include $pex\n.temp 25\n.option method=gear\n"
+    append d "Vvpwr vpwr 0 $::VDD\nVvdut vpwr_dut 0 $::VDD\nVvgnd vgnd 0 0\n"
+    set nodes {}
+    foreach p [top_ports $pex $top] { lappend nodes [string tolower $p] }
+    append d "Xa [join $nodes] $top\n"
+    return $d
+}
+
+# Address a site: the RA/CA values.
+proc addr_vals {r c} {
+    set v {}
+    foreach b {0 1 2} { dict set v RA$b [expr {($r >> $b) & 1}]; dict set v CA$b [expr {($c >> $b) & 1}] }
+    return $v
+}
+
+# Walk addresses: corners, two inside, and the first site of each flip-flop type.
+proc walk_sites {plan} {
+    set nr [dict get $plan rows]; set nc [dict get $plan cols]
+    set s [list [list 0 0] [list [expr {$nr - 1}] [expr {$nc - 1}]] \
+               [list [expr {$nr / 2}] [expr {(3 * $nc) / 4}]] [list [expr {(3 * $nr) / 4}] [expr {$nc / 4}]]]
+    set seen {}
+    dict for {rc site} [dict get $plan sites] {
+        set cell [dict get $site cell]
+        if {[we::cellinfo $cell kind] eq "seq" && ![dict exists $seen $cell]} {
+            dict set seen $cell 1
+            lappend s [split $rc ,]
+        }
+    }
+    set out {}
+    foreach x $s { if {$x ni $out} { lappend out $x } }
+    return $out
+}
+
+# The steps at one site: {DIN values, expected output or "" when not defined}.
+proc site_steps {cell k} {
+    set ins [we::cellinfo $cell in]
+    set zero {}
+    for {set i 0} {$i < $k} {incr i} { dict set zero DIN$i 0 }
+    if {[we::cellinfo $cell kind] eq "seq"} {
+        # D = the first input, CLK = the second (the array's DIN order)
+        set d DIN[lsearch -exact $ins D]; set ck DIN[lsearch -exact $ins CLK]
+        set s {}
+        lappend s [list [dict replace $zero $d 1] ""]
+        lappend s [list [dict replace $zero $d 1 $ck 1] 1]
+        lappend s [list [dict replace $zero $d 1] 1]
+        lappend s [list $zero 1]
+        lappend s [list [dict replace $zero $ck 1] 0]
+        lappend s [list $zero 0]
+        return $s
+    }
+    set hi ""; set lo ""
+    foreach st [states $ins] {
+        set o [cellfunc $cell $st]
+        if {$o && $hi eq ""} { set hi $st }
+        if {!$o && $lo eq ""} { set lo $st }
+    }
+    set s {}
+    foreach st [list $hi $lo $hi] {
+        set v $zero
+        set i 0
+        foreach p $ins { dict set v DIN$i [dict get $st $p]; incr i }
+        lappend s [list $v [cellfunc $cell $st]]
+    }
+    lappend s [list $zero [cellfunc $cell [dict create {*}[concat {*}[lmap p $ins {list $p 0}]]]]]
+    return $s
+}
+proc states {pins} {
+    set n [llength $pins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set d {}
+        for {set i 0} {$i < $n} {incr i} { dict set d [lindex $pins $i] [expr {($k >> ($n - 1 - $i)) & 1}] }
+        lappend out $d
+    }
+    return $out
+}
+proc whenstr {vals} {
+    set w {}
+    dict for {p v} $vals { lappend w [expr {$v ? $p : "!$p"}] }
+    return [join $w &]
+}
+
+proc run_ngspice {dir deck log} {
+    file copy -force $we::root/build/models/spinit $dir/.spiceinit
+    set here [pwd]
+    cd $dir
+    set t0 [clock milliseconds]
+    set st [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    return [expr {[clock milliseconds] - $t0}]
+}
+
+# ------------------------------------------------------------------ walk
+proc walk {dir} {
+    lassign [load_dir $dir] plan pex mdeck
+    set k [dict get $plan ninputs]
+    set sites [dict get $plan sites]
+    set T 10e-9; set edge 0.2e-9
+    # the schedule: per address, one step with DIN 0 (address settles), then its steps
+    set sched {}
+    foreach rc [walk_sites $plan] {
+        lassign $rc r c
+        set cell [dict get $sites $r,$c cell]
+        set a [addr_vals $r $c]
+        set zero {}
+        for {set i 0} {$i < $k} {incr i} { dict set zero DIN$i 0 }
+        lappend sched [list $r $c $cell [dict merge $a $zero] "" addr]
+        foreach st [site_steps $cell $k] {
+            lassign $st v exp
+            lappend sched [list $r $c $cell [dict merge $a $v] $exp step]
+        }
+    }
+    set n [llength $sched]
+    set tstop [expr {$n * $T}]
+    set d [deck_head $plan $pex $mdeck "array address walk: [llength [walk_sites $plan]] sites"]
+    set pins [concat {RA0 RA1 RA2 CA0 CA1 CA2} [lmap i [lseq_n $k] {string cat DIN $i}]]
+    foreach p $pins {
+        set pw "0 0"
+        set prev 0
+        set i 0
+        foreach s $sched {
+            set v [dict get [lindex $s 3] $p]
+            set t [expr {$i * $T}]
+            if {$v != $prev} {
+                append pw " [format %.4g $t] [expr {$prev * $::VDD}] [format %.4g [expr {$t + $edge}]] [expr {$v * $::VDD}]"
+                set prev $v
+            }
+            incr i
+        }
+        append d "V[string tolower $p] [string tolower $p] 0 pwl($pw)\n"
+    }
+    set probes [list v(sense)]
+    dict for {rc site} $sites { lappend probes "v(xa.[dict get $site out])" }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
+    append d "tran 20p [format %.4g $tstop] uic\n"
+    # sample at the end of every step
+    set i 0
+    set mt {}
+    foreach s $sched { lappend mt [expr {($i + 1) * $T - 0.5e-9}]; incr i }
+    append d "wrdata $dir/walk.data [join $probes]\nquit\n.endc\n.end\n"
+    we::writefile $dir/walk.sp $d
+    set ms [run_ngspice $dir $dir/walk.sp $dir/walk.log]
+    if {![file exists $dir/walk.data]} { die "ngspice wrote no walk.data; see $dir/walk.log" 1 }
+    set data [read_wrdata $dir/walk.data]
+    # values at the sample times
+    set samples {}
+    foreach t $mt { lappend samples [sample $data $t] }
+    set names [dict get $data names]
+    set fails {}
+    set txt "# array address walk on [file tail $pex] (tt, 25 C, $::VDD V), $n steps of [expr {$T * 1e9}] ns, ngspice [format %.1f [expr {$ms / 1000.0}]] s\n"
+    append txt "# step r c cell DIN... expected SENSE sel_out changed_others\n"
+    set base [lindex $samples 0]
+    set i 0
+    set nsel 0
+    foreach s $sched smp $samples {
+        lassign $s r c cell v exp kind
+        set sv [lindex $smp [lsearch -exact $names v(sense)]]
+        set selname "v(xa.y_${r}_$c)"
+        set yv [lindex $smp [lsearch -exact $names $selname]]
+        # every other DUT output: unchanged from the first sample
+        set changed {}
+        set j 0
+        foreach nm $names {
+            if {$nm ne "v(sense)" && $nm ne "time" && $nm ne $selname} {
+                if {abs([lindex $smp $j] - [lindex $base $j]) > 0.1 * $::VDD} { lappend changed $nm }
+            }
+            incr j
+        }
+        set ok 1
+        if {$exp ne ""} {
+            set want [expr {$exp * $::VDD}]
+            if {abs($sv - $want) > 0.1 * $::VDD} { set ok 0; lappend fails "step $i ($r,$c $cell): SENSE [format %.3f $sv] V, expected $exp" }
+            if {abs($yv - $want) > 0.1 * $::VDD} { set ok 0; lappend fails "step $i ($r,$c $cell): output [format %.3f $yv] V, expected $exp" }
+            incr nsel
+        }
+        # the selected DUT may differ from its start; the others may not
+        if {[llength $changed]} { set ok 0; lappend fails "step $i ($r,$c $cell): unselected outputs changed: [join $changed { }]" }
+        set dv [join [lmap p [lsort [dict keys $v]] {expr {[string match DIN* $p] ? [dict get $v $p] : [continue]}}] ""]
+        append txt [format "%-3d %d %d %-12s DIN=%-5s %-4s %-6s SENSE=%.3f out=%.3f others_changed=%d %s\n" \
+            $i $r $c $cell $dv $kind [expr {$exp eq "" ? "-" : $exp}] $sv $yv [llength $changed] [expr {$ok ? "ok" : "FAIL"}]]
+        incr i
+    }
+    set sites_walked [llength [walk_sites $plan]]
+    append txt "sites_walked $sites_walked\nchecked_steps $nsel\nothers_probed [expr {[dict size $sites] - 1}]\nngspice_ms $ms\n"
+    foreach f $fails { append txt "failed $f\n" }
+    append txt "result [expr {[llength $fails] ? "FAIL" : "PASS"}]\n"
+    we::writefile $dir/walk.txt $txt
+    puts -nonewline $txt
+    return [expr {[llength $fails] > 0}]
+}
+proc lseq_n {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
+
+# wrdata with wr_singlescale and wr_vecnames: a header line of names, then rows.
+proc read_wrdata {file} {
+    set h [open $file]
+    gets $h head
+    set names [regexp -all -inline {\S+} $head]
+    set rows {}
+    while {[gets $h line] >= 0} {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] == [llength $names]} { lappend rows $w }
+    }
+    close $h
+    return [dict create names $names rows $rows]
+}
+# the row at the first time >= T (the columns, in order)
+proc sample {data t} {
+    foreach row [dict get $data rows] { if {[lindex $row 0] >= $t} { return $row } }
+    return [lindex [dict get $data rows] end]
+}
+
+# ------------------------------------------------------------------ leakage
+# make leak's tt I_VPWR + I_VPB (pA) per state (hvt rows).
+proc leak_ref {file} {
+    set in 0
+    set ref {}
+    foreach line [split [we::readfile $file] \n] {
+        if {[string match "## *" $line]} { set in [string match "## tt_*" $line]; continue }
+        if {!$in} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 1] eq "hvt" && [llength $w] == 7} {
+            dict set ref [lindex $w 0] [expr {[lindex $w 2] + [lindex $w 3]}]
+        }
+    }
+    if {![dict size $ref]} { die "$file holds no tt leakage rows" }
+    return $ref
+}
+
+proc leak {dir leakfile} {
+    lassign [load_dir $dir] plan pex mdeck
+    set cells [lsort -unique [dict get $plan cells]]
+    if {[llength $cells] != 1} {
+        die "the leakage reading needs an array of one cell type ([join $cells {, }] here): build one with make array DUTS=CELL" 2
+    }
+    set cell [lindex $cells 0]
+    if {[we::cellinfo $cell kind] ne "comb"} { die "the leakage reading is written for gates; $cell is [we::cellinfo $cell kind]" 2 }
+    if {![file exists $leakfile]} { die "no $leakfile (run: make leak C=$cell)" }
+    set ref [leak_ref $leakfile]
+    set nr [dict get $plan rows]; set nc [dict get $plan cols]
+    set n [expr {$nr * $nc}]
+    set r [expr {$nr / 2}]; set c [expr {$nc / 2}]
+    set k [dict get $plan ninputs]
+    set ins [we::cellinfo $cell in]
+    set d [deck_head $plan $pex $mdeck "array leakage: $cell at ($r,$c)"]
+    dict for {p v} [addr_vals $r $c] { append d "V[string tolower $p] [string tolower $p] 0 [expr {$v * $::VDD}]\n" }
+    for {set i 0} {$i < $k} {incr i} { append d "Vdin$i din$i 0 0\n" }
+    append d ".control\noption gmin=1e-18\noption abstol=1e-18\n"
+    set sts [states $ins]
+    # all-zero first (the rest state), then every state
+    foreach st $sts {
+        set i 0
+        foreach p $ins { append d "alter vdin$i dc=[expr {[dict get $st $p] * $::VDD}]\n"; incr i }
+        append d "op\necho @@ [whenstr $st] \$&i(vvdut) \$&i(vvpwr) \$&v(xa.y_${r}_$c)\n"
+        append d "destroy all\n"
+    }
+    append d "quit\n.endc\n.end\n"
+    we::writefile $dir/leak.sp $d
+    set ms [run_ngspice $dir $dir/leak.sp $dir/leak.log]
+    set got {}
+    foreach line [split [we::readfile $dir/leak.log] \n] {
+        if {[regexp {^@@ (\S+) (\S+) (\S+) (\S+)} $line -> w idut ipwr y]} { dict set got $w [list $idut $ipwr $y] }
+    }
+    if {[dict size $got] != [llength $sts]} { die "ngspice gave [dict size $got] of [llength $sts] operating points; see $dir/leak.log" 1 }
+    set z [whenstr [lindex $sts 0]]
+    # ngspice: a source's current flows into its + node: delivered current is -I
+    set i0 [expr {-[lindex [dict get $got $z] 0] * 1e12}]
+    set txt "# leakage of one $cell read on VPWR_DUT, site ($r,$c) of a ${nr}x$nc array of $cell (tt, 25 C, $::VDD V)\n"
+    append txt "# ngspice op on [file tail $pex], gmin = abstol = 1e-18 (as make leak), [format %.1f [expr {$ms / 1000.0}]] s\n"
+    append txt "# I0 = VPWR_DUT current with every DUT at rest (all inputs 0) = $n x L(0) = [format %.4f $i0] pA\n"
+    append txt "# reading R(X) = I_VPWR_DUT(X) - ([expr {$n - 1}]/$n) x I0; reference: make leak ([file tail $leakfile]) tt I_VPWR + I_VPB\n"
+    append txt [format "%-22s %12s %12s %12s %9s %6s %10s\n" state I_VPWR_DUT R_pA make_leak_pA dev% check I_VPWR_pA]
+    set bad 0
+    foreach st $sts {
+        set w [whenstr $st]
+        lassign [dict get $got $w] idut ipwr y
+        set i [expr {-$idut * 1e12}]
+        set rd [expr {$i - ($n - 1.0) / $n * $i0}]
+        if {![dict exists $ref $w]} { die "$leakfile has no state $w" }
+        set rf [dict get $ref $w]
+        set dev [expr {$rf != 0 ? ($rd - $rf) / $rf : 0}]
+        set ok [expr {abs($dev) <= $::TOL}]
+        if {!$ok} { incr bad }
+        append txt [format "%-22s %12.4f %12.4f %12.4f %+8.2f%% %6s %10.2f\n" $w $i $rd $rf [expr {$dev * 100}] \
+                        [expr {$ok ? "ok" : "FAIL"}] [expr {-$ipwr * 1e12}]]
+    }
+    append txt "states [llength $sts]\nstates_within_10pct [expr {[llength $sts] - $bad}]\nngspice_ms $ms\n"
+    append txt "result [expr {$bad ? "FAIL" : "PASS"}]\n"
+    we::writefile $dir/leak.txt $txt
+    puts -nonewline $txt
+    return [expr {$bad > 0}]
+}
+
+# ------------------------------------------------------------------ report
+proc kv {file} {
+    set d {}
+    if {![file exists $file]} { return $d }
+    foreach line [split [we::readfile $file] \n] {
+        if {[regexp {^(\w+) (.*)$} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+proc report {out walkdir leakdir secs} {
+    set t "# DUT array: build, sign-off and proofs\n\n"
+    append t "Written by `make array-check` (tcl/array_check.tcl report) from the files it names;\n"
+    append t "the figures are this machine's (8 cores shared), wall-clock.\n\n"
+    append t "`make array-check` wall time: **[format %.0f $secs] s** (both builds, sign-off, walk, leakage).\n\n"
+    foreach dir [list $walkdir $leakdir] {
+        set r [kv $dir/report.txt]
+        append t "## [file tail $dir]: [dict get $r array] ([dict get $r rows_x_cols])\n\n"
+        append t "| item | value |\n|---|---|\n"
+        foreach k {cells default_absent duts logic_cells taps fills width_um height_um route_tries access_pads route_violations drc_magic drc_klayout lvs route_ms pex_ms drc_magic_ms drc_klayout_ms build_ms result} {
+            if {[dict exists $r $k]} { append t "| $k | [dict get $r $k] |\n" }
+        }
+        append t "\n"
+    }
+    if {[file exists $walkdir/walk.txt]} {
+        append t "## Address walk ([file tail $walkdir])\n\n```\n[string trimright [we::readfile $walkdir/walk.txt]]\n```\n\n"
+    }
+    if {[file exists $leakdir/leak.txt]} {
+        append t "## Leakage of one DUT on VPWR_DUT ([file tail $leakdir])\n\n```\n[string trimright [we::readfile $leakdir/leak.txt]]\n```\n"
+    }
+    we::writefile $out $t
+}
+
+lassign $argv cmd a b c d
+switch -- $cmd {
+    walk   { exit [walk [file normalize $a]] }
+    leak   { exit [leak [file normalize $a] [file normalize $b]] }
+    report { report $a [file normalize $b] [file normalize $c] $d; exit 0 }
+    default { die "usage: array_check.tcl walk DIR | leak DIR LEAKFILE | report OUT WALKDIR LEAKDIR SECONDS" }
+}
