@@ -2,7 +2,8 @@
 * Hand-written reference for LVS (not derived from layout).
 * ckb = ~CLK, ck = CLK (two local clock inverters).  Master transparent while CLK=0,
 * slave while CLK=1; each latch holds through a clocked tristate feedback inverter.
-* Inside the latches the nfets are 0.36 um special_nfet_01v8 (allowed under areaid.sc).
+* The ck inverter and latch nfets are 0.36 um special_nfet_01v8 (allowed under areaid.sc);
+* sizes are what the 16-site layout holds (P4 0.42, output 0.65/1.0).
 * db = ~D, m1 = ~D, m2 = D, s1 = D, s2 = ~D, Q = D.  12 devices have a clock gate.
 .subckt we_tgff_1 D CLK Q VPWR VGND VPB VNB
 * local clock inverters

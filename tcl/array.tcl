@@ -138,20 +138,21 @@ proc we::array_plan {args} {
             set cell [lindex $cells [expr {($r * $nc + $c) % [llength $cells]}]]
             set ins [cellinfo $cell in]
             set dpins [dict create [cellinfo $cell out] y_${r}_$c]
-            lappend insts [list s${r}_${c}_sel we_nand2_1 [dict create A rsel_$r B csel_$c Y sn_${r}_$c] L$r $c]
+            lappend insts [list s${r}_${c}_sel we_nand2_1 [dict create A rsel_$r B csel_$c Y sn_${r}_$c] L${r}a $c]
             set i 0
             foreach p $ins {
-                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A sn_${r}_$c B dinn_$i Y in_${r}_${c}_$i] L$r $c]
+                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A sn_${r}_$c B dinn_$i Y in_${r}_${c}_$i] \
+                    [expr {$i < 2 ? "L${r}a" : "L${r}b"}] $c]
                 dict set dpins $p in_${r}_${c}_$i
                 incr i
             }
-            lappend insts [list s${r}_${c}_out we_nand3_1 [dict create A rsel_$r B csel_$c C y_${r}_$c Y z_${r}_$c] L$r $c]
+            lappend insts [list s${r}_${c}_out we_nand3_1 [dict create A rsel_$r B csel_$c C y_${r}_$c Y z_${r}_$c] L${r}b $c]
             lappend insts [list dut_${r}_$c $cell $dpins D$r $c]
             lappend zs z_${r}_$c
             dict set sites $r,$c [dict create cell $cell inst dut_${r}_$c out y_${r}_$c \
                 pins [lmap p $ins {list $p DIN[lsearch -exact $ins $p]}]]
         }
-        lassign [array_tree t$r $zs low L$r] net pol tins
+        lassign [array_tree t$r $zs low L${r}a] net pol tins
         lappend insts {*}$tins
         lappend rowout $net
     }
@@ -200,8 +201,10 @@ proc we::array_tree {prefix nets pol group} {
 }
 
 # Rows, bottom up, in mirrored pairs (R0 then MX) that share their middle rail:
-#   pair 0: dec0, dec1 (VPWR); then per two array rows a logic pair L(2k), L(2k+1)
-#   (VPWR) and a DUT pair D(2k), D(2k+1) (VPWR_DUT).  Each row: a tap at both ends and
+#   pair 0: dec0, dec1 (VPWR); then per two array rows r, r+1 two logic pairs
+#   L(r)a, L(r)b and L(r+1)a, L(r+1)b (VPWR: each site's logic over two rows, which
+#   leaves the router room) and a DUT pair D(r), D(r+1) (VPWR_DUT; D(r+1) empty when
+#   the array has no row r+1).  Each row: a tap at both ends and
 # at most tap_every apart, cells in order, DUTs centred under their site's logic,
 # fill to the common width.  Adds rows, place, width, height, pairs, dirs, insts (with
 # taps and fill) to the plan.
@@ -216,8 +219,12 @@ proc we::array_place {plan} {
     set groups {dec0 dec1}
     set supplies {VPWR}
     for {set k 0} {2 * $k < $nr} {incr k} {
-        lappend groups L[expr {2 * $k}] L[expr {2 * $k + 1}] D[expr {2 * $k}] D[expr {2 * $k + 1}]
-        lappend supplies VPWR VPWR_DUT
+        set r0 [expr {2 * $k}]; set r1 [expr {2 * $k + 1}]
+        lappend groups L${r0}a L${r0}b
+        lappend supplies VPWR
+        if {$r1 < $nr} { lappend groups L${r1}a L${r1}b; lappend supplies VPWR }
+        lappend groups D$r0 D$r1
+        lappend supplies VPWR_DUT
     }
     set bygroup [dict create]
     foreach g $groups { dict set bygroup $g {} }
@@ -250,7 +257,7 @@ proc we::array_place {plan} {
         set items {}
         foreach it [dict get $bygroup $g] {
             set c [lindex $it 4]
-            set xs [dict get $centre L$r,$c]
+            set xs [concat [dict get $centre L${r}a,$c] [dict get $centre L${r}b,$c]]
             set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
             lappend items [list {*}[lrange $it 0 2] $mid]
         }
@@ -451,7 +458,7 @@ proc we::array_route {plan tmp lefs} {
     append s "place_pins -hor_layers met3 -ver_layers met2 -exclude left:* -exclude right:*\n"
     append s "set_routing_layers -signal met1-met3\n"
     append s "global_route\n"
-    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 0\n"
+    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 1\n"
     append s "write_def $tmp/array.def\n"
     writefile $tmp/route.tcl $s
     file delete -force $tmp/array.def
@@ -623,19 +630,18 @@ proc we::array_straps {plan} {
         if {$sup eq "VPWR"} {
             box $w [expr {$y - 48}] [expr {$w + 204}] [expr {$y + 48}]
             paint metal1
-            box [expr {$w + 114}] [expr {$y - 40}] [expr {$w + 194}] [expr {$y + 40}]
-            paint via1
             lappend vp $y
         } else {
-            box $w [expr {$y - 48}] [expr {$w + 380}] [expr {$y + 48}]
+            # via1 -> met2 -> via2 -> met3 -> via3, each cut 0.32 um and enclosed >= 0.08 um
+            box $w [expr {$y - 48}] [expr {$w + 400}] [expr {$y + 48}]
             paint metal1
-            box [expr {$w + 300}] [expr {$y - 40}] [expr {$w + 480}] [expr {$y + 40}]
+            box [expr {$w + 290}] [expr {$y - 48}] [expr {$w + 500}] [expr {$y + 48}]
             paint metal2
-            box [expr {$w + 300}] [expr {$y - 40}] [expr {$w + 380}] [expr {$y + 40}]
+            box [expr {$w + 310}] [expr {$y - 32}] [expr {$w + 374}] [expr {$y + 32}]
             paint via1
-            box [expr {$w + 400}] [expr {$y - 40}] [expr {$w + 580}] [expr {$y + 40}]
+            box [expr {$w + 390}] [expr {$y - 48}] [expr {$w + 640}] [expr {$y + 48}]
             paint metal3
-            box [expr {$w + 400}] [expr {$y - 40}] [expr {$w + 480}] [expr {$y + 40}]
+            box [expr {$w + 410}] [expr {$y - 32}] [expr {$w + 474}] [expr {$y + 32}]
             paint via2
             lappend vd $y
         }
@@ -645,7 +651,7 @@ proc we::array_straps {plan} {
     box [expr {$w + 104}] [expr {$y0 - 48}] [expr {$w + 204}] [expr {$y1 + 48}]
     paint metal2
     foreach y $vp {
-        box [expr {$w + 114}] [expr {$y - 40}] [expr {$w + 194}] [expr {$y + 40}]
+        box [expr {$w + 122}] [expr {$y - 32}] [expr {$w + 186}] [expr {$y + 32}]
         paint via1
     }
     box [expr {$w + 104}] [expr {$y0 - 40}] [expr {$w + 204}] [expr {$y0 + 40}]
@@ -653,13 +659,13 @@ proc we::array_straps {plan} {
     port make
     # VPWR_DUT met4 strap
     set y0 [tcl::mathfunc::min {*}$vd]; set y1 [tcl::mathfunc::max {*}$vd]
-    box [expr {$w + 500}] [expr {$y0 - 48}] [expr {$w + 660}] [expr {$y1 + 48}]
+    box [expr {$w + 520}] [expr {$y0 - 48}] [expr {$w + 700}] [expr {$y1 + 48}]
     paint metal4
     foreach y $vd {
-        box [expr {$w + 500}] [expr {$y - 40}] [expr {$w + 580}] [expr {$y + 40}]
+        box [expr {$w + 540}] [expr {$y - 32}] [expr {$w + 604}] [expr {$y + 32}]
         paint via3
     }
-    box [expr {$w + 500}] [expr {$y0 - 40}] [expr {$w + 660}] [expr {$y0 + 40}]
+    box [expr {$w + 520}] [expr {$y0 - 40}] [expr {$w + 700}] [expr {$y0 + 40}]
     label VPWR_DUT FreeSans 100 0 0 0 c metal4
     port make
     foreach {p u} {VPWR power VPWR_DUT power VGND ground} {
@@ -745,10 +751,10 @@ proc we::array_build {plan tmp} {
     set td [time_ms]
     lassign [magic_drc_count $top] drc_magic why_magic
     set drc_ms [expr {[time_ms] - $td}]
-    # LVS extraction of the array flattened without the cells' labels (every DUT's
-    # rail is labelled VPWR inside the cell; the net is VPWR_DUT)
+    # LVS extraction of the array flattened with only the top cell's labels (every
+    # DUT's rail is labelled VPWR inside the cell; the net is VPWR_DUT)
     load $top
-    flatten -nolabels ${top}_lvs
+    flatten -dotoplabels ${top}_lvs
     load ${top}_lvs
     select top cell
     cd $tmp/lvs

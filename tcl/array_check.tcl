@@ -102,21 +102,31 @@ proc site_steps {cell k} {
         lappend s [list $zero 0]
         return $s
     }
+    # to 0, to 1 (by a state other than all-zero where the function has one), to 0, rest
     set hi ""; set lo ""
     foreach st [states $ins] {
         set o [cellfunc $cell $st]
-        if {$o && $hi eq ""} { set hi $st }
+        set z [expr {[lsearch [dict values $st] 1] < 0}]
+        if {$o && ($hi eq "" || [dict get $hi z])} { set hi [dict create z $z st $st] }
         if {!$o && $lo eq ""} { set lo $st }
     }
+    set hi [dict get $hi st]
     set s {}
-    foreach st [list $hi $lo $hi] {
+    foreach st [list $lo $hi $lo] {
         set v $zero
         set i 0
         foreach p $ins { dict set v DIN$i [dict get $st $p]; incr i }
         lappend s [list $v [cellfunc $cell $st]]
     }
-    lappend s [list $zero [cellfunc $cell [dict create {*}[concat {*}[lmap p $ins {list $p 0}]]]]]
+    lappend s [list $zero [rest_out $cell]]
     return $s
+}
+# a gate's output with every input 0 ("" for a flip-flop: its stored state)
+proc rest_out {cell} {
+    if {[we::cellinfo $cell kind] ne "comb"} { return "" }
+    set z {}
+    foreach p [we::cellinfo $cell in] { dict set z $p 0 }
+    return [cellfunc $cell $z]
 }
 proc states {pins} {
     set n [llength $pins]
@@ -158,7 +168,7 @@ proc walk {dir} {
         set a [addr_vals $r $c]
         set zero {}
         for {set i 0} {$i < $k} {incr i} { dict set zero DIN$i 0 }
-        lappend sched [list $r $c $cell [dict merge $a $zero] "" addr]
+        lappend sched [list $r $c $cell [dict merge $a $zero] [rest_out $cell] addr]
         foreach st [site_steps $cell $k] {
             lassign $st v exp
             lappend sched [list $r $c $cell [dict merge $a $v] $exp step]
@@ -186,7 +196,7 @@ proc walk {dir} {
     set probes [list v(sense)]
     dict for {rc site} $sites { lappend probes "v(xa.[dict get $site out])" }
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
-    append d "tran 20p [format %.4g $tstop] uic\n"
+    append d "tran 0.1n [format %.4g $tstop] 0 0.5n uic\n"
     # sample at the end of every step
     set i 0
     set mt {}
@@ -203,20 +213,26 @@ proc walk {dir} {
     set fails {}
     set txt "# array address walk on [file tail $pex] (tt, 25 C, $::VDD V), $n steps of [expr {$T * 1e9}] ns, ngspice [format %.1f [expr {$ms / 1000.0}]] s\n"
     append txt "# step r c cell DIN... expected SENSE sel_out changed_others\n"
-    set base [lindex $samples 0]
+    # other DUTs: a gate must sit at its rest output (inputs 0) at every sample; a
+    # flip-flop must keep the value it had when the current address settled
+    set rest {}
+    dict for {rc site} $sites { dict set rest "v(xa.[dict get $site out])" [rest_out [dict get $site cell]] }
     set i 0
     set nsel 0
+    set base {}
     foreach s $sched smp $samples {
         lassign $s r c cell v exp kind
+        if {$kind eq "addr"} { set base $smp }
         set sv [lindex $smp [lsearch -exact $names v(sense)]]
         set selname "v(xa.y_${r}_$c)"
         set yv [lindex $smp [lsearch -exact $names $selname]]
-        # every other DUT output: unchanged from the first sample
         set changed {}
         set j 0
         foreach nm $names {
-            if {$nm ne "v(sense)" && $nm ne "time" && $nm ne $selname} {
-                if {abs([lindex $smp $j] - [lindex $base $j]) > 0.1 * $::VDD} { lappend changed $nm }
+            if {[dict exists $rest $nm] && $nm ne $selname} {
+                set want [dict get $rest $nm]
+                set ref [expr {$want eq "" ? [lindex $base $j] : $want * $::VDD}]
+                if {abs([lindex $smp $j] - $ref) > 0.1 * $::VDD} { lappend changed $nm }
             }
             incr j
         }

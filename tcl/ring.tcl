@@ -418,6 +418,7 @@ proc we::ring_build {plan tmp} {
     set lefs {}
     dict for {c loc} [dict get $plan where] {
         load $c
+        if {[cellname list self] ne $c} { error "could not load $c (current cell: [cellname list self])" }
         lef write $tmp/lef/$c.lef -toplayer
         lappend lefs $tmp/lef/$c.lef
     }
@@ -490,6 +491,9 @@ proc we::ring_build {plan tmp} {
     ext2spice -p $tmp/lvs -o $tmp/$top.spice
     extract do all
     extract no resistance
+    # drop the flattened copy: a second run in the same session starts clean
+    load $top
+    cellname delete ${top}_flat
     # the kit's KLayout deck
     set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
     run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/$top.gds -rd top_cell=$top \

@@ -14,7 +14,8 @@
 #              Q still takes the right value with clk-Q at most 10% above nominal
 #   power      50 MHz, 32 measured cycles after 2 warm-up cycles; activity = share of
 #              cycles in which D changes (0%: D held, mean of D=0 and D=1)
-#   leakage    supply current x VDD in each static state (D, CLK, Q), after 50 us
+#   leakage    supply current x VDD in each static state (D, CLK, Q), after 50 us,
+#              with gmin 1e-15 (the default 1e-12 S adds ~1.8 pA per reverse junction)
 source [file join [file dirname [info script]] ffbench_spice.tcl]
 
 namespace eval ffb {
@@ -27,7 +28,8 @@ namespace eval ffb {
     variable ncyc 32
     variable nwarm 2
     variable kitcell sky130_fd_sc_hd__dfxtp_1
-    variable cells [list we_tspcff_1 we_tgff_1 sky130_fd_sc_hd__dfxtp_1]
+    # the @schematic columns are context: the kit netlist has no parasitics either
+    variable cells [list we_tspcff_1 we_tgff_1 sky130_fd_sc_hd__dfxtp_1 we_tspcff_1@schematic we_tgff_1@schematic]
 }
 
 proc ffb::die {msg} { puts stderr "ffbench: $msg"; exit 1 }
@@ -62,9 +64,14 @@ proc ffb::clock {t0 n} {
 }
 
 # ---------------------------------------------------------------- netlists
+# CELL@schematic: the hand-written schematic of CELL (no parasitics), for context.
 proc ffb::netlist {cell work} {
     variable root
     variable kitcell
+    if {[string match *@schematic $cell]} {
+        set f $root/schematics/[base $cell].spice
+        return [expr {[file exists $f] ? $f : ""}]
+    }
     if {$cell eq $kitcell} {
         set f $work/$cell.spice
         ffs::writefile $f [ffs::subckt_text [kitspice] $cell]
@@ -73,6 +80,13 @@ proc ffb::netlist {cell work} {
     set f $root/build/$cell/$cell.pex.spice
     if {![file exists $f]} { return "" }
     return $f
+}
+proc ffb::base {cell} { lindex [split $cell @] 0 }
+proc ffb::label {cell} {
+    variable kitcell
+    if {$cell eq $kitcell} { return "dfxtp_1 (kit netlist)" }
+    if {[string match *@schematic $cell]} { return "[base $cell] (schematic)" }
+    return $cell
 }
 proc ffb::kitspice {} {
     if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
@@ -92,8 +106,15 @@ proc ffb::count {cell} {
         namespace eval ::we {}
         namespace eval :: [list source $root/tcl/util.tcl]
     }
-    if {$cell eq $kitcell} { set f [kitspice] } else { set f $root/build/$cell/$cell.spice }
-    set c [we::count_devices $f $cell CLK]
+    set b [base $cell]
+    if {$cell eq $kitcell} {
+        set f [kitspice]
+    } elseif {[string match *@schematic $cell]} {
+        set f $root/schematics/$b.spice
+    } else {
+        set f $root/build/$b/$b.spice
+    }
+    set c [we::count_devices $f $b CLK]
     return "[dict get $c total] / [dict get $c clocked]"
 }
 
@@ -232,7 +253,7 @@ proc ffb::run {cell corner} {
     variable root
     variable vdd
     variable temp
-    set work $root/build/ffbench/${cell}_$corner
+    set work $root/build/ffbench/[string map {@ _} $cell]_$corner
     file delete -force $work
     file mkdir $work
     set net [netlist $cell $work]
@@ -240,7 +261,7 @@ proc ffb::run {cell corner} {
     set models $root/build/models/$corner.spice
     if {![file exists $models]} { die "no $models: run `make models`" }
     file copy -force $root/build/models/spinit $work/.spiceinit
-    set deck [ffs::write_deck $work $cell $net [kitlib $work] $models $temp $vdd]
+    set deck [ffs::write_deck $work [base $cell] $net [kitlib $work] $models $temp $vdd]
     ffs::start $deck
     set res [dict create]
     if {[catch {
@@ -259,6 +280,9 @@ proc ffb::run {cell corner} {
             dict set res p$act $tot
             dict set res p${act}own $own
         }
+        # ngspice's default gmin (1e-12 S across every junction) alone draws ~1.8 pA per
+        # junction at 1.8 V (61 pW in state 000 of we_tgff_1 against 18 pW at 1e-15; 1e-18 agrees)
+        ffs::cmd "option gmin=1e-15"
         foreach d {0 1} { foreach c {0 1} { foreach q {0 1} {
             dict set res leak$d$c$q [leakage $d $c $q]
         } } }
@@ -278,7 +302,7 @@ proc ffb::report {out corners cellsin results cmdline} {
     set hdr "| |"
     set sep "|---|"
     foreach c $cells {
-        append hdr " [expr {$c eq $kitcell ? "dfxtp_1 (kit netlist)" : $c}] |"
+        append hdr " [label $c] |"
         append sep "---|"
     }
     set t "# Flip-flop comparison\n\n"
@@ -286,12 +310,14 @@ proc ffb::report {out corners cellsin results cmdline} {
     append t "Same bench and models for every cell: CLK and D through kit buf_1 drivers, Q into a kit inv_1, "
     append t "1.8 V, 25 C, 50 MHz; tt and ss model corners.  Weldry cells: extracted netlists with parasitics "
     append t "(`build/CELL/CELL.pex.spice`); dfxtp_1: the kit's netlist, no parasitics (reference only).  "
-    append t "Power = own supply + cost of driving its CLK and D pins; leakage = supply current x VDD.  "
+    append t "Power = own supply + cost of driving its CLK and D pins; leakage = supply current x VDD after 50 us, "
+    append t "with ngspice gmin 1e-15 (the default 1e-12 S added about 44 pW per cell here).  "
     append t "Setup/hold: pin separation at 10% clk-Q push-out, worst of rising and falling D.  "
-    append t "Definitions: `bench/ff/ffbench.tcl`.\n\n"
+    append t "The (schematic) columns run the hand-written netlists, which like the kit's carry no wiring "
+    append t "or junction capacitance: they separate circuit from layout.  Definitions: `bench/ff/ffbench.tcl`.\n\n"
     set missing {}
     foreach c $cellsin { if {![dict exists $results $c]} { lappend missing $c } }
-    if {[llength $missing]} { append t "Not measured (no extracted netlist in build/): [join $missing {, }]\n\n" }
+    if {[llength $missing]} { append t "Not measured (no netlist yet): [join [lmap c $missing {label $c}] {, }]\n\n" }
     append t "$hdr\n$sep\n"
     set row "| devices / clocked |"
     foreach c $cells { append row " [dict get $results $c count] |" }
@@ -324,7 +350,7 @@ proc ffb::report {out corners cellsin results cmdline} {
     foreach corner $corners {
         foreach c $cells {
             set r [dict get $results $c $corner]
-            set row "| $corner | [expr {$c eq $kitcell ? "dfxtp_1" : $c}] |"
+            set row "| $corner | [label $c] |"
             foreach d {0 1} { foreach k {0 1} { foreach q {0 1} { append row " [pw [dict get $r leak$d$k$q]] |" } } }
             append t "$row\n"
         }
@@ -333,7 +359,7 @@ proc ffb::report {out corners cellsin results cmdline} {
     foreach corner $corners {
         foreach c $cells {
             set r [dict get $results $c $corner]
-            append t "- $corner [expr {$c eq $kitcell ? "dfxtp_1" : $c}]: [uw [dict get $r p0own]] / [uw [dict get $r p0.125own]] / [uw [dict get $r p1.0own]]\n"
+            append t "- $corner [label $c]: [uw [dict get $r p0own]] / [uw [dict get $r p0.125own]] / [uw [dict get $r p1.0own]]\n"
         }
     }
     ffs::writefile $out $t
@@ -364,7 +390,7 @@ proc ffb::main {argv} {
         foreach corner [dict get $opts -corners] {
             puts "ffbench: $cell $corner"
             set r [run $cell $corner]
-            if {$r eq ""} { puts "ffbench: $cell: no build/$cell/$cell.pex.spice, skipped"; break }
+            if {$r eq ""} { puts "ffbench: $cell: no netlist, skipped"; break }
             dict set results $cell $corner $r
         }
         if {[dict exists $results $cell]} { dict set results $cell count [count $cell] }
