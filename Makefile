@@ -199,10 +199,12 @@ build/ro/%/report.txt: $(RO_SRC)
 	@$(MAKE) --no-print-directory ro G=$(call ro_gate,$*) N=$(call ro_n,$*) $(if $(RO_K),K=$(RO_K))
 # the N sweep is about the ring: built without the divider (its simulation would be long)
 build/ro/we_inv_1_11/report.txt build/ro/we_inv_1_101/report.txt: RO_K := 0
+# the divider is the same in every ring: simulated (2^(K+1) ring cycles) in the fastest one
+RO_DIVIDER := we_inv_1_31
 build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_check.tcl $(wildcard lib/weldry__tt_025C_1v80.lib)
-	@tclsh tcl/ring_check.tcl sim build/ro/$* tt || { touch -d @0 $@; exit 1; }
+	@tclsh tcl/ring_check.tcl sim build/ro/$* tt -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
 build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard lib/weldry__ss_100C_1v60.lib)
-	@tclsh tcl/ring_check.tcl sim build/ro/$* ss || { touch -d @0 $@; exit 1; }
+	@tclsh tcl/ring_check.tcl sim build/ro/$* ss -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
 ro-check: build/models/tt.spice build/models/ss.spice
 	@$(MAKE) --no-print-directory -k $(foreach r,$(RO_RINGS),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt); \
 	 tclsh tcl/ring_check.tcl report $(RO_RINGS:%=build/ro/%)

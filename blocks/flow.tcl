@@ -97,10 +97,10 @@ proc blk::prepare {cfg} {
     # in the database (and in write_verilog), so lift it around the PDN step only
     we::writefile $work/orfs/pre_pdn.tcl "unset_dont_touch \[get_cells *\]\n"
     we::writefile $work/orfs/post_pdn.tcl "set_dont_touch \[get_cells *\]\n"
-    # the clock tree is the generator's buffers: CTS would rebuild it (and fails on
-    # dont_touch buffers), so it sees no clock; the constraints come back after it
-    we::writefile $work/orfs/pre_cts.tcl "delete_clock \[all_clocks\]\n"
-    we::writefile $work/orfs/post_cts.tcl "read_sdc $work/orfs/constraint.sdc\n"
+    # the clock tree is the generator's buffers: CTS would rebuild it (it fails on
+    # dont_touch buffers, and crashes characterising buffers when none is usable), so
+    # the CTS stage runs with clock_tree_synthesis replaced by a note in its log
+    we::writefile $work/orfs/pre_cts.tcl "proc clock_tree_synthesis {args} { puts \"weldry: no CTS: the clock buffers are the netlist's (dont_touch)\" }\n"
     # no kit logic cell may be inserted anywhere (resizer, CTS)
     # (the resizer refuses to start without a buffer: with no Weldry buffer in the block,
     # kit buf_1 stays usable; dont_touch keeps it out and cells_allowed checks that)
@@ -115,7 +115,7 @@ proc blk::prepare {cfg} {
     append mk "export ADDITIONAL_LEFS = [join $lefs]\nexport ADDITIONAL_LIBS = [join $libs]\nexport ADDITIONAL_GDS = [join $gds]\n"
     append mk "export PRE_FLOORPLAN_TCL = $work/orfs/pre_floorplan.tcl\n"
     append mk "export PRE_PDN_TCL = $work/orfs/pre_pdn.tcl\nexport POST_PDN_TCL = $work/orfs/post_pdn.tcl\n"
-    append mk "export PRE_CTS_TCL = $work/orfs/pre_cts.tcl\nexport POST_CTS_TCL = $work/orfs/post_cts.tcl\n"
+    append mk "export PRE_CTS_TCL = $work/orfs/pre_cts.tcl\n"
     append mk "export DIE_AREA = [dict get $cfg die]\nexport CORE_AREA = [dict get $cfg core]\n"
     append mk "export PLACE_DENSITY = [dict get $cfg density]\n"
     append mk "export DONT_BUFFER_PORTS = 1\nexport SKIP_REPAIR_TIE_FANOUT = 1\nexport SKIP_CTS_REPAIR_TIMING = 1\n"

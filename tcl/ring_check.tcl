@@ -1,7 +1,9 @@
 # The proof of a ring built by we::ring (tclsh):
-#   tclsh tcl/ring_check.tcl sim DIR CORNER   ngspice on DIR/TOP.pex.spice (extracted, R and C)
-#                                             against 2N x the mean Liberty stage delay
-#                                             -> DIR/sim_CORNER.txt; exit 1 when outside 10%
+#   tclsh tcl/ring_check.tcl sim DIR CORNER ?-divider 0|1?
+#                               ngspice on DIR/TOP.pex.spice (extracted, R and C) against
+#                               2N x the mean Liberty stage delay -> DIR/sim_CORNER.txt;
+#                               exit 1 when outside 10%.  -divider 1 (default) also runs
+#                               the divide-by-2^K (2^(K+1) ring cycles: a longer run)
 #   tclsh tcl/ring_check.tcl report DIR...    reports/rings.md from the sim_*.txt and report.txt
 # CORNER is a model corner of tcl/cells.tcl (tt, ss).  Liberty: lib/weldry__NAME.lib
 # (WE_LIBDIR may point elsewhere).  Models: build/models/CORNER.spice (make models).
@@ -185,7 +187,7 @@ proc subckt_ports {file top} {
 
 # ngspice: EN rises at 0.2 ns; the ring period from the rising crossings of r0
 # (cycles 2 to 2+M); with DIVIDER, OUT's period from its 2nd and 3rd crossings (this
-# needs 2^(K+1) ring cycles: done at the first corner only, the ring alone elsewhere).
+# needs 2^(K+1) ring cycles).
 proc simulate {plan dir corner pex guess divider} {
     set top [dict get $plan top]
     set vdd [dict get $corner vdd]
@@ -249,7 +251,7 @@ proc simulate {plan dir corner pex guess divider} {
     return $r
 }
 
-proc cmd_sim {dir model} {
+proc cmd_sim {dir model divider} {
     global TOL
     set dir [file normalize $dir]
     if {![file exists $dir/plan.tcl]} { die "no ring in $dir (make ro G=GATE N=N first)" }
@@ -260,7 +262,7 @@ proc cmd_sim {dir model} {
     if {![file exists $::root/build/models/$model.spice]} { die "no build/models/$model.spice (make models)" }
     set out $dir/sim_$model.txt
     set res [dict create gate [dict get $plan gate] stages [dict get $plan n] corner [dict get $corner name] \
-        divide [dict get $plan divide]]
+        divide [dict get $plan divide] divider_simulated [expr {$divider && [dict get $plan divide] > 0}]]
     set why {}
     # the Liberty figure first: it sets the simulated time
     set lf [libfile [dict get $corner name]]
@@ -283,7 +285,6 @@ proc cmd_sim {dir model} {
         # no figure to go by: 70 ps a stage at tt, twice that at ss
         set guess [expr {2 * [dict get $plan n] * ($model eq "tt" ? 70e-12 : 140e-12)}]
     }
-    set divider [expr {$model eq [dict get [lindex $we::corners 1] model]}]
     if {[catch {simulate $plan $dir $corner $pex $guess $divider} sim]} {
         lappend why $sim
         set sim {}
@@ -427,8 +428,11 @@ set cmd [lindex $argv 0]
 switch -- $cmd {
     sim {
         lassign [lrange $argv 1 end] dir model
-        if {$dir eq "" || $model eq ""} { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER" }
-        exit [expr {[cmd_sim $dir $model] ? 0 : 1}]
+        set opts [dict merge {-divider 1} [lrange $argv 3 end]]
+        if {$dir eq "" || $model eq "" || [dict keys $opts] ne "-divider" || ![string is boolean -strict [dict get $opts -divider]]} {
+            die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER ?-divider 0|1?"
+        }
+        exit [expr {[cmd_sim $dir $model [dict get $opts -divider]] ? 0 : 1}]
     }
     report { exit [expr {[cmd_report [lrange $argv 1 end]] ? 0 : 1}] }
     default { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER | report DIR..." }

@@ -92,8 +92,10 @@ ring goes to build/ro/GATE_N.failed/; bad arguments (unknown gate or pin, even N
 tie or sequential cell, K outside 0..12) stop before anything is written.
 
 Proof (`tcl/ring_check.tcl`, per ring and corner): ngspice on the extracted ring with its
-parasitics, EN rising at 0.2 ns, the period over three cycles of the ring node r0; at tt also
-the divider (OUT's period must be 2^K ring periods within 2%). Against it, 2N times the mean
+parasitics, EN rising at 0.2 ns, the period over three cycles of the ring node r0; in the
+we_inv_1 N=31 ring (the fastest clock the divider sees) also the divider, at both corners:
+OUT's period must be 2^K ring periods within 2% (the divider is the same in every ring, and
+its run needs 2^(K+1) ring cycles, so the others run the ring alone). Against it, 2N times the mean
 Liberty stage delay from `lib/weldry__CORNER.lib`: each stage's load is the Liberty input
 capacitance on its output net plus the extracted top-level capacitance of that net, its input
 transition is the previous stage's Liberty output transition, tables interpolated
