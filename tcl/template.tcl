@@ -40,7 +40,10 @@ proc we::template_faults {magfile} {
     foreach r [dict get $template metal1_rails] {
         lassign $r a b c d
         set want [list 0 $b $w $d]
-        if {![dict exists $rects metal1] || ![covers [dict get $rects metal1] $want]} {
+        # Magic saves a rail split around its mcons (viali is metal1 there too)
+        set m1 {}
+        foreach l {metal1 viali} { if {[dict exists $rects $l]} { lappend m1 {*}[dict get $rects $l] } }
+        if {![covers $m1 $want]} {
             lappend faults "met1 rail $want is not drawn over the full width"
         }
     }

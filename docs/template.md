@@ -16,7 +16,7 @@ Units in `.mag` files: `magscale 1 2`, one unit = 0.005 um.
 | nsdm hint | full width, y -0.19..1.015 | `MASKHINTS_NSDM 0 -38 W 203` |
 | psdm hint | full width, y 1.355..2.91 | `MASKHINTS_PSDM 0 271 W 582` |
 | hvtp hint | full width, y 1.25..2.72 | `MASKHINTS_HVTP 0 250 W 544` |
-| npc hint | full width, y 0.975..1.345: every poly contact (`polycont`) lies in y 1.075..1.245 | `MASKHINTS_NPC 0 195 W 269` |
+| npc hint | full width, y 0.975..1.345; poly contacts (`polycont`) normally lie in y 1.075..1.245, inside it; a contact outside (we_tgff_1) gets Magic's own NPC, which must merge with the band (both DRC decks check it) | `MASKHINTS_NPC 0 195 W 269` |
 | ports | VPWR, VGND on metal1; VPB on nwell; VNB on pwell; signals on locali (li1) | |
 | properties | `LEFclass CORE`, `LEFsite unithd`, `LEFsymmetry X Y R90`, `FIXED_BBOX 0 0 W 544` | |
 
