@@ -235,6 +235,7 @@ SR_ACTS    := $(if $(ACT),$(ACT),0 12.5 100)
 sr:
 	@tclsh blocks/sr/sr.tcl check "$(MODE)" "$(FF)" || exit 2
 	@$(WE) require-tools openroad magic klayout netgen sta
+	@for c in we_buf_2 $(SR_FF_$(FF)); do $(WE) require-cell $$c || exit 2; done
 	@$(MAKE) --no-print-directory build/we_buf_2/report.txt $(if $(SR_FF_$(FF)),build/$(SR_FF_$(FF))/report.txt)
 	@tclsh blocks/sr/sr.tcl "$(MODE)" "$(FF)"
 tests/cases/lfsr_%.txt: blocks/sr/lfsr.tcl
@@ -255,3 +256,34 @@ block: $(CELLS:%=build/%/report.txt)
 block-report:
 	@tclsh blocks/every/timing.tcl reports/block_timing.md
 .PHONY: sr sr-sim sr-power block block-report
+
+# ---- DUT array (tcl/array.tcl builds, tcl/array_check.tcl proves)
+# make array [DUTS="CELL ..."] [ROWS=1..8] [COLS=1..8] [OUT=DIR]: we::array in batch
+#      Magic -> build/array/ (OUT): DUT sites under 3-to-8 row/column select made of
+#      Weldry gates, SENSE = the selected DUT's output, the DUTs on VPWR_DUT (met4);
+#      routed by OpenROAD, Magic drc(full) + KLayout DRC + netgen LVS.  Default DUTS:
+#      the x1 gates and the flip-flops that are present (report.txt: default_absent).
+#      A bad argument names itself, exits non-zero and leaves build/ alone.
+# make array-check: the default array + address walk (ngspice, extracted with R and C),
+#      an array of ARRAY_LEAK only (build/array_leak/) + its leakage read on VPWR_DUT
+#      against make leak within 10%, reports/array.md with the wall time.
+ARRAY_LEAK ?= we_aoi22_1
+ARRAY_ARGS  = $(if $(filter command line,$(origin DUTS)), -cells {$(DUTS)})$(if $(filter command line,$(origin ROWS)), -rows {$(ROWS)})$(if $(filter command line,$(origin COLS)), -cols {$(COLS)})$(if $(OUT), -out $(OUT))
+array:
+	@$(WE) require-tools magic klayout netgen openroad
+	@log=$$(mktemp); d=$(if $(OUT),$(OUT),build/array); \
+	 WE_CMD="array$(ARRAY_ARGS)" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
+	 grep '^weldry:' $$log >&2; \
+	 if [ -d $$d.failed ]; then mv $$log $$d.failed/magic.log; elif [ $$s = 0 ]; then mv $$log $$d/magic.log; else rm -f $$log; fi; \
+	 [ $$s = 0 ] && awk '{v[$$1]=$$2} END {printf "%s: %s  %s x %s um, %s DUTs, drc magic %s klayout %s, lvs %s, route violations %s, %.0f s\n", v["array"], v["result"], v["width_um"], v["height_um"], v["duts"], v["drc_magic"], v["drc_klayout"], v["lvs"], v["route_violations"], v["build_ms"]/1000}' $$d/report.txt; \
+	 exit $$s
+array-check: build/models/tt.spice
+	@t0=$$(date +%s); s=0; \
+	 $(MAKE) --no-print-directory array && tclsh tcl/array_check.tcl walk build/array > /dev/null || s=1; \
+	 $(MAKE) --no-print-directory array DUTS=$(ARRAY_LEAK) OUT=build/array_leak || s=1; \
+	 test -f build/leak/$(ARRAY_LEAK).txt || $(MAKE) --no-print-directory leak C=$(ARRAY_LEAK) > /dev/null || true; \
+	 tclsh tcl/array_check.tcl leak build/array_leak build/leak/$(ARRAY_LEAK).txt > /dev/null || s=1; \
+	 tclsh tcl/array_check.tcl report reports/array.md build/array build/array_leak $$(( $$(date +%s) - t0 )); \
+	 for f in build/array/walk.txt build/array_leak/leak.txt; do test -f $$f && grep '^result' $$f | sed "s|^|$$f: |"; done; \
+	 exit $$s
+.PHONY: array array-check

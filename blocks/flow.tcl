@@ -118,8 +118,13 @@ proc blk::prepare {cfg} {
     append mk "export PRE_CTS_TCL = $work/orfs/pre_cts.tcl\n"
     append mk "export DIE_AREA = [dict get $cfg die]\nexport CORE_AREA = [dict get $cfg core]\n"
     append mk "export PLACE_DENSITY = [dict get $cfg density]\n"
+    # one free site beside every cell: Weldry pins close to a cell edge otherwise leave
+    # the router no combination of pin vias in a row of abutted cells (DRT-0085)
+    append mk "export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2\nexport CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1\n"
     append mk "export DONT_BUFFER_PORTS = 1\nexport SKIP_REPAIR_TIE_FANOUT = 1\nexport SKIP_CTS_REPAIR_TIMING = 1\n"
     append mk "export SKIP_INCREMENTAL_REPAIR = 1\nexport SKIP_LAST_GASP = 1\nexport GPL_TIMING_DRIVEN = 0\n"
+    # small blocks: routability-driven placement only adds passes (routing has room)
+    append mk "export GPL_ROUTABILITY_DRIVEN = 0\n"
     append mk "export TNS_END_PERCENT = 0\nexport REMOVE_ABC_BUFFERS = 0\n"
     append mk "export DONT_USE_CELLS = [join $dontuse]\n"
     we::writefile $work/orfs/config.mk $mk
@@ -328,7 +333,14 @@ proc blk::run {cfg} {
     set files [prepare $cfg]
     # WE_REUSE=1 (development): keep an existing routed result, redo the sign-off only
     if {!([info exists ::env(WE_REUSE)] && $::env(WE_REUSE) && [file exists [results $cfg]/6_final.gds])} {
-        stamp orfs { orfs $cfg $files }
+        if {[catch {stamp orfs { orfs $cfg $files }} msg]} {
+            # the report names the tool's errors (e.g. a pin the router cannot reach)
+            set errs [lsearch -all -inline -regexp [split [we::readfile [dict get $cfg work]/orfs.log] \n] {\[ERROR }]
+            set txt "result FAIL\nfailed ORFS (see [dict get $cfg work]/orfs.log)\n"
+            foreach e [lsort -unique $errs] { append txt "orfs_error $e\n" }
+            we::writefile [dict get $cfg work]/report.txt $txt
+            error $msg
+        }
     }
     set r [signoff $cfg $files]
     dict set times total [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -9,25 +9,28 @@ rect 0 0 276 200
 << scnmos >>
 rect 113 47 143 131
 << scpmoshvt >>
-rect 113 297 143 381
+rect 113 297 143 497
 << ndiff >>
 rect 60 47 113 131
 rect 143 47 199 131
 << pdiff >>
-rect 60 297 113 381
-rect 143 297 199 381
+rect 60 297 113 497
+rect 143 297 199 497
 << ndiffc >>
 rect 68 67 102 101
 rect 154 67 188 101
 << pdiffc >>
 rect 68 309 102 343
+rect 68 377 102 411
+rect 68 445 102 479
 rect 154 309 188 343
+rect 154 377 188 411
 << poly >>
 rect 113 21 143 47
 rect 113 131 143 199
 rect 113 199 198 265
 rect 113 265 143 297
-rect 113 381 143 407
+rect 113 497 143 523
 << polycont >>
 rect 154 215 188 249
 << locali >>
@@ -35,7 +38,7 @@ rect 0 -17 276 17
 rect 68 17 102 117
 rect 154 51 188 265
 rect 68 293 102 527
-rect 138 309 220 380
+rect 138 309 220 443
 rect 0 527 276 561
 << viali >>
 rect 29 -17 63 17

@@ -34,6 +34,8 @@ namespace eval we {
     # the decoders are 3-to-8
     variable array_max 8
     variable array_logic {we_inv_1 we_inv_2 we_nand2_1 we_nor2_1 we_nand3_1 we_buf_2}
+    # sites of fill after each logic cell (pin access room for the router)
+    variable array_gap 1
 }
 
 proc we::array_locate {cell magdirs schdirs} {
@@ -296,7 +298,8 @@ proc we::array_place {plan} {
 # centre wanted), a tap first and whenever the run since the last tap would pass
 # tap_every, fill in gaps.  Returns {name cell pins x} ... (no closing tap yet).
 proc we::array_pack {g items dirs} {
-    variable tapcell; variable tap_every
+    variable tapcell; variable tap_every; variable array_gap
+    set gapsites $array_gap
     set site 92
     set nt 0; set nf 0
     set out [list [list ${g}_tap[incr nt] $tapcell {} 0]]
@@ -329,6 +332,16 @@ proc we::array_pack {g items dirs} {
         }
         lappend out [list $name $cell $pins $x]
         incr x $w; incr run $w
+        # packed rows: a site of fill after each cell leaves the router room for pin access
+        if {$want eq "" && $gapsites > 0} {
+            if {$run + $gapsites * $site > $tap_every} {
+                lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
+                incr x [cellwidth $tapcell $dirs]; set run 0
+            } else {
+                array_fill out $g nf x $gapsites
+                incr run [expr {$gapsites * $site}]
+            }
+        }
     }
     return $out
 }
@@ -455,6 +468,12 @@ proc we::array_route {plan tmp lefs} {
         lassign $p x y o
         append s "place_inst -name $inst -location {[expr {$x * $um}] [expr {$y * $um}]} -orientation $o -status FIRM\n"
     }
+    # the supplies as nets, so the router keeps off the rails (unconnected power pins
+    # are not obstacles to it); their wiring is drawn in Magic
+    append s "add_global_connection -net VPWR_DUT -inst_pattern {dut_.*} -pin_pattern {^VPWR\$|^VPB\$} -power\n"
+    append s "add_global_connection -net VPWR -inst_pattern {^(?!dut_).*} -pin_pattern {^VPWR\$|^VPB\$} -power\n"
+    append s "add_global_connection -net VGND -pin_pattern {^VGND\$|^VNB\$} -ground\n"
+    append s "global_connect\n"
     append s "place_pins -hor_layers met3 -ver_layers met2 -exclude left:* -exclude right:*\n"
     append s "set_routing_layers -signal met1-met3\n"
     append s "global_route\n"
@@ -746,6 +765,11 @@ proc we::array_build {plan tmp} {
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    # the same extraction without the parasitic resistors, for DC leakage: the R
+    # network (down to 0.5 ohm) leaves ngspice's supply current a fraction of a pA
+    # off, as large as one DUT's leakage (measured on a 2x2 array of we_inv_1)
+    ext2spice extresist off
+    ext2spice -p $tmp/pex -o $tmp/$top.c.spice
     set pex_ms [expr {[time_ms] - $te}]
     # Magic drc(full) on the flattened array
     set td [time_ms]

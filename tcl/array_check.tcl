@@ -7,7 +7,8 @@
 #       output unchanged from the start.  -> DIR/walk.txt; exit 1 on any failure.
 #   tclsh tcl/array_check.tcl leak DIR LEAKFILE   DC operating points at tt (gmin and
 #       abstol 1e-18, as make leak) of the selected DUT in every input state, the
-#       current read on VPWR_DUT.  The array must hold one cell type: with all N DUTs at
+#       current read on VPWR_DUT, on DIR/TOP.c.spice (the same extraction without the
+#       parasitic resistors, which at DC carry pA and only cost ngspice precision).  The array must hold one cell type: with all N DUTs at
 #       rest I0 = N x L(0), so one DUT in state X reads R(X) = I(X) - (N-1)/N x I0.
 #       Compared with I_VPWR + I_VPB of LEAKFILE (make leak's build/leak/CELL.txt, tt)
 #       within 10%.  -> DIR/leak.txt; exit 1 when any state is outside.
@@ -298,6 +299,9 @@ proc leak_ref {file} {
 
 proc leak {dir leakfile} {
     lassign [load_dir $dir] plan pex mdeck
+    # DC: the extraction without parasitic resistors (see we::array_build)
+    set pex [file rootname [file rootname $pex]].c.spice
+    if {![file exists $pex]} { die "no $pex" }
     set cells [lsort -unique [dict get $plan cells]]
     if {[llength $cells] != 1} {
         die "the leakage reading needs an array of one cell type ([join $cells {, }] here): build one with make array DUTS=CELL" 2

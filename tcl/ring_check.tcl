@@ -122,7 +122,9 @@ proc siunit {v} {
 }
 
 # ------------------------------------------------------------------ prediction
-proc predict {plan lib wires} {
+# SIMSLEWS (optional): dict NET,rise|fall -> transition in library time units, the
+# simulated edges; used instead of the Liberty's own output transitions.
+proc predict {plan lib wires {simslews {}}} {
     set insts [dict get $plan insts]
     set stages [dict get $plan stages]
     set n [llength $stages]
@@ -159,6 +161,8 @@ proc predict {plan lib wires} {
             set oe [expr {[dict get $s inv] ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
             set c [expr {[dict get $s wire] + ($oe eq "rise" ? [dict get $s pinrise] : [dict get $s pinfall])}]
             set arc [dict get $s arc]
+            set innet [dict get [lindex $st [expr {($t - 1 + $n) % $n}]] net]
+            if {[dict exists $simslews $innet,$edge]} { set slew [dict get $simslews $innet,$edge] }
             set d [interp [dict get $arc cell_$oe] $slew $c]
             lappend slews $slew
             set slew [interp [dict get $arc ${oe}_transition] $slew $c]
@@ -201,7 +205,9 @@ proc simulate {plan dir corner pex guess divider} {
     set cycles [expr {2 + $M + 1}]
     if {$k > 0 && $divider} { set cycles [expr {max($cycles, (2 << $k) + 3)}] }
     set tstop [expr {0.3e-9 + $cycles * $guess * 1.3}]
-    set step [expr {$guess / 200.0}]
+    # the step follows the stage delay (a tenth of it), not the period: a coarse step
+    # blurs the edges of a long ring
+    set step [expr {$guess / (2.0 * [dict get $plan n]) / 10.0}]
     set conns {}
     foreach p [subckt_ports $pex $top] {
         switch -- $p { VPWR { lappend conns vdd } VGND { lappend conns 0 } EN { lappend conns en } OUT { lappend conns out } default { error "unexpected port $p of $top" } }
@@ -222,6 +228,12 @@ proc simulate {plan dir corner pex guess divider} {
     }
     append s ".nodeset [join $ns]\n"
     append s ".tran $step $tstop\n.control\nrun\n"
+    # every ring node's transition (20-80%) on its third edges
+    set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    for {set i 0} {$i < [dict get $plan n]} {incr i} {
+        append s "meas tran sr$i trig v(xr.r$i) val=$lo rise=3 targ v(xr.r$i) val=$hi rise=3\n"
+        append s "meas tran sf$i trig v(xr.r$i) val=$hi fall=3 targ v(xr.r$i) val=$lo fall=3\n"
+    }
     append s "meas tran ta when v(xr.r0)=$half rise=2\n"
     append s "meas tran tb when v(xr.r0)=$half rise=[expr {2 + $M}]\n"
     if {$k > 0 && $divider} {
@@ -241,6 +253,11 @@ proc simulate {plan dir corner pex guess divider} {
     foreach v {ta tb oa ob} {
         if {[regexp -line "^$v\\s*=\\s*(\[-+0-9.eE\]+)" $log -> x]} { dict set r $v $x }
     }
+    set sl {}
+    foreach {- e i x} [regexp -all -line -inline {^s([rf])(\d+)\s*=\s*([-+0-9.eE]+)} $log] {
+        dict set sl r$i,[expr {$e eq "r" ? "rise" : "fall"}] $x
+    }
+    dict set r slews $sl
     if {![dict exists $r ta] || ![dict exists $r tb]} {
         error "ngspice gave no ring period (see $run/ngspice.log)"
     }
@@ -300,6 +317,17 @@ proc cmd_sim {dir model divider} {
         dict set res load_ff [format %.3f [expr {[dict get $pred load] * 1000}]]
         dict set res wire_ff [format %.3f [expr {[dict get $pred wire] * 1000}]]
         dict set res slew_ps [format %.1f [expr {[dict get $pred slew] * $tu * 1000}]]
+    }
+    # the same Liberty tables at the simulated transitions (a figure, not the check)
+    if {$pred ne "" && [dict exists $sim slews] && [dict size [dict get $sim slews]] == 2 * [dict get $plan n]} {
+        set ss {}
+        dict for {k v} [dict get $sim slews] { dict set ss $k [expr {$v * 1e9 / $tu}] }
+        set p2 [predict $plan $lib [wire_caps $pex $top] $ss]
+        dict set res period_lib_simslew_ns [format %.4f [expr {[dict get $p2 period] * $tu}]]
+        dict set res slew_sim_ps [format %.1f [expr {[dict get $p2 slew] * $tu * 1000}]]
+        if {[dict exists $res period_sim_ns]} {
+            dict set res error_simslew_pct [format %+.2f [expr {([dict get $res period_sim_ns] / [dict get $res period_lib_simslew_ns] - 1) * 100}]]
+        }
     }
     if {[dict exists $res period_sim_ns] && [dict exists $res period_lib_ns]} {
         set e [expr {[dict get $res period_sim_ns] / [dict get $res period_lib_ns] - 1.0}]
@@ -362,12 +390,16 @@ proc cmd_report {dirs} {
     append s "Each ring: stage 0 we_nand2_1 (EN), N-1 stages of the gate, output path\nwe_buf_1, divide-by-2^K, we_buf_2. "
     append s "Simulated: ngspice on the Magic extraction with R and C, EN rising\nat 0.2 ns, period over 3 cycles of r0 from the second. "
     append s "Liberty: 2N x the mean stage delay from\nlib/weldry__CORNER.lib at each stage's load (pin capacitance of its fanout plus the extracted\n"
-    append s "top-level wire) and its incoming transition. Pass: within 10%.\n\n"
+    append s "top-level wire) and its incoming transition, the transitions themselves from the\n"
+    append s "Liberty's transition tables walked round the ring. Pass: within 10%. The column 'error at\n"
+    append s "sim transitions' reads the same delay tables at the transitions ngspice measured on\n"
+    append s "every ring node (a figure for diagnosis, not the check). Load and wire: mean per stage,\n"
+    append s "tt. OUT / ring: OUT's period over the ring's (2^K expected), where the divider was simulated.\n\n"
     append s "## Every gate, N = 31\n\n"
     append s "| gate | area um2 | DRC Magic / KLayout | LVS |"
-    foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error |" }
+    foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error | $m error at sim transitions |" }
     append s " f tt MHz | OUT / ring | load fF | wire fF | result |\n|---|---|---|---|"
-    foreach m $corners { append s "---|---|---|" }
+    foreach m $corners { append s "---|---|---|---|" }
     append s "---|---|---|---|---|\n"
     foreach r [lsort -command {apply {{a b} {string compare [dict get $a gate] [dict get $b gate]}}} $main] {
         set rep [dict get $r rep]
@@ -376,7 +408,7 @@ proc cmd_report {dirs} {
         append s "| [dict get $r gate] | $area | [g $rep drc_magic] / [g $rep drc_klayout] | [g $rep lvs] |"
         foreach m $corners {
             set c [dict get $r $m]
-            append s " [g $c period_sim_ns] | [g $c period_lib_ns] | [g $c error_pct]% |"
+            append s " [g $c period_sim_ns] | [g $c period_lib_ns] | [g $c error_pct]% | [g $c error_simslew_pct]% |"
             if {[g $c result] ne "PASS"} { set ok 0 }
         }
         set tt [dict get $r [lindex $corners 0]]
@@ -389,9 +421,9 @@ proc cmd_report {dirs} {
     dict for {gname c} $count { if {$c > $bn} { set best $gname; set bn $c } }
     if {$bn > 1} {
         append s "\n## Period against N: $best\n\n| N |"
-        foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error | $m sim ns / N |" }
+        foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error | $m error at sim transitions | $m sim ps / stage edge |" }
         append s "\n|---|"
-        foreach m $corners { append s "---|---|---|---|" }
+        foreach m $corners { append s "---|---|---|---|---|" }
         append s "\n"
         foreach r [lsort -command {apply {{a b} {expr {[dict get $a n] - [dict get $b n]}}}} $sweep] {
             if {[dict get $r gate] ne $best} continue
@@ -399,7 +431,7 @@ proc cmd_report {dirs} {
             foreach m $corners {
                 set c [dict get $r $m]
                 set per [g $c period_sim_ns]
-                append s " $per | [g $c period_lib_ns] | [g $c error_pct]% | [expr {$per eq "-" ? "-" : [format %.4f [expr {$per / [dict get $r n]}]]}] |"
+                append s " $per | [g $c period_lib_ns] | [g $c error_pct]% | [g $c error_simslew_pct]% | [expr {$per eq "-" ? "-" : [format %.2f [expr {$per * 1000 / (2.0 * [dict get $r n])}]]}] |"
             }
             append s "\n"
         }

@@ -7,7 +7,7 @@ set r [dict create]
 set why {}
 foreach line [split [we::readfile $work/report.txt] \n] {
     if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} {
-        if {[string match *_why $k] || $k eq "failed"} { lappend why "$k $v" } else { dict set r $k $v }
+        if {[string match *_why $k] || $k in {failed orfs_error}} { lappend why "$k $v" } else { dict set r $k $v }
     }
 }
 set v [we::readfile $work/we_every.v]

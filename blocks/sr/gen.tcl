@@ -15,7 +15,8 @@ namespace eval sr {
 proc sr::module_name {mode ff} { return "we_sr_${mode}_$ff" }
 
 # Returns the Verilog text.  Instance and net names are plain identifiers so that
-# Magic labels, netgen and ngspice all see the same names.
+# Magic labels, netgen and ngspice all see the same names; internal nets are s0..s31,
+# never a case variant of a port (netgen and SPICE fold case: q1 would be Q1).
 proc sr::netlist {mode ff} {
     variable modes; variable ffs; variable clkbuf; variable nbits; variable group
     if {$mode ni $modes} { error "MODE must be one of: [join $modes {, }] (got '$mode')" }
@@ -38,7 +39,7 @@ proc sr::netlist {mode ff} {
     append v "module $top ([join $ports {, }]);\n$decl"
     for {set g 0} {$g < $nbits / $group} {incr g} { append v "  wire clk$g;\n" }
     for {set i 0} {$i < $nbits} {incr i} {
-        if {($i + 1) % $len} { append v "  wire q$i;\n" }
+        if {($i + 1) % $len} { append v "  wire s$i;\n" }
     }
     for {set g 0} {$g < $nbits / $group} {incr g} {
         append v "  $bufcell cb$g (.A(CLK), .$bufout\(clk$g));\n"
@@ -49,10 +50,10 @@ proc sr::netlist {mode ff} {
         if {$pos == 0} {
             set d [expr {$nchains == 1 ? "D" : "D$chain"}]
         } else {
-            set d q[expr {$i - 1}]
+            set d s[expr {$i - 1}]
         }
         # the last flip-flop of a chain drives the output port itself (no assign)
-        set q q$i
+        set q s$i
         if {$pos == $len - 1} { set q [expr {$nchains == 1 ? "Q" : "Q$chain"}] }
         append v "  $ffcell ff$i (.D($d), .CLK(clk[expr {$i / $group}]), .Q($q));\n"
     }

@@ -37,7 +37,8 @@ append md "and routing R and C), tt corner, 25 C, 1.8 V, 50 MHz, LFSR patterns t
 append md "Power is the average drawn from VDD while shifting (flip-flops, one we_buf_2 clock\n"
 append md "buffer per eight flip-flops, wires, 5 fF on each output), divided by 32: each\n"
 append md "flip-flop's share of its clock buffer is included. The ideal CLK and D sources' own\n"
-append md "charge is not counted. Leakage: clock stopped, 250-300 ns after the last edge.\n"
+append md "charge is not counted. Leakage: clock stopped, 250-300 ns after the last edge (it\n"
+append md "depends on the stored bits: the range over the three patterns is shown).\n"
 append md "The dfxtp rows use the kit's sky130_fd_sc_hd__dfxtp_1 with the same Weldry clock buffers.\n\n"
 append md "| flip-flop | mode | " [join [lmap a $acts {string cat "$a % (uW/FF)"}] " | "] " | leakage (nW/FF) | bits checked | errors |\n"
 append md "|---|---|[string repeat ---| [llength $acts]]---|---|---|\n"
@@ -46,16 +47,18 @@ foreach ff $ffs {
     foreach mode $modes {
         set w [workdir $mode $ff]
         set row "| [dict get $sr::ffs $ff] | $mode |"
-        set leak "-"; set bits 0; set errs 0
+        set leaks {}; set bits 0; set errs 0
         foreach a $acts {
             set f $w/sim/tt_$a.txt
             if {![file exists $f]} { append row " - |"; lappend missing $f; continue }
             set r [kv $f]
             append row " [dict get $r power_per_ff_uW] |"
-            set leak [dict get $r leakage_per_ff_nW]
+            lappend leaks [dict get $r leakage_per_ff_nW]
             incr bits [dict get $r bits_compared]
             incr errs [dict get $r bit_errors]
         }
+        # leakage depends on the stored pattern: the range over the three runs
+        set leak [expr {[llength $leaks] ? "[tcl::mathfunc::min {*}$leaks] - [tcl::mathfunc::max {*}$leaks]" : "-"}]
         append md "$row $leak | $bits | $errs |\n"
     }
 }
@@ -89,7 +92,8 @@ foreach ff $ffs {
 }
 append md "\nPictures of the routed blocks: build/sr/MODE\[_FF\]/TOP.png (not committed).\n"
 if {[llength $missing]} {
-    append md "\nMissing (not built or not simulated): [join [lmap m $missing {file tail [file dirname [file dirname $m]]}/[file tail $m]] {, }]\n"
+    set names [lmap m $missing {string range $m [string length $we::root/] end}]
+    append md "\nMissing (not built, failed or not simulated): [join $names {, }]\n"
 }
 we::writefile $out $md
 puts "wrote $out"

@@ -88,7 +88,9 @@ proc srsim::run {work top mode corner act} {
     set tstop [expr {$ncyc * $period}]
     set tleak 300.0
     set d "* $top: $mode, corner $corner, activity $act %, written by blocks/sr/sim.tcl\n"
-    append d ".include $models\n.include $sp\n.temp $temp\n.option noinit klu\n"
+    # gmin 1e-15 (default 1e-12): the default's shunts across ~1600 junctions made up
+    # about a quarter of the measured leakage of the 32-flip-flop register (ss, 100 C)
+    append d ".include $models\n.include $sp\n.temp $temp\n.option noinit klu gmin=1e-15\n"
     append d "Vdd VDD 0 $vdd\nVss VSS 0 0\n"
     append d "Vclk CLK 0 PULSE(0 $vdd [expr {$period/2}]n ${edge}n ${edge}n [expr {$period/2 - $edge}]n ${period}n $ncyc)\n"
     set ins {}; set outs {}

@@ -13,6 +13,7 @@ set pairs {we_nand2_1 nand2_1 we_aoi21_1 a21oi_1 we_oai22_1 o22ai_1 we_tspcff_1 
 
 proc dat {f} { if {[file exists $f]} { return [ch::readfile $f] } ; return "" }
 proc f3 {x} { format %.3f $x }
+proc nan {x} { if {$x eq "-"} { return NaN }; return $x }
 # kit Liberty: pin capacitance, leakage per state, delay of the first arc at index (3,3)
 proc kitlib {kitcell pin} {
     global corner
@@ -59,11 +60,15 @@ foreach {we kit} $pairs {
     set kl [kitlib $kit $pin]
     set rows {}
     foreach {label d} [list $we $wd "$kc (harness)" $kd] {
-        if {$d eq ""} { lappend missing $label; append md "| $label | not characterised (cell not present) ||||||\n"; continue }
+        if {$d eq ""} {
+            lappend missing $label
+            append md "| $label | [expr {[string match we_* $label] ? "not present (no layout committed yet)" : "not characterised"}] ||||||\n"
+            continue
+        }
         set p [dict get $d pin $pin]
         set caps [join [lmap q [we::cellinfo $we in] {f3 [expr {[dict get $d pin $q cap] * 1e15}]}] " / "]
         set clk [expr {[dict exists $p e_clock_cycle_q_held] ? [f3 [expr {[dict get $p e_clock_cycle_q_held] * 1e15}]] : "-"}]
-        append md "| $label | [f3 [dict get $d area]] | [format %.4f [expr {[dict get $p delay_rise] * 1e9}]] / [format %.4f [expr {[dict get $p delay_fall] * 1e9}]] | $caps | [f3 [expr {([dict get $p e_rise] + [dict get $p e_fall]) * 1e15}]] | $clk | [format %.3f [expr {[dict get $d cell_leakage] * 1e12}]] |\n"
+        append md "| $label | [f3 [dict get $d area]] | [format %.4f [expr {[dict get $p delay_rise] * 1e9}]] / [format %.4f [expr {[dict get $p delay_fall] * 1e9}]] | $caps | [f3 [expr {([dict get $p e_rise] + [dict get $p e_fall]) * 1e15}]] | $clk | [format %.4g [expr {[dict get $d cell_leakage] * 1e12}]] |\n"
     }
     set caps [join [lmap q [we::cellinfo $we in] {f3 [expr {[dict get $kl cap,$q] * 1e3}]}] " / "]
     append md "| $kc (Liberty) | [f3 [dict get $kl area]] | [format %.4f [dict get $kl cell_rise]] / [format %.4f [dict get $kl cell_fall]] | $caps | - | - | - |\n"
@@ -74,11 +79,11 @@ foreach {we kit} $pairs {
         set kleak [dict create]
         dict for {k v} $kl { if {[string match leak,* $k]} { dict set kleak [canon [string range $k 5 end]] $v } }
         foreach w [dict keys [dict get $src leakage]] {
-            set a [expr {$wd ne "" ? [format %.3f [expr {[dict get $wd leakage $w power] * 1e12}]] : "-"}]
-            set b [expr {$kd ne "" ? [format %.3f [expr {[dict get $kd leakage $w power] * 1e12}]] : "-"}]
+            set a [expr {$wd ne "" ? [format %.4g [expr {[dict get $wd leakage $w power] * 1e12}]] : "-"}]
+            set b [expr {$kd ne "" ? [format %.4g [expr {[dict get $kd leakage $w power] * 1e12}]] : "-"}]
             set c [expr {[dict exists $kleak [canon $w]] ? [format %.1f [expr {[dict get $kleak [canon $w]] * 1e3}]] : "-"}]
             lset leakrows end "[lindex $leakrows end]| $w | $a | $b | $c |\n"
-            lappend chart [list "[string range $we 3 end] $w" [expr {$a eq "-" ? "NaN" : $a}] [expr {$b eq "-" ? "NaN" : $b}]]
+            lappend chart [list "[string range $we 3 end] $w" [nan $a] [nan $b]]
         }
     }
 }
