@@ -450,7 +450,7 @@ proc we::array_route {plan tmp lefs} {
     set kit [kitdir]/libs.ref/sky130_fd_sc_hd
     set um 0.005
     set s "# written by we::array: route a fixed placement\n"
-    append s "set_thread_count 2\n"
+    append s "set_thread_count 4\n"
     append s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\n"
     foreach l $lefs { append s "read_lef $l\n" }
     append s "read_verilog $tmp/array.v\nlink_design [dict get $plan top]\n"
@@ -517,7 +517,7 @@ proc we::array_lef_pin {lef pin} {
 }
 # An access pad for PIN, in cell coordinates (um): the mcon inside the largest li1
 # rectangle, on the met2 half-track grid (0.23) in x and a met1 track (0.17 + 0.34k) in
-# y where the rectangle allows, else centred; met1 0.29 x 0.34 around it (met1 area).
+# y where the rectangle allows, else centred; met1 0.29 x 0.40 around it.
 # Returns {mcon {x0 y0 x1 y1} met1 {x0 y0 x1 y1}}.
 proc we::array_pad_box {lef pin} {
     set best {}; set ba -1
@@ -531,7 +531,7 @@ proc we::array_pad_box {lef pin} {
     set cx [array_snap_in [expr {$x0 + 0.085}] [expr {$x1 - 0.085}] 0.0 0.23]
     set cy [array_snap_in [expr {$y0 + 0.085}] [expr {$y1 - 0.085}] 0.17 0.34]
     return [dict create mcon [list [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]] \
-                        met1 [list [expr {$cx - 0.145}] [expr {$cy - 0.17}] [expr {$cx + 0.145}] [expr {$cy + 0.17}]]]
+                        met1 [list [expr {$cx - 0.145}] [expr {$cy - 0.2}] [expr {$cx + 0.145}] [expr {$cy + 0.2}]]]
 }
 # A point of OFF + k * PITCH within LO..HI (um, to 0.005), else the middle.
 proc we::array_snap_in {lo hi off pitch} {

@@ -1,5 +1,9 @@
 # Stages added as the flow grows (read by tests/run.tcl after its own list).
+# Not here yet, each with the reason (README "What CI checks"): the Liberty checks
+# (check-lib, check-arcs, sta-check, damage-liberty: no committed Liberty yet), ro-check and
+# block (they read the Liberty), array-check and sr (not yet shown to pass end to end).
 lappend stages \
     check-verilog {check-verilog} "verilog/weldry.v compiles in Icarus and equals its regeneration" \
     verify        {verify}        "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
-    damage-logic  {damage-logic}  "aoi21 A1/B1 swapped and a nand3 stack node cut: caught by LVS and by simulation"
+    damage-logic  {damage-logic}  "aoi21 A1/B1 swapped and a nand3 stack node cut: caught by LVS and by simulation" \
+    sizing        {sizing}        "the sizing rule: FO4 rise/fall balance of x1 gates, x2 output resistance half of x1"

@@ -431,16 +431,19 @@ proc ch::constraint {cell corner kind dir cs ds load} {
     if {$kind eq "setup"} {
         set tstop [expr {$t2 + $rc + $S}]
     } else {
-        # D leaves the captured value up to rc/2 + 1 ns after the edge: Q must still hold after that
+        # D leaves the captured value up to 1 ns after the clock ramp: Q must still hold after that
         set tstop [expr {max($t2 + $rc + $S, $t2 + $rc + 1.0e-9 + $rd + 0.5e-9)}]
     }
     set ced [list [list $t1 $rc $vdd] [list $f1 $rc 0] [list $t2 $rc $vdd]]
     set early [expr {$f1 + $rc + 0.1e-9}]
     set up [expr {$dir eq "rise"}]
+    # brackets that scale with the ramps (the ss tables reach 5 ns): at hi the data ramp is
+    # over 1.2 ns before the clock ramp starts (setup) or starts 1 ns after it ends (hold);
+    # at lo the data ramp starts 0.5 ns after the clock ramp (setup) or ends 1.2 ns before it
     if {$kind eq "setup"} {
-        set lo -1.0e-9; set hi [expr {$LP - 2 * $rd - 0.3e-9}]
+        set lo [expr {-($rc + $rd) / 2 - 0.5e-9}]; set hi [expr {($rc + $rd) / 2 + 1.2e-9}]
     } else {
-        set lo [expr {-1.0e-9 - $rd}]; set hi [expr {$rc / 2 + 1.0e-9}]
+        set lo [expr {-($rc + $rd) / 2 - 1.2e-9}]; set hi [expr {($rc + $rd) / 2 + 1.0e-9}]
     }
     set run [list ::ch::constraint_run $cell $corner $kind $up $ced $tstop $t2 $c50 $rd $early $vdd $load]
     return [bisect "$cell $kind $dir cs $cs ds $ds" $run $lo $hi]

@@ -52,6 +52,32 @@ devices gated by the clock); a KLayout XOR of diff, tap, poly, licon, li1, mcon 
 every kit cell of the same width; the LEF pin check (each pin rectangle on its labelled shape);
 the template check (`docs/template.md`).
 
+## What CI checks (`make test`, `.ci/run`)
+
+`tests/run.tcl` runs each stage as a make target (parallel inside with `make -j`, `JOBS=N` to
+set it), prints PASS/FAIL and the wall time per stage, writes build/test_timing.md and ends
+with `N passed, N failed`. Run one stage alone with `tclsh tests/run.tcl STAGE` or its make
+target.
+
+| stage | make target | what it proves |
+|---|---|---|
+| tools | `make tools` | every tool on PATH, PDK_ROOT holds sky130A |
+| bad-input | `make bad-input` | bad input exits non-zero naming the fault, build/ untouched |
+| cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
+| check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
+| damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
+| check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
+| verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
+| damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, and the inner node of the nand3 nfet stack cut: each caught by LVS and by simulation |
+| sizing | `make sizing` | the sizing rule of reports/sizing.md on every gate |
+
+Not in CI yet (see the open issues): the Liberty checks (`check-lib`, `check-arcs`,
+`sta-check`, `damage-liberty`) until lib/ is committed; `ro-check` and `make block`, which
+read the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`), whose P&R and
+simulations take longer than CI's budget allows and are run by hand.
+
+Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
+
 ## Ring oscillators
 
     make ro G=we_oai22_1 N=31                 # build/ro/we_oai22_1_31/
