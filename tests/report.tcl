@@ -79,7 +79,7 @@ switch -- $what {
         }
         set s [lsort -real $ts]
         set med [lindex $s [expr {$n / 2}]]
-        set txt "One cell's full build (make cell C=$cell, all checks): median [format %.1f $med] s of $n runs ([join $ts { }] s), [exec nproc] cores.\n"
+        set txt "One cell's full build (make cell C=$cell, all checks): median [format %.1f $med] s of $n runs ([join $ts { }] s), [exec nproc] cores, load average [lindex [we::readfile /proc/loadavg] 0] when it ended.\n"
         we::writefile $root/build/buildtime.txt $txt
         puts -nonewline $txt
     }
