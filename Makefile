@@ -169,7 +169,7 @@ char-timing: $(CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss
 .PHONY: lib check-lib check-arcs sta-check leak kit-compare damage-liberty char-timing
 
 # ---- ring oscillators (tcl/ring.tcl builds, tcl/ring_check.tcl proves)
-# make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K] [FF=CELL]: we::ring in batch Magic ->
+# make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K] [FLOP=CELL]: we::ring in batch Magic ->
 # build/ro/GATE_N/: layout on rows, GDS, extraction with parasitics, LVS netlist, Magic
 # drc(full) and KLayout DRC, netgen LVS.  ENABLE: the NAND input taking EN (default A);
 # INPUT: the gate input in the ring (default A/A1); the output path divides by 2^K
@@ -190,7 +190,7 @@ ro:
 	@test -n "$(G)" || { echo "weldry: give a gate: make ro G=GATE N=N (e.g. G=we_oai22_1 N=31)" >&2; exit 2; }
 	@$(WE) require-tools magic klayout netgen openroad
 	@log=$$(mktemp); d=build/ro/$(G)_$(N); \
-	 WE_CMD="ring $(G) -stages $(N)$(if $(ENABLE), -enable $(ENABLE))$(if $(INPUT), -input $(INPUT))$(if $(K), -divide $(K))$(if $(FF), -ff $(FF))" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
+	 WE_CMD="ring $(G) -stages $(N)$(if $(ENABLE), -enable $(ENABLE))$(if $(INPUT), -input $(INPUT))$(if $(K), -divide $(K))$(if $(FLOP), -ff $(FLOP))" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
 	 grep '^weldry:' $$log >&2; \
 	 if [ -d $$d.failed ]; then mv $$log $$d.failed/magic.log; elif [ $$s = 0 ]; then mv $$log $$d/magic.log; else rm -f $$log; fi; \
 	 [ $$s = 0 ] && awk '{v[$$1]=$$2} END {printf "%s: %s  %s x %s um, drc magic %s klayout %s, lvs %s, %.1f s\n", v["ring"], v["result"], v["width_um"], v["height_um"], v["drc_magic"], v["drc_klayout"], v["lvs"], v["build_ms"]/1000}' $$d/report.txt; \
@@ -268,10 +268,10 @@ block-report:
 #      an array of ARRAY_LEAK only (build/array_leak/) + its leakage read on VPWR_DUT
 #      against make leak within 10%, reports/array.md with the wall time.
 ARRAY_LEAK ?= we_aoi22_1
-ARRAY_ARGS  = $(if $(filter command line,$(origin DUTS)), -cells {$(DUTS)})$(if $(filter command line,$(origin ROWS)), -rows {$(ROWS)})$(if $(filter command line,$(origin COLS)), -cols {$(COLS)})$(if $(OUT), -out $(OUT))
+ARRAY_ARGS  = $(if $(filter command line,$(origin DUTS)), -cells {$(DUTS)})$(if $(filter command line,$(origin ROWS)), -rows {$(ROWS)})$(if $(filter command line,$(origin COLS)), -cols {$(COLS)})$(if $(filter command line,$(origin OUT)), -out {$(OUT)})
 array:
 	@$(WE) require-tools magic klayout netgen openroad
-	@log=$$(mktemp); d=$(if $(OUT),$(OUT),build/array); \
+	@log=$$(mktemp); d=$(if $(OUT),$(OUT),build/array); d=$${d%/}; \
 	 WE_CMD="array$(ARRAY_ARGS)" $(MAGIC) tcl/batch.tcl > $$log 2>&1 < /dev/null; s=$$?; \
 	 grep '^weldry:' $$log >&2; \
 	 if [ -d $$d.failed ]; then mv $$log $$d.failed/magic.log; elif [ $$s = 0 ]; then mv $$log $$d/magic.log; else rm -f $$log; fi; \

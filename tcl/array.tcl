@@ -71,6 +71,7 @@ proc we::array_plan {args} {
     }
     foreach {k v} $args {
         if {$k ni $keys} { error "we::array: unknown option '$k' (use [join $keys { }])" }
+        if {$k in {-cells -out} && ![llength $v]} { error "we::array: option $k needs a value" }
         dict set opts $k $v
     }
     set magdirs [dict get $opts -magdir]

@@ -418,6 +418,7 @@ proc we::ring_build {plan tmp} {
     set lefs {}
     dict for {c loc} [dict get $plan where] {
         load $c
+        select top cell
         if {[cellname list self] ne $c} { error "could not load $c (current cell: [cellname list self])" }
         lef write $tmp/lef/$c.lef -toplayer
         lappend lefs $tmp/lef/$c.lef

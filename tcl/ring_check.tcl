@@ -202,12 +202,15 @@ proc simulate {plan dir corner pex guess divider} {
     file mkdir $run
     file copy -force $::root/build/models/spinit $run/.spiceinit
     set M 3
-    set cycles [expr {2 + $M + 1}]
+    set cycles [expr {2 + $M}]
     if {$k > 0 && $divider} { set cycles [expr {max($cycles, (2 << $k) + 3)}] }
-    set tstop [expr {0.3e-9 + $cycles * $guess * 1.3}]
-    # the step follows the stage delay (a tenth of it), not the period: a coarse step
-    # blurs the edges of a long ring
-    set step [expr {$guess / (2.0 * [dict get $plan n]) / 10.0}]
+    # GUESS (the Liberty period) sets the length; a ring slower than it by more than
+    # the margin is run again twice as long (see cmd_sim)
+    set tstop [expr {0.3e-9 + $cycles * $guess * 1.15}]
+    # the step follows the stage delay (a sixth of it), not the period: a step of a
+    # fiftieth of the period (ngspice's default limit) blurred N=101's edges and gave a
+    # period 5% long; a sixth is within 0.2% of a twentieth at N=31
+    set step [expr {$guess / (2.0 * [dict get $plan n]) / 6.0}]
     set conns {}
     foreach p [subckt_ports $pex $top] {
         switch -- $p { VPWR { lappend conns vdd } VGND { lappend conns 0 } EN { lappend conns en } OUT { lappend conns out } default { error "unexpected port $p of $top" } }
@@ -283,6 +286,7 @@ proc cmd_sim {dir model divider} {
     set why {}
     # the Liberty figure first: it sets the simulated time
     set lf [libfile [dict get $corner name]]
+    dict set res liberty $lf
     set pred ""
     if {![file exists $lf]} {
         lappend why "no Liberty $lf"
@@ -302,10 +306,15 @@ proc cmd_sim {dir model divider} {
         # no figure to go by: 70 ps a stage at tt, twice that at ss
         set guess [expr {2 * [dict get $plan n] * ($model eq "tt" ? 70e-12 : 140e-12)}]
     }
-    if {[catch {simulate $plan $dir $corner $pex $guess $divider} sim]} {
-        lappend why $sim
-        set sim {}
+    # a second run twice as long when the first ended before the edges it needs
+    set sim {}
+    set k [dict get $plan divide]
+    foreach g [list $guess [expr {2 * $guess}]] {
+        if {[catch {simulate $plan $dir $corner $pex $g $divider} r]} { set err $r; continue }
+        set sim $r
+        if {!($k > 0 && $divider) || [dict exists $sim outperiod]} break
     }
+    if {![dict size $sim]} { lappend why $err }
     if {[dict exists $sim period]} {
         dict set res period_sim_ns [format %.4f [expr {[dict get $sim period] * 1e9}]]
         dict set res f_ring_mhz [format %.1f [expr {1e-6 / [dict get $sim period]}]]
@@ -370,7 +379,7 @@ proc readkv {f} {
     }
     return $d
 }
-proc g {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "-"} }
+proc g {d k} { if {[dict exists $d $k]} { return [dict get $d $k] }; return "-" }
 
 proc cmd_report {dirs} {
     set corners {}
@@ -395,6 +404,9 @@ proc cmd_report {dirs} {
     append s "sim transitions' reads the same delay tables at the transitions ngspice measured on\n"
     append s "every ring node (a figure for diagnosis, not the check). Load and wire: mean per stage,\n"
     append s "tt. OUT / ring: OUT's period over the ring's (2^K expected), where the divider was simulated.\n\n"
+    set libs {}
+    foreach r $sweep { foreach m $corners { set l [g [dict get $r $m] liberty]; if {$l ne "-"} { dict set libs $l 1 } } }
+    append s "Liberty read: [join [lmap l [dict keys $libs] {string map [list $::root/ {}] $l}] {, }].\n\n"
     append s "## Every gate, N = 31\n\n"
     append s "| gate | area um2 | DRC Magic / KLayout | LVS |"
     foreach m $corners { append s " $m sim ns | $m Liberty ns | $m error | $m error at sim transitions |" }

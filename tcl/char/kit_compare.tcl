@@ -81,7 +81,7 @@ foreach {we kit} $pairs {
         foreach w [dict keys [dict get $src leakage]] {
             set a [expr {$wd ne "" ? [format %.4g [expr {[dict get $wd leakage $w power] * 1e12}]] : "-"}]
             set b [expr {$kd ne "" ? [format %.4g [expr {[dict get $kd leakage $w power] * 1e12}]] : "-"}]
-            set c [expr {[dict exists $kleak [canon $w]] ? [format %.1f [expr {[dict get $kleak [canon $w]] * 1e3}]] : "-"}]
+            set c [expr {[dict exists $kleak [canon $w]] ? [format %.4g [expr {[dict get $kleak [canon $w]] * 1e3}]] : "-"}]
             lset leakrows end "[lindex $leakrows end]| $w | $a | $b | $c |\n"
             lappend chart [list "[string range $we 3 end] $w" [nan $a] [nan $b]]
         }

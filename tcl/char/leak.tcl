@@ -24,6 +24,8 @@ file mkdir $run
 set stdnet $run/${cell}_pfet01v8.pex.spice
 set nsub [ch::std_pfet_variant $net $stdnet]
 set eqtol 1e-3
+# numerical floor of the operating point (abstol 1e-18 A): 1e-16 A
+set floor 1e-16
 
 proc states_of {cell corner netlist run} {
     global kind
@@ -55,7 +57,9 @@ append txt "# and of its pfet_01v8 variant (the same netlist, $nsub pfet_01v8_hv
 append txt "# Currents in pA delivered by each supply (VGND/VNB: negative = sunk); power in pW =\n"
 append txt "# V * (I_VPWR + I_VPB).  ngspice op with gmin 1e-18 (the default 1e-12 adds about\n"
 append txt "# 1.8 pA per junction).  'equal by physics': every pfet with a drain-source voltage is on,\n"
-append txt "# so no hvt device holds off a voltage; there the two must agree within [expr {$eqtol * 100}]%.\n"
+append txt "# so no hvt device holds off a voltage; there the channel current from VPWR must agree within\n"
+append txt "# [expr {$eqtol * 100}]% (or 1e-16 A, the numerical floor, for a cell that leaks nothing); the VPB current is\n"
+append txt "# pfet junction leakage, modelled differently for the two devices, and is shown, not judged.\n"
 set bad 0
 set summary {}
 foreach corner [dict keys $we::corners] {
@@ -72,9 +76,16 @@ foreach corner [dict keys $we::corners] {
         set ph [dict get $rh power]; set ps [dict get $rs power]
         set ratio [expr {$ps != 0 ? $ph / $ps : 0}]
         if {[dict get $rh physics_equal]} {
-            set ok [expr {abs($ph - $ps) <= $eqtol * abs($ps)}]
-            set verdict [expr {$ok ? "equal by physics (every pfet with Vds is on): hvt/01v8 = [format %.5f $ratio], equal as expected" \
-                                   : "FAIL: equal by physics (every pfet with Vds is on) but hvt/01v8 = [format %.5f $ratio]"}]
+            # no pfet is off across a voltage, so the channel current drawn from VPWR (through
+            # on pfets into off nfets) must be the same; the nwell (VPB) current is junction
+            # leakage, whose model differs between the hvt and 01v8 devices: shown, not judged
+            set ih [dict get $rh I_VPWR]; set is [dict get $rs I_VPWR]
+            set ok [expr {abs($ih - $is) <= max($eqtol * abs($is), $floor)}]
+            set dvpb [expr {([dict get $rh I_VPB] - [dict get $rs I_VPB]) * 1e15}]
+            set verdict [expr {$ok ? "equal by physics (every pfet with Vds is on): I_VPWR hvt/01v8 = [format %.5f [expr {$is != 0 ? $ih / $is : 1}]]" \
+                                   : "FAIL: equal by physics (every pfet with Vds is on) but I_VPWR hvt/01v8 = [format %.5f [expr {$is != 0 ? $ih / $is : 0}]]"}]
+            append verdict "; total hvt/01v8 = [format %.5f $ratio], the difference is the nwell junction current (VPB hvt - 01v8 = [format %.3f $dvpb] fA)"
+            if {$ok && abs($is) < $floor && abs($ih) < $floor} { set verdict "equal by physics (every pfet with Vds is on): both VPWR channel currents below the 1e-16 A numerical floor; VPB hvt - 01v8 = [format %.3f $dvpb] fA" }
         } else {
             set ok [expr {$ph < $ps}]
             set verdict [expr {$ok ? "hvt leaks less: hvt/01v8 = [format %.4g $ratio]" : "FAIL: hvt does not leak less: hvt/01v8 = [format %.4g $ratio]"}]

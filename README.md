@@ -86,7 +86,7 @@ Timing of each stage: build/test_timing.md after a run; measured figures in repo
 
 Inside Magic: `source tcl/weldry.tcl; we::ring we_nor2_1 -stages 31 -enable A` (options
 `-input PIN`, `-divide K`, `-ff CELL`, `-out DIR`; `-magdir`/`-schdir` search draft folders
-first; make variables ENABLE, INPUT, K, FF). `make ro`
+first; make variables ENABLE, INPUT, K, FLOP). `make ro`
 runs the same proc (`tcl/ring.tcl`) in batch Magic through `tcl/batch.tcl`.
 
 The ring: stage 0 is `we_nand2_1` with EN on the `-enable` input (default A) and the ring on
