@@ -336,7 +336,8 @@ proc blk::run {cfg} {
         if {[catch {stamp orfs { orfs $cfg $files }} msg]} {
             # the report names the tool's errors (e.g. a pin the router cannot reach)
             set errs [lsearch -all -inline -regexp [split [we::readfile [dict get $cfg work]/orfs.log] \n] {\[ERROR }]
-            set txt "result FAIL\nfailed ORFS (see [dict get $cfg work]/orfs.log)\n"
+            set txt "time_orfs_until_failure [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]\n"
+            append txt "result FAIL\nfailed ORFS (see [dict get $cfg work]/orfs.log)\n"
             foreach e [lsort -unique $errs] { append txt "orfs_error $e\n" }
             we::writefile [dict get $cfg work]/report.txt $txt
             error $msg

@@ -91,6 +91,24 @@ foreach ff $ffs {
     }
 }
 append md "\nPictures of the routed blocks: build/sr/MODE\[_FF\]/TOP.png (not committed).\n"
+append md "\n## Build status\n\n"
+foreach ff $ffs {
+    foreach mode $modes {
+        set w [workdir $mode $ff]
+        set name [sr::module_name $mode $ff]
+        set ffcell [dict get $sr::ffs $ff]
+        if {![string match sky130* $ffcell] && ![we::present $ffcell]} {
+            append md "- $name: not built: $ffcell is not in cells/ and schematics/ yet\n"
+        } elseif {![file exists $w/report.txt]} {
+            append md "- $name: not built\n"
+        } else {
+            set lines [split [string trim [we::readfile $w/report.txt]] \n]
+            set res [lindex [lsearch -inline -regexp $lines {^result }] 1]
+            set why [lsearch -all -inline -regexp $lines {^(failed|orfs_error) }]
+            append md "- $name: $res[expr {[llength $why] ? ": [join [lsort -unique $why] {; }]" : ""}]\n"
+        }
+    }
+}
 if {[llength $missing]} {
     set names [lmap m $missing {string range $m [string length $we::root/] end}]
     append md "\nMissing (not built, failed or not simulated): [join $names {, }]\n"
