@@ -8,6 +8,12 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 WE         := tclsh tcl/we.tcl
 # cells whose layout and schematic are committed
 CELLS      := $(shell tclsh tcl/we.tcl present 2>/dev/null)
+# an empty list means tcl/we.tcl could not run (e.g. tcllib missing): say so, build nothing silently
+ifeq ($(strip $(CELLS)),)
+ifneq ($(filter-out setup help clean,$(or $(MAKECMDGOALS),all)),)
+$(error weldry: no cells found: `tclsh tcl/we.tcl present` failed (run `make setup` first))
+endif
+endif
 
 .PHONY: help all setup cell cells check-lef test clean
 all: cells
@@ -205,6 +211,8 @@ build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_chec
 	@tclsh tcl/ring_check.tcl sim build/ro/$* tt -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
 build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard lib/weldry__ss_100C_1v60.lib)
 	@tclsh tcl/ring_check.tcl sim build/ro/$* ss -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
+# a ring's report is an intermediate of its simulations: make would delete it
+.PRECIOUS: build/ro/%/report.txt
 ro-check: build/models/tt.spice build/models/ss.spice
 	@$(MAKE) --no-print-directory -k $(foreach r,$(RO_RINGS),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt); \
 	 tclsh tcl/ring_check.tcl report $(RO_RINGS:%=build/ro/%)

@@ -3,10 +3,13 @@
 # x1 gates and whichever flip-flops are present, see array_default).
 #
 # Logic (all Weldry cells):
-#   row select   RA2..0 -> we_inv_1 (complements) -> we_nand3_1 per row -> we_inv_2: rsel_R
-#   col select   CA2..0 -> the same -> csel_C;  data DINk -> we_inv_2 -> dinn_k (shared bus)
-#   site R,C     we_nand2_1 (rsel_R, csel_C) -> sn; one we_nor2_1 per DUT input k:
-#                (sn, dinn_k) -> DUT input = sel & DINk, so an unselected DUT sees all 0;
+#   row select   RA2..0 -> we_inv_1 (complements) -> we_nand3_1 per row -> we_inv_2: rsel_R,
+#                and we_buf_2: rseln_R (active low, drives the row's input gates; both
+#                drivers in the row's logic rows)
+#   col select   CA2..0 -> the same -> csel_C;  data DINk -> we_buf_2 -> dinb_k
+#   column data  we_nand2_1 (csel_C, dinb_k) -> cinn_C_k, one per column and input
+#   site R,C     one we_nor2_1 per DUT input k: (rseln_R, cinn_C_k) -> DUT input =
+#                rsel & csel & DINk, so an unselected DUT sees all inputs 0;
 #                we_nand3_1 (rsel_R, csel_C, DUT out) -> z, low only for the selected DUT
 #   sense        per row a nand2/nor2 tree ORs the z's, a second tree ORs the rows:
 #                SENSE = output of the selected DUT
@@ -35,7 +38,7 @@ namespace eval we {
     variable array_max 8
     variable array_logic {we_inv_1 we_inv_2 we_nand2_1 we_nor2_1 we_nand3_1 we_buf_2}
     # sites of fill after each logic cell (pin access room for the router)
-    variable array_gap 1
+    variable array_gap 2
 }
 
 proc we::array_locate {cell magdirs schdirs} {
@@ -113,7 +116,7 @@ proc we::array_plan {args} {
     set k 0
     foreach c $cells { set k [expr {max($k, [llength [cellinfo $c in]])}] }
 
-    # instances: {name cell pins group ?wantsite?}; groups dec0 dec1 L<r> D<r>
+    # instances: {name cell pins group ?column?}; groups dec0 dec1 G0 G1 L<r>a L<r>b D<r>
     set insts {}
     foreach {pre grp n} [list R dec0 $nr C dec1 $nc] {
         set lo [string tolower $pre]
@@ -125,13 +128,26 @@ proc we::array_plan {args} {
             foreach b {0 1 2} p {A B C} {
                 dict set pins $p [expr {($i >> $b) & 1 ? "${pre}A$b" : "${lo}an_$b"}]
             }
-            dict set pins Y ${lo}seln_$i
+            dict set pins Y ${lo}dn_$i
             lappend insts [list ${lo}dec$i we_nand3_1 $pins $grp]
-            lappend insts [list ${lo}drv$i we_inv_2 [dict create A ${lo}seln_$i Y ${lo}sel_$i] $grp]
+            # a row's drivers sit in the row's own logic rows; its active-low select drives
+            # every input gate of the row: a buffer
+            if {$pre eq "R"} {
+                lappend insts [list rdrv$i we_inv_2 [dict create A rdn_$i Y rsel_$i] L${i}b]
+                lappend insts [list rbuf$i we_buf_2 [dict create A rdn_$i Y rseln_$i] L${i}a]
+            } else {
+                lappend insts [list cdrv$i we_inv_2 [dict create A cdn_$i Y csel_$i] $grp]
+            }
         }
     }
     for {set i 0} {$i < $k} {incr i} {
-        lappend insts [list dinv$i we_inv_2 [dict create A DIN$i Y dinn_$i] dec0]
+        lappend insts [list dbuf$i we_buf_2 [dict create A DIN$i Y dinb_$i] dec0]
+    }
+    # the data gated by column, active low: cinn_C_k = ~(csel_C & DINk), one per column and input
+    for {set c 0} {$c < $nc} {incr c} {
+        for {set i 0} {$i < $k} {incr i} {
+            lappend insts [list cg${c}_$i we_nand2_1 [dict create A csel_$c B dinb_$i Y cinn_${c}_$i] G[expr {$i % 2}] $c]
+        }
     }
     set sites {}
     set rowout {}
@@ -141,10 +157,9 @@ proc we::array_plan {args} {
             set cell [lindex $cells [expr {($r * $nc + $c) % [llength $cells]}]]
             set ins [cellinfo $cell in]
             set dpins [dict create [cellinfo $cell out] y_${r}_$c]
-            lappend insts [list s${r}_${c}_sel we_nand2_1 [dict create A rsel_$r B csel_$c Y sn_${r}_$c] L${r}a $c]
             set i 0
             foreach p $ins {
-                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A sn_${r}_$c B dinn_$i Y in_${r}_${c}_$i] \
+                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A rseln_$r B cinn_${c}_$i Y in_${r}_${c}_$i] \
                     [expr {$i < 2 ? "L${r}a" : "L${r}b"}] $c]
                 dict set dpins $p in_${r}_${c}_$i
                 incr i
@@ -159,9 +174,9 @@ proc we::array_plan {args} {
         lappend insts {*}$tins
         lappend rowout $net
     }
-    lassign [array_tree tt $rowout $pol dec1] net pol tins
+    lassign [array_tree tt $rowout $pol G1] net pol tins
     lappend insts {*}$tins
-    lappend insts [list sense_drv [expr {$pol eq "low" ? "we_inv_2" : "we_buf_2"}] [dict create A $net Y SENSE] dec1]
+    lappend insts [list sense_drv [expr {$pol eq "low" ? "we_inv_2" : "we_buf_2"}] [dict create A $net Y SENSE] G1]
 
     set out [dict get $opts -out]
     if {$out eq ""} { set out $root/build/array }
@@ -204,7 +219,8 @@ proc we::array_tree {prefix nets pol group} {
 }
 
 # Rows, bottom up, in mirrored pairs (R0 then MX) that share their middle rail:
-#   pair 0: dec0, dec1 (VPWR); then per two array rows r, r+1 two logic pairs
+#   pair 0: dec0, dec1 (VPWR); pair 1: G0, G1 the column data gates (VPWR), at their
+#   columns; then per two array rows r, r+1 two logic pairs
 #   L(r)a, L(r)b and L(r+1)a, L(r+1)b (VPWR: each site's logic over two rows, which
 #   leaves the router room) and a DUT pair D(r), D(r+1) (VPWR_DUT; D(r+1) empty when
 #   the array has no row r+1).  Each row: a tap at both ends and
@@ -219,8 +235,8 @@ proc we::array_place {plan} {
     set dirs [lsort -unique $dirs]
     dict set plan dirs $dirs
     set nr [dict get $plan rows]
-    set groups {dec0 dec1}
-    set supplies {VPWR}
+    set groups {dec0 dec1 G0 G1}
+    set supplies {VPWR VPWR}
     for {set k 0} {2 * $k < $nr} {incr k} {
         set r0 [expr {2 * $k}]; set r1 [expr {2 * $k + 1}]
         lappend groups L${r0}a L${r0}b
@@ -239,7 +255,7 @@ proc we::array_place {plan} {
     set packed [dict create]
     set centre [dict create]
     foreach g $groups {
-        if {[string index $g 0] eq "D"} continue
+        if {[string index $g 0] in {D G}} continue
         set items {}
         foreach it [dict get $bygroup $g] { lappend items [list {*}[lrange $it 0 2] ""] }
         set row [array_pack $g $items $dirs]
@@ -254,13 +270,21 @@ proc we::array_place {plan} {
             }
         }
     }
+    # DUT rows under their sites; the column data gates under their columns
+    set colxs [dict create]
+    dict for {key xs} $centre { dict lappend colxs [lindex [split $key ,] 1] {*}$xs }
     foreach g $groups {
-        if {[string index $g 0] ne "D"} continue
+        if {[string index $g 0] ni {D G}} continue
         set r [string range $g 1 end]
         set items {}
         foreach it [dict get $bygroup $g] {
             set c [lindex $it 4]
-            set xs [concat [dict get $centre L${r}a,$c] [dict get $centre L${r}b,$c]]
+            if {$c eq ""} { lappend items [list {*}[lrange $it 0 2] ""]; continue }
+            if {[string index $g 0] eq "G"} {
+                set xs [dict get $colxs $c]
+            } else {
+                set xs [concat [dict get $centre L${r}a,$c] [dict get $centre L${r}b,$c]]
+            }
             set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
             lappend items [list {*}[lrange $it 0 2] $mid]
         }

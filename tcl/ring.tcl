@@ -360,7 +360,11 @@ proc we::ring_route {plan tmp lefs} {
     append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 0\n"
     append s "write_def $tmp/ring.def\n"
     writefile $tmp/route.tcl $s
-    run $tmp/route.log openroad -no_init -exit $tmp/route.tcl
+    if {[catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl} msg]} {
+        # name the router's first error (a pin it cannot reach is a cell finding)
+        set first [lindex [regexp -all -line -inline {^\[ERROR [^\]]*\].*$} [readfile $tmp/route.log]] 0]
+        error "OpenROAD: [expr {$first ne "" ? $first : $msg}] (route.log)"
+    }
     if {![file exists $tmp/ring.def]} { error "OpenROAD wrote no DEF; see $tmp/route.log" }
     # violations left by the router: one "violation type" line each
     set nv 0

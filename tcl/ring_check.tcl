@@ -390,7 +390,7 @@ proc cmd_report {dirs} {
         set name [file tail $d]
         if {![regexp {^(.*)_(\d+)$} $name -> gate n]} continue
         if {![dict size $rep]} { set rep [readkv $d.failed/report.txt] }
-        set row [dict create gate $gate n $n rep $rep]
+        set row [dict create gate $gate n $n rep $rep dir $d]
         foreach m $corners { dict set row $m [readkv $d/sim_$m.txt] }
         if {$n == 31} { lappend main $row }
         lappend sweep $row
@@ -454,7 +454,13 @@ proc cmd_report {dirs} {
             foreach w [g [dict get $r $m] why] { if {$w ne "-"} { lappend fails "[dict get $r gate] N=[dict get $r n] $m: $w" } }
         }
         foreach w [g [dict get $r rep] failed] { if {$w ne "-"} { lappend fails "[dict get $r gate] N=[dict get $r n] build: $w" } }
-        if {![dict size [dict get $r rep]]} { lappend fails "[dict get $r gate] N=[dict get $r n]: not built (make ro G=[dict get $r gate] N=[dict get $r n])" }
+        if {![dict size [dict get $r rep]]} {
+            # the build's own message, when it left one
+            set d [file dirname [dict get $r dir]]/[dict get $r gate]_[dict get $r n].failed/magic.log
+            set msg ""
+            if {[file exists $d]} { regexp -line {^weldry: (.*)$} [we::readfile $d] -> msg }
+            lappend fails "[dict get $r gate] N=[dict get $r n]: not built[expr {$msg ne "" ? ": $msg" : ""}]"
+        }
         foreach m $corners {
             if {![dict size [dict get $r $m]]} { lappend fails "[dict get $r gate] N=[dict get $r n] $m: not simulated" }
         }

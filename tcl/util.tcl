@@ -145,3 +145,14 @@ proc we::lvs_verdict {jsonfile reportfile cell} {
     if {![regexp {Final result: Circuits match uniquely} $text]} { lappend why "no unique match in final result" }
     return [dict create ok [expr {[llength $why] == 0}] why $why]
 }
+
+# Magic 8.3's `lef write` sometimes leaves out its 4-line header (VERSION, NOWIREEXTENSIONATPIN,
+# DIVIDERCHAR, BUSBITCHARS): seen on 5 of 27 cells, different ones from run to run.  Write the
+# header once, always, so the abstract is the same on every build and check-lef can compare.
+proc we::canonical_lef {path} {
+    set header "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n"
+    set body [we::readfile $path]
+    if {[string first $header $body] == 0} { set body [string range $body [string length $header] end] }
+    if {![string match "MACRO *" $body]} { error "lef write $path: unexpected start: [string range $body 0 40]" }
+    set h [open $path w]; puts -nonewline $h $header$body; close $h
+}

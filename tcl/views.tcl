@@ -79,6 +79,7 @@ proc we::views_build {cell magdir schem tmp {quick 0}} {
     if {[cellname list self] ne $cell} { error "loaded [cellname list self], not $cell" }
     gds write $tmp/$cell.gds
     lef write $tmp/$cell.lef -toplayer
+    canonical_lef $tmp/$cell.lef
     file mkdir $tmp/pex $tmp/lvs
     extract path $tmp/pex
     extract do resistance

@@ -2,7 +2,9 @@
 # Installs what a fresh `chip` machine lacks for Weldry. Idempotent; quiet when all is there.
 set -e
 need=()
-echo 'package require json' | tclsh >/dev/null 2>&1 || need+=(tcllib)
+# tclsh reading a script from stdin exits 0 even when a command fails: test with catch/exit
+have_tcl_pkg() { echo "exit [catch {package require $1}]" | tclsh >/dev/null 2>&1; }
+have_tcl_pkg json || need+=(tcllib)
 [ -f tests/setup_more.sh ] && . tests/setup_more.sh
 if [ ${#need[@]} -gt 0 ]; then
     echo "setup: installing ${need[*]}"
@@ -10,4 +12,5 @@ if [ ${#need[@]} -gt 0 ]; then
     $SUDO apt-get update -qq
     DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${need[@]}" >/dev/null
 fi
+have_tcl_pkg json || { echo "setup: Tcl package json still missing after install" >&2; exit 1; }
 echo "setup: ok"

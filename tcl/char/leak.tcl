@@ -84,7 +84,11 @@ foreach corner [dict keys $we::corners] {
             set dvpb [expr {([dict get $rh I_VPB] - [dict get $rs I_VPB]) * 1e15}]
             set verdict [expr {$ok ? "equal by physics (every pfet with Vds is on): I_VPWR hvt/01v8 = [format %.5f [expr {$is != 0 ? $ih / $is : 1}]]" \
                                    : "FAIL: equal by physics (every pfet with Vds is on) but I_VPWR hvt/01v8 = [format %.5f [expr {$is != 0 ? $ih / $is : 0}]]"}]
-            append verdict "; total hvt/01v8 = [format %.5f $ratio], the difference is the nwell junction current (VPB hvt - 01v8 = [format %.3f $dvpb] fA)"
+            append verdict "; total hvt/01v8 = [format %.5f $ratio]; VPB (junction) hvt - 01v8 = [format %.3f $dvpb] fA"
+            # what the supplies deliver and the rails do not sink leaves through the input pins (gate current)
+            set gh [expr {([dict get $rh I_VPWR] + [dict get $rh I_VPB] + [dict get $rh I_VGND] + [dict get $rh I_VNB]) * 1e15}]
+            set gs [expr {([dict get $rs I_VPWR] + [dict get $rs I_VPB] + [dict get $rs I_VGND] + [dict get $rs I_VNB]) * 1e15}]
+            append verdict "; current out through the inputs hvt [format %.3f $gh] fA, 01v8 [format %.3f $gs] fA"
             if {$ok && abs($is) < $floor && abs($ih) < $floor} { set verdict "equal by physics (every pfet with Vds is on): both VPWR channel currents below the 1e-16 A numerical floor; VPB hvt - 01v8 = [format %.3f $dvpb] fA" }
         } else {
             set ok [expr {$ph < $ps}]

@@ -42,6 +42,8 @@ Magic through `tcl/batch.tcl`.
 | `make test` | every stage below, timed |
 | `make ro G=GATE N=N` | build/ro/GATE_N/: an enabled ring oscillator of GATE (see Ring oscillators) |
 | `make ro-check` | every gate's ring at N=31 and we_inv_1 at N=11, 31, 101, simulated at tt and ss against the Liberty; reports/rings.md |
+| `make array` | build/array/: the 8x8 addressable DUT array (see DUT array) |
+| `make array-check` | the array, its sign-off, the address walk and the leakage reading; reports/array.md |
 
 A cell's build runs, on every build: Magic DRC in the full style and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol, offgrid) on the cell between two kit tap cells and on an
@@ -129,6 +131,67 @@ bilinearly; an edge is walked round the ring until the transitions settle. Pass 
 `make ro-check` builds and simulates the twelve rings (inv, buf, nand2, nand3, nor2, nor3,
 aoi21, aoi22, aoi211, oai21, oai22, oai211, all x1) at N=31 and we_inv_1 at N=11 and 101
 (those two with K=0: the sweep is about the ring, and a divider run at N=101 is long).
+
+## DUT array
+
+    make array                                        # build/array/: 8x8, the default mix
+    make array DUTS="we_aoi22_1 we_oai21_1" ROWS=8 COLS=8 [OUT=DIR]
+    make array-check                                  # build, sign-off, address walk, leakage; reports/array.md
+
+Inside Magic: `source tcl/weldry.tcl; we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8`
+(`-out DIR`; `-magdir`/`-schdir` search draft folders first). `make array` runs the same proc
+(`tcl/array.tcl`) in batch Magic through `tcl/batch.tcl`. Default DUTs: the x1 gates (nand2,
+nor2, aoi21, oai21, aoi22, oai22, nand3, nor3, aoi211, oai211, inv, buf) and the flip-flops
+`we_tspcff_1` and `we_tgff_1` when their layout and schematic are present (report.txt lists
+the absent ones as `default_absent`); the cells fill the sites in that order, row by row.
+
+Logic, all Weldry cells: RA2..0 and CA2..0 go through `we_inv_1` (complements) and one
+`we_nand3_1` per row/column (3-to-8 decoders: ROWS and COLS 1..8); a row's select is driven by a
+`we_inv_2` (high) and a `we_buf_2` (low), a column's by a `we_inv_2`. Each data input DINk goes
+through a `we_buf_2`, and one `we_nand2_1` per column and input gates it by the column select.
+A site: one `we_nor2_1` per DUT input (row select low, gated column data low), so an unselected
+DUT sees all inputs at 0, and a `we_nand3_1` (row select, column select, DUT output) that is low
+only for the selected DUT; a nand2/nor2 tree per row and one across the rows OR these into
+SENSE, the selected DUT's output. A flip-flop takes D on DIN0 and CLK on DIN1.
+
+Supplies: decoders and selection logic on VPWR; the DUTs in row pairs of their own whose shared
+rail and n-well are the net VPWR_DUT, brought in on a met4 strap (its pin), so the DUT leakage
+is read apart from the decoders. Row pairs meet on VGND rails, so the two supplies never share
+an n-well. VGND is a met1 strap on the left, VPWR a met2 strap on the right, VPWR_DUT met1
+stubs under it, via1-via3 up to the met4 strap.
+
+Layout and routing: the cells on mirrored hd rows (each site's logic over two rows, two sites
+of fill after each logic cell, each DUT centred under its logic, the column gates under their
+columns), kit `tapvpwrvgnd_1` at both ends
+and at most every 10 um (never abutting a cell where a gap allows), kit fill. One lean OpenROAD
+run as for the rings (fixed placement, the supplies as global connections so the router keeps
+off the rails, `global_route`, `detailed_route` met1-met3, 4 threads), the DEF read back into
+Magic over the cells' `.mag`. Where the router finds no access point to a cell's pin (seen:
+`we_aoi22_1` B1, `we_aoi211_1` C1, `we_oai211_1` C1, `we_oai22_1` (every input, no joint
+pattern), `we_tgff_1` CLK: 0.17 um li1 pins off the 0.23 um grid), the build adds an access pad
+(mcon + met1 0.29 x 0.40 um over the pin, drawn over every instance) that the router's copy of
+the abstract lists as part of the pin, and routes again; report.txt lists them as `access_pads`.
+
+Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
+array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
+flattened extraction against `TOP.schematic.spice`, which `we::array` writes from the array's
+instance list and `schematics/*.spice`. Outputs in build/array/: `dut_array_RxC.mag`, `.gds`,
+`.pex.spice` (hierarchical, R and C), `.c.spice` (the same without R, for DC), `.spice` (LVS),
+`.schematic.spice`, `array.v`, `array.def`, `.png`, `plan.tcl`, `report.txt`. A failed build
+goes to build/array.failed/; a bad argument (unknown or tie cell, ROWS/COLS outside 1..8 or not
+a number, an option without a value) stops before anything is written, exit non-zero.
+
+Proof (`tcl/array_check.tcl`): `walk` runs ngspice (tt) on the extracted array with its
+parasitics through several addresses (the corners, two inside, the first site of each
+flip-flop type); at each the DUT is driven to 0, 1, 0 and back to rest (a flip-flop: a 1 then a
+0 clocked in), and after every 10 ns step SENSE and the selected output must be the cell's
+function while every other DUT's output stays at rest (a flip-flop: unchanged). `leak` reads
+one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
+default we_aoi22_1): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
+must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
+the extraction without parasitic resistors: on a 2x2 array of we_inv_1 the R network left the
+supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large as a DUT's
+leakage; without it the reading matched make leak to 0.03%.
 
 ## Folders
 

@@ -11,7 +11,7 @@ sim transitions' reads the same delay tables at the transitions ngspice measured
 every ring node (a figure for diagnosis, not the check). Load and wire: mean per stage,
 tt. OUT / ring: OUT's period over the ring's (2^K expected), where the divider was simulated.
 
-Liberty read: .
+Liberty read: /work/scratch/ring/lib/weldry__tt_025C_1v80.lib, /work/scratch/ring/lib/weldry__ss_100C_1v60.lib.
 
 ## Every gate, N = 31
 
@@ -34,51 +34,45 @@ Liberty read: .
 
 | N | tt sim ns | tt Liberty ns | tt error | tt error at sim transitions | tt sim ps / stage edge | ss sim ns | ss Liberty ns | ss error | ss error at sim transitions | ss sim ps / stage edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 11 | - | - | -% | -% | - | - | - | -% | -% | - |
+| 11 | 1.2775 | 1.2091 | +5.66% | +3.24% | 58.07 | 1.9680 | 1.8264 | +7.75% | +5.28% | 89.45 |
 | 31 | - | - | -% | -% | - | - | - | -% | -% | - |
-| 101 | - | - | -% | -% | - | - | - | -% | -% | - |
+| 101 | 10.3980 | 9.7691 | +6.44% | +3.91% | 51.48 | 15.8108 | 14.5011 | +9.03% | +6.30% | 78.27 |
 
 ## Failures
 
-- we_inv_1 N=31: not built (make ro G=we_inv_1 N=31)
+- we_inv_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_inv_1_31.failed)
 - we_inv_1 N=31 tt: not simulated
 - we_inv_1 N=31 ss: not simulated
-- we_buf_1 N=31: not built (make ro G=we_buf_1 N=31)
+- we_buf_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_buf_1_31.failed)
 - we_buf_1 N=31 tt: not simulated
 - we_buf_1 N=31 ss: not simulated
-- we_nand2_1 N=31: not built (make ro G=we_nand2_1 N=31)
+- we_nand2_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nand2_1_31.failed)
 - we_nand2_1 N=31 tt: not simulated
 - we_nand2_1 N=31 ss: not simulated
-- we_nand3_1 N=31: not built (make ro G=we_nand3_1 N=31)
+- we_nand3_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nand3_1_31.failed)
 - we_nand3_1 N=31 tt: not simulated
 - we_nand3_1 N=31 ss: not simulated
-- we_nor2_1 N=31: not built (make ro G=we_nor2_1 N=31)
+- we_nor2_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nor2_1_31.failed)
 - we_nor2_1 N=31 tt: not simulated
 - we_nor2_1 N=31 ss: not simulated
-- we_nor3_1 N=31: not built (make ro G=we_nor3_1 N=31)
+- we_nor3_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nor3_1_31.failed)
 - we_nor3_1 N=31 tt: not simulated
 - we_nor3_1 N=31 ss: not simulated
-- we_aoi21_1 N=31: not built (make ro G=we_aoi21_1 N=31)
+- we_aoi21_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi21_1_31.failed)
 - we_aoi21_1 N=31 tt: not simulated
 - we_aoi21_1 N=31 ss: not simulated
-- we_aoi22_1 N=31: not built (make ro G=we_aoi22_1 N=31)
+- we_aoi22_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi22_1_31.failed)
 - we_aoi22_1 N=31 tt: not simulated
 - we_aoi22_1 N=31 ss: not simulated
-- we_aoi211_1 N=31: not built (make ro G=we_aoi211_1 N=31)
+- we_aoi211_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi211_1_31.failed)
 - we_aoi211_1 N=31 tt: not simulated
 - we_aoi211_1 N=31 ss: not simulated
-- we_oai21_1 N=31: not built (make ro G=we_oai21_1 N=31)
+- we_oai21_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai21_1_31.failed)
 - we_oai21_1 N=31 tt: not simulated
 - we_oai21_1 N=31 ss: not simulated
-- we_oai22_1 N=31: not built (make ro G=we_oai22_1 N=31)
+- we_oai22_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai22_1_31.failed)
 - we_oai22_1 N=31 tt: not simulated
 - we_oai22_1 N=31 ss: not simulated
-- we_oai211_1 N=31: not built (make ro G=we_oai211_1 N=31)
+- we_oai211_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai211_1_31.failed)
 - we_oai211_1 N=31 tt: not simulated
 - we_oai211_1 N=31 ss: not simulated
-- we_inv_1 N=11: not built (make ro G=we_inv_1 N=11)
-- we_inv_1 N=11 tt: not simulated
-- we_inv_1 N=11 ss: not simulated
-- we_inv_1 N=101: not built (make ro G=we_inv_1 N=101)
-- we_inv_1 N=101 tt: not simulated
-- we_inv_1 N=101 ss: not simulated
