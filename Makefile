@@ -64,6 +64,21 @@ damage: $(foreach k,$(DAMAGE_KINDS),$(CELLS:%=build/damage/$(k)/%/verdict.txt))
 	@tclsh tests/report.tcl damage
 .PHONY: damage
 
+# ---- pin access (tests/pin_access.tcl): the OpenROAD detailed router on a tiny placed block of
+# each cell (two mirrored rows, the cell beside itself, kit taps at the ends, every signal pin
+# on a net): no DRT-0073/DRT-0085, 0 route violations.  pin-access also runs a damaged copy
+# (a met1 obstruction over an input pin of we_inv_1's abstract), which must fail.
+build/pin_access/%/result.txt: build/%/report.txt tests/pin_access.tcl
+	@tclsh tests/pin_access.tcl $* || { touch -d @0 $@; exit 1; }
+build/pin_access/damage/%/verdict.txt: build/%/report.txt tests/pin_access.tcl
+	@tclsh tests/pin_access.tcl damage $* || { rm -f $@; exit 1; }
+pin-access:
+	@$(WE) require-tools openroad
+	@$(MAKE) --no-print-directory -k $(CELLS:%=build/pin_access/%/result.txt) build/pin_access/damage/we_inv_1/verdict.txt; s=$$?; \
+	 n=0; f=0; for c in $(CELLS); do n=$$((n+1)); grep -q '^result PASS' build/pin_access/$$c/result.txt 2>/dev/null || f=$$((f+1)); done; \
+	 echo "pin-access: $$((n-f)) of $$n cells pass"; [ $$s = 0 ] && [ $$f = 0 ]
+.PHONY: pin-access
+
 # ---- reports
 report-cells: cells
 	@tclsh tests/report.tcl buildtime 5 we_inv_1
