@@ -74,7 +74,7 @@ rect 37 123 247 157
 rect 69 199 103 265
 rect 165 199 199 265
 rect 261 199 295 265
-rect 357 199 391 265
+rect 333 199 391 265
 rect 213 299 443 333
 rect 213 299 247 433
 rect 389 299 423 433
