@@ -73,7 +73,6 @@ rect 69 199 117 265
 rect 165 199 199 265
 rect 261 199 295 265
 rect 357 199 391 265
-rect 17 299 247 333
 rect 213 299 247 433
 rect 37 367 71 561
 rect 389 367 423 561
@@ -86,7 +85,7 @@ rect 305 -17 339 17
 rect 397 -17 431 17
 rect 125 127 159 161
 rect 301 127 335 161
-rect 20 299 54 333
+rect 213 399 247 433
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -96,8 +95,8 @@ rect 397 527 431 561
 rect 0 -48 460 48
 rect 289 48 347 167
 rect 14 121 171 167
-rect 14 121 42 345
-rect 14 287 60 345
+rect 14 121 42 445
+rect 14 387 253 445
 rect 0 496 460 592
 << labels >>
 flabel locali s 165 215 199 249 0 FreeSans 100 0 0 0 A1
