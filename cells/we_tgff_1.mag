@@ -388,7 +388,7 @@ rect 1384 216 1400 250
 rect 953 157 969 191
 rect 1003 157 1143 191
 rect 1214 169 1230 203
-rect 1264 169 1280 203
+rect 1264 169 1300 203
 rect 873 141 907 157
 rect 805 52 839 68
 rect 999 102 1033 118
@@ -492,7 +492,6 @@ rect 0 496 1472 527
 rect 29 450 75 462
 rect 29 416 35 450
 rect 69 445 75 450
-rect 1207 450 1253 462
 rect 69 416 913 445
 rect 29 399 913 416
 rect 29 122 75 399
@@ -530,8 +529,6 @@ rect 867 299 913 399
 rect 867 265 873 299
 rect 907 265 913 299
 rect 867 253 913 265
-rect 1207 416 1213 450
-rect 1247 416 1253 450
 rect 675 191 777 203
 rect 675 157 737 191
 rect 771 157 777 191
@@ -541,11 +538,11 @@ rect 867 191 913 203
 rect 867 157 873 191
 rect 907 157 913 191
 rect 867 104 913 157
-rect 1207 122 1253 416
-rect 1207 104 1213 122
 rect 105 88 1213 104
-rect 1247 88 1253 122
 rect 105 76 1253 88
+rect 1179 76 1259 128
+rect 1179 76 1207 462
+rect 1179 404 1253 462
 rect 1386 364 1432 376
 rect 1386 330 1392 364
 rect 1426 330 1432 364
