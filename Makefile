@@ -124,7 +124,7 @@ build/damage/swap/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_swa
 	@tclsh tests/damage_swap.tcl $* || { rm -f $@; exit 1; }
 build/damage/cut/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_cut.tcl tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice
 	@tclsh tests/damage_cut.tcl $* || { rm -f $@; exit 1; }
-damage-logic: build/damage/swap/we_aoi21_1/verdict.txt build/damage/cut/we_nand3_1/verdict.txt
+damage-logic: build/damage/swap/we_aoi21_1/verdict.txt build/damage/cut/we_nand3_1/verdict.txt build/damage/cut/we_tspcff_1/verdict.txt
 .PHONY: verilog check-verilog verify damage-logic
 
 # ---- sizing rule (bench/sizing.tcl): FO4 balance of x1 cells, x2/x1 drive

@@ -6,6 +6,13 @@
 # share a terminal.  The copy goes through the cell flow and the functional proof;
 # CAUGHT needs LVS to report a mismatch AND the proof to find mismatching vectors.
 #   tclsh tests/damage_cut.tcl ?CELL? ?-type n|p? ?-node K? ?-src DIR? ?-schematic FILE?
+#                              ?-net PIN?
+# With -net PIN (the default for we_tspcff_1, PIN=Q there) the node cut is instead the
+# piece of diffusion that touches exactly two channels and holds one contact whose li1
+# connects to the label PIN; the slit separates the left channel's terminal from the
+# contact.  In we_tspcff_1 that piece is the n diffusion of Q between XN8 (CLK, m-Q) and
+# XN7 (gate qb): the node through which the slave discharges the master while CLK is
+# high (m -> XN8 -> Q -> XN7 -> VGND).
 # Writes build/damage/cut/CELL/verdict.txt; exits 0 only when the damage was caught.
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval we [list variable root $root]
@@ -13,7 +20,7 @@ source $root/tcl/cells.tcl
 source $root/tcl/util.tcl
 
 set pos {}
-set opts [dict create -src $root/cells -schematic "" -type n -node 0]
+set opts [dict create -src $root/cells -schematic "" -type n -node 0 -net ""]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[string match -* $a]} { dict set opts $a [lindex $argv [incr i]] } else { lappend pos $a }
@@ -21,6 +28,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set cell [lindex $pos 0]
 if {$cell eq ""} { set cell we_nand3_1 }
 if {![we::known $cell]} { puts stderr "damage_cut: unknown cell $cell"; exit 2 }
+# the slave-discharge node of the 17-device flip-flop (see the header)
+if {$cell eq "we_tspcff_1" && [dict get $opts -net] eq ""} { dict set opts -net Q }
 set type [dict get $opts -type]
 if {$type ni {n p}} { puts stderr "damage_cut: -type n or p"; exit 2 }
 set src [file normalize [dict get $opts -src]]/$cell.mag
@@ -48,9 +57,11 @@ set chans [dict get {n {scnmos nmos} p {scpmoshvt scpmos pmoshvt pmos}} $type]
 set text [we::readfile $src]
 set rects {}
 set cur ""
+set labels {}
 foreach line [split $text \n] {
     if {[regexp {^<< (\S+) >>} $line -> cur]} continue
     if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} { lappend rects [list $cur $a $b $c $d] }
+    if {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> l a b c d nm]} { dict set labels $nm [list $l $a $b $c $d] }
 }
 proc touch {r s} {
     lassign $r - a b c d; lassign $s - e f g h
@@ -72,10 +83,10 @@ foreach i $members {
 set groups {}
 foreach i $members { dict lappend groups [find $i] $i }
 set inner {}
+set contacted {}
 dict for {root_ idx} $groups {
     set hascont 0
-    foreach i $idx { if {[lindex $rects $i 0] eq $cont} { set hascont 1 } }
-    if {$hascont} continue
+    foreach i $idx { if {[lindex $rects $i 0] eq $cont} { incr hascont } }
     # channels touching this piece, and on which side
     set sides {}
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
@@ -89,20 +100,64 @@ dict for {root_ idx} $groups {
         if {[lindex $r 0] ni $chans} continue
         foreach i $idx { if {[touch $r [lindex $rects $i]]} { incr nch; lappend sides [lrange $r 1 4]; break } }
     }
-    if {$nch >= 2} { lappend inner [list $x0 $y0 $x1 $y1 $idx $sides] }
+    if {$nch >= 2 && !$hascont} { lappend inner [list $x0 $y0 $x1 $y1 $idx $sides] }
+    if {$nch == 2 && $hascont == 1} { lappend contacted [list $x0 $y0 $x1 $y1 $idx $sides] }
 }
+set kc [dict get $opts -net]
+# li1 reached from a rectangle (li1 pieces joined by touching)
+proc li_group {seed} {
+    global rects
+    set li {}
+    foreach r $rects { if {[lindex $r 0] eq "locali"} { lappend li $r } }
+    set grp [list $seed]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set rest {}
+        foreach r $li {
+            set hit 0
+            foreach g $grp { if {[touch $r $g]} { set hit 1; break } }
+            if {$hit} { lappend grp $r; set changed 1 } else { lappend rest $r }
+        }
+        set li $rest
+    }
+    return $grp
+}
+if {$kc ne ""} {
+    if {![dict exists $labels $kc]} { verdict 0 "no label $kc in $src" }
+    set lab [concat locali [lrange [dict get $labels $kc] 1 4]]
+    set found {}
+    foreach pc $contacted {
+        foreach i [lindex $pc 4] {
+            if {[lindex $rects $i 0] ne $cont} continue
+            foreach g [li_group [concat locali [lrange [lindex $rects $i] 1 4]]] {
+                if {[touch $g $lab]} { lappend found $pc; break }
+            }
+        }
+    }
+    if {[llength $found] != 1} { verdict 0 "[llength $found] contacted $diff pieces between two channels reach label $kc (want 1)" }
+    lassign [lindex $found 0] x0 y0 x1 y1 idx sides
+    set k $kc
+    set inner $found
+} else {
 if {![llength $inner]} { verdict 0 "no contactless $diff piece between two channels in $src" }
 set inner [lsort -integer -index 0 $inner]
 set k [dict get $opts -node]
 if {$k >= [llength $inner]} { verdict 0 "only [llength $inner] inner node(s); -node $k" }
 lassign [lindex $inner $k] x0 y0 x1 y1 idx sides
+}
 
 # the slit: across the piece, between the channels, 10 units (0.05 um) stubs kept
 set stub 10
 # channels left and right of the piece (vertical poly): cut across x; else across y
 set horiz 0
 foreach s $sides { lassign $s a b c d; if {$c <= $x0 || $a >= $x1} { set horiz 1 } }
-if {$horiz} {
+if {$kc ne ""} {
+    # from the left channel's stub to the contact's own diffusion (0.06 um kept round it)
+    set ca $x1
+    foreach i $idx { if {[lindex $rects $i 0] eq $cont} { set ca [expr {min($ca, [lindex $rects $i 1])}] } }
+    set cut [list [expr {$x0 + $stub}] $y0 [expr {$ca - 12}] $y1]
+} elseif {$horiz} {
     set cut [list [expr {$x0 + $stub}] $y0 [expr {$x1 - $stub}] $y1]
 } else {
     set cut [list $x0 [expr {$y0 + $stub}] $x1 [expr {$y1 - $stub}]]
@@ -114,6 +169,8 @@ set drop {}
 set add {}
 foreach i $idx {
     lassign [lindex $rects $i] l a b c d
+    # a rectangle clear of the slit (the contact in -net mode) stays as it is
+    if {$kc ne "" && ($c <= $cx0 || $a >= $cx1 || $d <= $cy0 || $b >= $cy1)} continue
     lappend drop "rect $a $b $c $d"
     if {$a < $cx0} { lappend add [list $a $b [expr {min($c, $cx0)}] $d] }
     if {$c > $cx1} { lappend add [list [expr {max($a, $cx1)}] $b $c $d] }
@@ -136,7 +193,7 @@ foreach line [split $text \n] {
 }
 if {[llength $drop]} { verdict 0 "could not remove $drop" }
 we::writefile $dir/mag/$cell.mag [join $out \n]
-set what "[llength $inner] inner $diff node(s); cut node $k ($x0 $y0 $x1 $y1, .mag units) by slit [join $cut { }]"
+set what "[expr {$kc ne {} ? "contacted $diff node of $kc" : "[llength $inner] inner $diff node(s)"}]; cut node $k ($x0 $y0 $x1 $y1, .mag units) by slit [join $cut { }]"
 
 # the cell flow on the copy
 set env(WE_CMD) "views $cell -magdir $dir/mag -schematic $schem -out $dir/out"
