@@ -195,6 +195,11 @@ flabel nwell s 121 400 155 434 0 FreeSans 100 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell s 121 170 155 190 0 FreeSans 100 0 0 0 VNB
 port 7 nsew ground bidirectional
+flabel locali s 253 300 287 334 0 FreeSans 100 0 0 0 r
+flabel locali s 582 300 616 334 0 FreeSans 100 0 0 0 m
+flabel locali s 1169 300 1203 334 0 FreeSans 100 0 0 0 mb
+flabel locali s 1033 300 1067 334 0 FreeSans 100 0 0 0 qb
+flabel locali s 600 455 634 489 0 FreeSans 100 0 0 0 na
 << properties >>
 string FIXED_BBOX 0 0 1380 544
 string LEFclass CORE
