@@ -37,6 +37,7 @@ Magic through `tcl/batch.tcl`.
 | `make check-lef` | committed lef/CELL.lef equal to the regenerated ones |
 | `make update-lef` | copy regenerated abstracts into lef/ |
 | `make damage` | damaged copies made by tests/damage.tcl, each must be caught; reports/damage.md |
+| `make pin-access` | OpenROAD pin access on each cell (tests/pin_access.tcl): build/pin_access/CELL/result.txt; fails on DRT-0073/DRT-0085 or any route violation, and on a damaged copy that passes (see Pin access) |
 | `make report-cells` | reports/cells.md: area, sites and devices beside the kit's nearest cell, build time |
 | `make models` | build/models/CORNER.spice: the kit's model deck as direct includes (fast loading) |
 | `make test` | every stage below, timed |
@@ -79,6 +80,22 @@ read the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`), 
 simulations take longer than CI's budget allows and are run by hand.
 
 Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
+
+## Pin access
+
+    make -j3 pin-access                        # every cell; build/pin_access/CELL/result.txt
+    tclsh tests/pin_access.tcl we_oai22_1      # one cell (needs build/CELL/CELL.lef from make cell)
+    tclsh tests/pin_access.tcl damage we_inv_1 # the damaged copy alone
+
+Each cell's own abstract (build/CELL/CELL.lef), the hd tech LEF and the kit's tap cell, two
+mirrored rows (kit tap, CELL R0, MY, R0, kit tap; the second row MX, R180, MX), so the cell
+meets itself on both sides and across the shared rail. Every signal pin of every instance is on
+a two-pin net (the first two instances of a row joined across their abutment, the third ones
+across the rows). OpenROAD with the hd tracks: `pin_access`, `global_route`, `detailed_route`
+on met1-met3. PASS: no DRT-0073 (no access point), no DRT-0085 (no joint access pattern), no
+other OpenROAD error, 0 route violations. `make pin-access` also runs a damaged copy of
+we_inv_1's abstract (a met1 obstruction over input A) that must fail: "CAUGHT" in
+build/pin_access/damage/we_inv_1/verdict.txt. About 2 s per cell.
 
 ## Ring oscillators
 
