@@ -24,7 +24,7 @@ rect 483 369 513 497
 rect 619 369 649 497
 rect 814 413 844 497
 rect 906 413 936 497
-rect 1178 413 1208 497
+rect 1178 369 1208 497
 << ndiff >>
 rect 27 47 80 131
 rect 110 47 172 131
@@ -47,8 +47,8 @@ rect 649 369 706 497
 rect 760 413 814 497
 rect 844 413 906 497
 rect 936 413 1014 497
-rect 1100 413 1178 497
-rect 1208 413 1261 497
+rect 1100 369 1178 497
+rect 1208 369 1261 497
 << ndiffc >>
 rect 35 72 69 106
 rect 126 72 160 106

@@ -23,7 +23,7 @@ XP3 na r VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XP4 m CLK na VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XP5 m mb na VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XN4 m r VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP6 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP6 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XN5 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * slave
 XP7 qb Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
