@@ -58,12 +58,14 @@ namespace eval ffs {
             }
         }
     }
-    # Widths the 15-site floorplan of cells/we_tspcff_1.mag can take: n diffusion
-    # sits between 0.235 um above the cell edge (poly end cap) and 0.19 um below
-    # the row of poly contacts, so at most 0.45 um; p at most 0.80 um.
+    # Widths the 14-site floorplan of cells/we_tspcff_1.mag can take: one n diffusion
+    # strip from 0.235 um above the cell edge (poly end cap) to 0.19 um under the lower
+    # row of poly contacts (y 0.875 um), so n at most 0.42 um; p from 0.235 um above the
+    # upper row of poly contacts (licon.9 with psdm, y 1.82 um) to 0.235 um under the top
+    # edge, at most 0.66 um.
     variable nparams {wni wck1 wnm wnr wnb wns wacc wbcc wst}
-    variable nmax 0.45
-    variable pmax 0.80
+    variable nmax 0.42
+    variable pmax 0.66
     # sweep points: candidate and parameter changes from its defaults
     variable points {
         R {} R {wpm 0.42 wacc 0.42} C2 {} C2 {wnr 1.0 wacc 0.64} J {}
@@ -73,6 +75,8 @@ namespace eval ffs {
         P {wpi 0.55} P {wck1 0.55 wnm 0.55}
         P {wpm 0.55} P {wpm 0.55 wnr 0.55} P {wpm 0.5 wbcc 0.55}
         P#2 {wnr 0.45} P#2 {wnr 0.45 wpb 0.55} P#2 {wnr 0.45 wpb 0.55 wacc 0.45}
+        P#2 {wpm 0.42 wps 0.42} P#2 {wacc 0.5 wbcc 0.5} P#2 {wns 0.55} P#2 {wpi 0.64 wni 0.55}
+        P#3 {wpb 0.64} P#3 {wpb 0.71} P#3 {wpm 0.71} P#3 {wpm 0.71 wpb 0.64}
     }
     # NAME#k: candidate NAME in its own ngspice session k (finished sessions are reused)
 }
@@ -134,7 +138,7 @@ proc ffs::main {} {
             lappend jobs hold.$tag.$corner [tspcb::hold_deck $out/$name.spice $cell $corner $holdnodes $plist]
         }
     }
-    set outs [tspcb::run_many $jobs]
+    set outs [tspcb::run_many $jobs 3]
     # results per point index
     set rows {}
     dict for {key pts} $groups {
@@ -160,7 +164,7 @@ proc ffs::main {} {
     foreach corner {tt ss} {
         lappend jobs tg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
-    set touts [tspcb::run_many $jobs]
+    set touts [tspcb::run_many $jobs 3]
     foreach corner {tt ss} {
         dict set tgres $corner [lindex [tspcb::capture_parse [dict get $touts tg.$corner] [dict get $bitsof $corner] $corner] 0]
     }
@@ -180,8 +184,12 @@ proc ffs::main {} {
         if {$ok && ($best eq "" || $pdp < [dict get $rows $best pdp])} { set best $idx }
     }
     if {$best eq ""} { error "no point passes" }
+    dict for {idx r} $rows {
+        puts "point $idx [dict get $r name] {[dict get $r ch]} keep [dict get $r keep] P [dict get $r cap.tt p_total] tcq [dict get $r cap.tt tcq_avg] pdp [dict get $r pdp]"
+    }
+    if {[info exists ::env(FFS_STOP)]} { exit 0 }
     # the chosen point: every corner, finer step, three activities; the 24T beside it
-    set tspcb::tstep 20p
+    set tspcb::tstep 50p
     set bp [dict get $rows $best]
     set bname [dict get $bp name]
     set plist [list [dict get $bp full]]
@@ -209,7 +217,7 @@ proc ffs::main {} {
         lappend jobs ltg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
     set tspcb::cload 1f
-    set fouts [tspcb::run_many $jobs]
+    set fouts [tspcb::run_many $jobs 3]
     set t1 [exec date +%s]
 
     # --- report
@@ -219,10 +227,20 @@ proc ffs::main {} {
     append r "Power per flip-flop = (flip-flop supply + clock-buffer supply) / 8 (so the CLK pin's load is paid for; D buffer and Q loads not counted). "
     append r "Data: 64 generated bits after 2 warm-up bits, 12.5% = 8 toggles. Capture: Q of flip-flops 1 and 8 within 10% of the right rail 9 ns after each edge (CLK high) and 19 ns after (CLK low, master following the next bit). "
     append r "Hold: CLK stopped 1 us in each phase with each state, D at the other value; m, mb, q, qb within 50 mV of the rails. "
-    append r "tcq: CLK 50% to Q 50%, mean over all Q toggles. PDP = power x mean tcq. Sweep step 100 ps; chosen point and 24T re-run at 20 ps.\n\n"
+    append r "tcq: CLK 50% to Q 50%, mean over all Q toggles. PDP = power x mean tcq. Sweep step 100 ps; chosen point and 24T re-run at 50 ps.\n\n"
     append r "Every candidate: 17 devices, 8 pfet_01v8_hvt + 9 nfet_01v8, 5 gates on CLK, L = 0.15 um.\n\n"
     append r "## Candidates\n\n"
     dict for {name c} $cands { append r "- **$name**: [dict get $c note]\n" }
+    append r "\nHow P follows the source (Lin et al. 2020, no schematic in the text): the master is the AOI-style pair r/m, "
+    append r "m = NOT r through the p stack XP3 then XP4 (CLK) || XP5 (mb), so m is static while CLK=1 whichever value it holds; "
+    append r "XN3 (gate m) under XN2 (CLK) is the one nMOS stack that keeps r low while the master holds 1 and D falls. "
+    append r "There is no clocked nMOS in the master's pull-down: while CLK=1 with m=0 and r low (D rose after the edge), "
+    append r "m is held through XN8 by the slave's XN7 (gate qb), the slave discharging the master as the paper says. "
+    append r "The slave is written from both sides by nMOS access devices (XN8 m-Q, XN9 mb-qb), so each write pulls a side low, as in an SRAM: "
+    append r "no nMOS has to pass a 1 against a slave nMOS, the ratio fight that forced R's 4 um access device and 3 um pull-ups.\n"
+    append r "\nWhat the sweep shows: P works at minimum widths except that the master's p stack (wpm) needs about 0.55 um (0.42 fails capture), "
+    append r "and a stronger slave nMOS (wns 0.55) fails to be written; the PDP of the kept points spans only a few percent. "
+    append r "Widths are limited to what the 14-site layout holds (n <= $nmax um, p <= $pmax um); points beyond are listed but not kept.\n"
     append r "\n## Sweep (12.5% activity, 25 C; widths in um, changes from the candidate's defaults)\n\n"
     append r "| # | cand | changes | tt capture | ss capture | hold tt/ss worst mV | P tt uW | tcq tt ps | PDP tt fJ | P ss uW | tcq ss ps | kept |\n"
     append r "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
@@ -248,7 +266,7 @@ proc ffs::main {} {
     set sz {}
     foreach {k v} [dict get $bp full] { lappend sz "$k=$v" }
     append r "[join $sz {, }]\n\n"
-    append r "Re-run at 20 ps step, 12.5% activity:\n\n"
+    append r "Re-run at 50 ps step, 12.5% activity:\n\n"
     append r "| corner | capture | hold worst mV | P uW | P_ff / P_clk uW | tcq rise / fall ps | PDP fJ | 24T capture | 24T P uW | 24T tcq ps | 24T PDP fJ | P ratio |\n"
     append r "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach corner $fin {
@@ -263,7 +281,7 @@ proc ffs::main {} {
         append r "[fmt [expr {[dict get $t p_total] * [dict get $t tcq_avg]}] 1e15 4] | [format %.2f [expr {[dict get $c p_total] / [dict get $t p_total]}]] |\n"
         dict set fin_res $corner [list $c $t]
     }
-    append r "\nOther activities (20 ps step):\n\n| activity | corner | capture | P uW | 24T P uW | ratio |\n|---|---|---|---|---|---|\n"
+    append r "\nOther activities (50 ps step):\n\n| activity | corner | capture | P uW | 24T P uW | ratio |\n|---|---|---|---|---|---|\n"
     foreach act {0.0 1.0} {
         foreach corner {tt ss} {
             set c [lindex [tspcb::capture_parse [dict get $fouts acap.$act.$corner] [dict get $bitsof $corner.$act] $corner] 0]
@@ -271,7 +289,7 @@ proc ffs::main {} {
             append r "| [expr {int($act * 100)}]% | $corner | [expr {[dict get $c ok] ? "ok" : "FAIL"}] | [fmt [dict get $c p_total] 1e6 3] | [fmt [dict get $t p_total] 1e6 3] | [format %.2f [expr {[dict get $c p_total] / [dict get $t p_total]}]] |\n"
         }
     }
-    append r "\nQ loaded with 20 fF more (12.5%, 20 ps step):\n\n| corner | capture | tcq ps | 24T capture | 24T tcq ps |\n|---|---|---|---|---|\n"
+    append r "\nQ loaded with 20 fF more (12.5%, 50 ps step):\n\n| corner | capture | tcq ps | 24T capture | 24T tcq ps |\n|---|---|---|---|---|\n"
     foreach corner {tt ss} {
         set c [lindex [tspcb::capture_parse [dict get $fouts lcap.$corner] [dict get $bitsof $corner] $corner] 0]
         set t [lindex [tspcb::capture_parse [dict get $fouts ltg.$corner] [dict get $bitsof $corner] $corner] 0]

@@ -11,7 +11,10 @@ set pex [file normalize $pex]
 set sch $tspcb::root/schematics/$cell.spice
 if {![file exists $pex]} { puts stderr "no $pex: run make cell C=$cell first"; exit 2 }
 set holdnodes {X1.m {1 0 0 1} X1.mb {0 1 1 0} q {1 1 0 0} X1.qb {0 0 1 1}}
+set tspcb::tstep 50p
 set corners {tt ss ff sf fs ss100}
+# a shorter run: TSPC_CORNERS="tt ss100" (the hold-time search always runs at tt and ss)
+if {[info exists env(TSPC_CORNERS)]} { set corners $env(TSPC_CORNERS) }
 set jobs {}
 set bits {}
 foreach corner $corners {
@@ -50,9 +53,9 @@ proc hold_deck {file cell corner} {
 foreach corner {tt ss} {
     lappend jobs holdt.pex.$corner [hold_deck $pex $cell $corner]
 }
-set outs [tspcb::run_many $jobs]
+set outs [tspcb::run_many $jobs 3]
 set s "## Extracted netlist (parasitics) against the schematic\n\n"
-append s "Made by: `tclsh bench/ff/tspc_verify.tcl` on build/$cell/$cell.pex.spice (Magic extraction with R and C); same bench, 12.5% activity, 20 ps step.\n\n"
+append s "Made by: `tclsh bench/ff/tspc_verify.tcl` on build/$cell/$cell.pex.spice (Magic extraction with R and C); same bench, 12.5% activity, 50 ps step.\n\n"
 append s "| corner | netlist | capture | hold worst mV | P uW | tcq rise / fall ps |\n|---|---|---|---|---|---|\n"
 set allok 1
 foreach corner $corners {
@@ -84,6 +87,14 @@ foreach corner {tt ss} {
     set fails [llength [lmap r $rows {expr {[lindex $r 1] < 0.1 * $v ? [continue] : 1}}]]
     append s "- $corner: [expr {$hold eq "" ? "not found" : "[format %.0f [expr {$hold * 1e12}]] ps"}] (separations tried [format %.0f [expr {[lindex [lsort -real -index 0 $rows] 0 0] * 1e12}]] to [format %.0f [expr {[lindex [lsort -real -index 0 $rows] end 0] * 1e12}]] ps in 20 ps steps at the sources; $fails of [llength $rows] spoilt the 0)\n"
     puts "hold $corner: $hold"
+}
+# the one dynamic node (bench/ff/tspc_rfloat.tcl): r after a captured 0 with D=0 and CLK high
+append s "\nThe one node without a driver in some state: r while CLK=1 after a captured 0 with D still 0 (its pull-up is off with CLK, its pull-downs off with D=0 and m=0).  "
+append s "It drives only XP3 and XN4; m stays held (XN4 and, through XN8, the slave's XN7), so the stored state does not depend on it.  Held 1 us (`tclsh bench/ff/tspc_rfloat.tcl`):\n\n"
+foreach {tag f} [list pex $pex sch $sch] {
+    foreach line [split [exec tclsh $tspcb::here/tspc_rfloat.tcl $f tt ss100 ff] \n] {
+        if {[string match {*r at*} $line]} { append s "- $tag $line\n" }
+    }
 }
 set rep $tspcb::root/reports/tspcff_sizing.md
 set old [expr {[file exists $rep] ? [tspcb::readfile $rep] : ""}]
