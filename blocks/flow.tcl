@@ -18,6 +18,15 @@ namespace eval blk {
     variable times {}
 }
 
+# Cores for ORFS and KLayout: NUM_CORES from the environment (make block NUM_CORES=2),
+# else the machine's, at most 4.
+proc blk::cores {} {
+    if {[info exists ::env(NUM_CORES)] && [string is integer -strict $::env(NUM_CORES)] && $::env(NUM_CORES) > 0} {
+        return $::env(NUM_CORES)
+    }
+    return [expr {min(4, [exec nproc])}]
+}
+
 proc blk::kit {} { return $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd }
 
 # Liberty of one corner: lib/weldry__CORNER.lib (WE_LIBDIR may point elsewhere, for
@@ -72,7 +81,16 @@ proc blk::prepare {cfg} {
         lappend gds [cell_gds $c]
     }
     set libs [list [weldry_lib tt_025C_1v80]]
-    weldry_lib ss_100C_1v60
+    # every Weldry cell of the block must be characterised at both corners: a cell the
+    # Liberty lacks (or names as NOT CHARACTERISED) stops the flow here, by name
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        set f [weldry_lib $corner]
+        set have [lib_cells $f]
+        set missing [lmap c [dict get $cfg cells] { expr {$c in $have ? [continue] : $c} }]
+        if {[llength $missing]} {
+            error "[file tail $f] has no Liberty cell for: $missing (rerun make lib when the cell characterises)"
+        }
+    }
     set clk [dict get $cfg clock]
     variable period
     set sdc "# $name: written by blocks/flow.tcl\n"
@@ -278,6 +296,11 @@ proc blk::report {cfg r} {
         append out "$k $v\n"
     }
     dict for {k v} $times { append out "time_$k [format %.1f $v]\n" }
+    # the conditions of the times: cores given to ORFS and KLayout, the machine's load
+    append out "cores [dict get $cfg cores]\n"
+    variable load0
+    if {[info exists load0]} { append out "loadavg_start $load0\n" }
+    if {![catch {we::readfile /proc/loadavg} l]} { append out "loadavg_end [lindex $l 0]\n" }
     if {[dict get $r drc_magic] != 0} { lappend failed "drc_magic [dict get $r drc_magic]" }
     if {[dict get $r drc_klayout] != 0} { lappend failed "drc_klayout [dict get $r drc_klayout]" }
     if {[dict get $r lvs] ne "match"} { lappend failed "lvs" }
@@ -329,6 +352,8 @@ proc blk::picture {cfg} {
 # The whole flow for one block; exits non-zero on any failure.
 proc blk::run {cfg} {
     variable times
+    variable load0
+    if {![catch {we::readfile /proc/loadavg} l]} { set load0 [lindex $l 0] }
     set t0 [clock milliseconds]
     set files [prepare $cfg]
     # WE_REUSE=1 (development): keep an existing routed result, redo the sign-off only

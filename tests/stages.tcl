@@ -7,3 +7,8 @@ lappend stages \
     verify        {verify}        "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
     damage-logic  {damage-logic}  "aoi21 A1/B1 swapped and a nand3 stack node cut: caught by LVS and by simulation" \
     sizing        {sizing}        "the sizing rule: FO4 rise/fall balance of x1 gates, x2 output resistance half of x1"
+# block: the every-cell block (blocks/every/): each present row cell at least once, placed
+# and routed by ORFS (sky130hd), Magic drc(full) and the KLayout deck (feol, beol, offgrid)
+# on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)
+lappend stages \
+    block          {block}          "every row cell routed by ORFS in one block: Magic drc(full) 0, KLayout deck 0, netgen LVS match, STA tt/ss without violations"

@@ -14,7 +14,7 @@ if {[catch {
     exec tclsh $blk::here/every/gen.tcl $work/we_every.v {*}$cells
     lassign [blk::floorplan $work/we_every.v $cells 30] die core area
     set cfg [dict create name we_every netlist $work/we_every.v cells $cells kitcells {} \
-                 work $work clock CLK die $die core $core density 0.5 cores 4]
+                 work $work clock CLK die $die core $core density 0.5 cores [blk::cores]]
     set failed [blk::run $cfg]
 } msg]} {
     puts stderr "block: $msg"

@@ -2,7 +2,8 @@
 # (tcl/cells.tcl, layout and schematic committed) at least once.
 #   tclsh blocks/every/gen.tcl OUT.v ?CELL ...?     (default: every present cell)
 # One path A -> Y runs through every logic cell (first input in the chain, the other
-# inputs held at a sensitising value by the tie cells, or by ports HI/LO when the
+# inputs held at a sensitising value by the gate's own tie cells (a we_tiehi_1 and/or
+# a we_tielo_1 per gate: short tie nets), or by ports HI/LO when the
 # tie cells are absent), so STA times every cell; flip-flops sit in the path, clocked
 # through a clock buffer.
 set here [file dirname [file normalize [info script]]]
@@ -40,11 +41,11 @@ proc every::netlist {cells} {
     set wires {}
     set hi HI; set lo LO
     set n 0
-    # tie cells (used by the sensitising inputs); a lone tie cell still appears once
+    # a lone tie cell (the other one absent) still appears once, on a net of its own;
+    # with both, every gate gets its own tie cells below
     foreach c $cells {
-        if {[we::cellinfo $c kind] ne "tie"} continue
+        if {[we::cellinfo $c kind] ne "tie" || $ties} continue
         set net [expr {[we::cellinfo $c out] eq "HI" ? "tie_hi" : "tie_lo"}]
-        if {$ties} { if {$net eq "tie_hi"} { set hi tie_hi } else { set lo tie_lo } }
         lappend wires $net
         append body "  $c u[incr n] (.[we::cellinfo $c out]($net));\n"
     }
@@ -70,7 +71,21 @@ proc every::netlist {cells} {
             foreach p $ins { lappend conns ".$p\([expr {$p eq $ck ? $clk : $prev}])" }
         } else {
             lappend conns ".[lindex $ins 0]($prev)"
-            dict for {p v} [sensitise $c] { lappend conns ".$p\([expr {$v ? $hi : $lo}])" }
+            set st [sensitise $c]
+            # with tie cells: each gate gets its own (a tie net of a few pins beside its
+            # gate; one tie net across the whole block made the router's worst tile)
+            set ghi $hi; set glo $lo
+            if {$ties} {
+                if {1 in [dict values $st]} {
+                    set ghi hi$i; lappend wires $ghi
+                    append body "  we_tiehi_1 u[incr n] (.HI($ghi));\n"
+                }
+                if {0 in [dict values $st]} {
+                    set glo lo$i; lappend wires $glo
+                    append body "  we_tielo_1 u[incr n] (.LO($glo));\n"
+                }
+            }
+            dict for {p v} $st { lappend conns ".$p\([expr {$v ? $ghi : $glo}])" }
         }
         lappend conns ".[we::cellinfo $c out]($out)"
         append body "  $c u[incr n] ([join $conns {, }]);\n"

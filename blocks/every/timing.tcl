@@ -2,6 +2,26 @@
 #   tclsh blocks/every/timing.tcl OUT.md
 source [file join [file dirname [file normalize [info script]]] .. flow.tcl]
 set work $we::root/build/every
+
+# "stage seconds" of an ORFS work folder, from the Elapsed lines of its logs
+proc orfs_stages {orfs} {
+    set out {}
+    foreach f [lsort [glob -nocomplain $orfs/logs/sky130hd/*/base/*.log]] {
+        if {[regexp {Elapsed time: (?:(\d+):)?(\d+):([\d.]+)} [we::readfile $f] -> h m sec]} {
+            if {$h eq ""} { set h 0 }
+            set t [expr {$h * 3600 + $m * 60 + $sec}]
+            if {$t >= 5} { lappend out "[file rootname [file tail $f]] [format %.0f $t] s" }
+        }
+    }
+    return [expr {[llength $out] ? "stages of 5 s or more: [join $out {, }]" : "-"}]
+}
+proc kv {file} {
+    set d [dict create]
+    foreach line [split [we::readfile $file] \n] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
 if {![file exists $work/report.txt]} { puts stderr "block-report: no $work/report.txt: run make block"; exit 1 }
 set r [dict create]
 set why {}
@@ -21,6 +41,8 @@ append md "Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on t
 append md "merged GDS, netgen LVS of Magic's extraction against the final netlist expanded with\n"
 append md "schematics/*.spice, OpenSTA with the routed SPEF, clock 20 ns (50 MHz).\n\n"
 append md "Cells ([llength $cells]): $cells\n\n"
+set absent [lmap c [we::cellnames] { expr {[we::present $c] && $c ni $cells ? $c : [continue]} }]
+if {[llength $absent]} { append md "Present row cells NOT in this block (a run with a cell list): $absent\n\n" }
 append md "| check | value |\n|---|---|\n"
 foreach {k label} {drc_magic "Magic drc(full) errors" drc_klayout "KLayout deck errors" lvs "netgen LVS"
                    lvs_devices "devices in the top-level comparison" setup_slack_tt "setup slack tt (ns)" hold_slack_tt "hold slack tt (ns)"
@@ -29,7 +51,33 @@ foreach {k label} {drc_magic "Magic drc(full) errors" drc_klayout "KLayout deck 
 }
 append md "\n| step | wall time (s) |\n|---|---|\n"
 dict for {k val} $r { if {[string match time_* $k]} { append md "| [string range $k 5 end] | $val |\n" } }
+foreach k {cores loadavg_start loadavg_end} { if {[dict exists $r $k]} { append md "\n$k: [dict get $r $k]" } }
+append md "\n\nORFS stages (elapsed, from ORFS's logs):\n\n[orfs_stages $work/orfs]\n"
 if {[llength $why]} { append md "\nFindings:\n\n" [join [lmap w $why {string cat "- " $w}] \n] "\n" }
 append md "\nLiberty: [expr {[info exists ::env(WE_LIBDIR)] ? $::env(WE_LIBDIR) : "lib/"}] (tt_025C_1v80, ss_100C_1v60); worst paths in build/every/signoff/sta_*.txt.paths.\n"
+
+# the shift registers (make sr, make sr-sim): run by hand, not in CI
+append md "\n## Shift registers (make sr, make sr-sim; not in CI)\n\n"
+append md "Each row: one build/sr/MODE\[_FF\]/report.txt (P&R and sign-off, same checks as above) and\n"
+append md "its simulations (sim/CORNER_ACT.txt: ngspice on the flattened Magic extraction with R and C).\n\n"
+append md "| block | result | cores | ORFS | Magic | KLayout | LVS | STA | total P&R + sign-off | extraction with parasitics |\n|---|---|---|---|---|---|---|---|---|---|\n"
+set simrows ""
+foreach rep [lsort [glob -nocomplain $we::root/build/sr/*/report.txt]] {
+    set w [file dirname $rep]
+    set sr [kv $rep]
+    set name [file tail [lindex [glob -nocomplain $w/we_sr_*.v] 0] ]
+    set name [file rootname $name]
+    set g [lmap k {result cores time_orfs time_magic time_klayout_drc time_lvs time_sta time_total} {expr {[dict exists $sr $k] ? [dict get $sr $k] : "-"}}]
+    set pex -
+    foreach f [lsort [glob -nocomplain $w/sim/*.txt]] {
+        set s [kv $f]
+        if {![dict exists $s time_sim_s]} continue
+        if {[dict get $s time_pex_s] != 0} { set pex [dict get $s time_pex_s] }
+        append simrows "| $name | [lindex [dict get $s corner] 0] | [dict get $s activity_nominal] | [dict get $s result] | [dict get $s bit_errors] of [dict get $s bits_compared] | [dict get $s time_sim_s] |\n"
+    }
+    append md "| $name | [join $g { | }] | $pex |\n"
+}
+append md "\n| register | corner | activity (%) | result | bit errors | ngspice wall (s) |\n|---|---|---|---|---|---|\n$simrows"
+
 we::writefile [lindex $argv 0] $md
 puts "wrote [lindex $argv 0]"

@@ -34,7 +34,7 @@ if {[catch {
     we::writefile $v [sr::netlist $mode $ff]
     lassign [blk::floorplan $v [concat $cells $kitcells] 35] die core area
     set cfg [dict create name [sr::module_name $mode $ff] netlist $v cells $cells kitcells $kitcells \
-                 work $work clock CLK die $die core $core density 0.55 cores 4]
+                 work $work clock CLK die $die core $core density 0.55 cores [blk::cores]]
     set failed [blk::run $cfg]
     blk::picture $cfg
 } msg]} {

@@ -45,6 +45,11 @@ Magic through `tcl/batch.tcl`.
 | `make ro-check` | every gate's ring at N=31 and we_inv_1 at N=11, 31, 101, simulated at tt and ss against the Liberty; reports/rings.md |
 | `make array` | build/array/: the 8x8 addressable DUT array (see DUT array) |
 | `make array-check` | the array, its sign-off, the address walk and the leakage reading; reports/array.md |
+| `make block` | build/every/: the every-cell block routed by ORFS and signed off (see Blocks); `NUM_CORES=N` sets ORFS's and KLayout's threads |
+| `make block-report` | reports/block_timing.md from build/every/report.txt and the shift-register runs in build/sr/ |
+| `make sr MODE=1x32\|4x8 [FF=tspc\|tg\|dfxtp]` | build/sr/MODE[_FF]/: the 32-bit shift register routed by ORFS and signed off (see Blocks) |
+| `make sr-sim MODE=.. [FF=..] [CORNER=tt\|ss] [ACT=0\|12.5\|100]` | ngspice on the extracted register: the LFSR pattern out equal to in, delayed by the register length |
+| `make sr-power` | reports/sr_power.md: power per flip-flop, tspc vs tg vs the kit's dfxtp_1, both modes, tt |
 
 A cell's build runs, on every build: Magic DRC in the full style and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol, offgrid) on the cell between two kit tap cells and on an
@@ -73,11 +78,11 @@ target.
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
 | damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, and the inner node of the nand3 nfet stack cut: each caught by LVS and by simulation |
 | sizing | `make sizing` | the sizing rule of reports/sizing.md on every gate |
+| block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. About 4.5 min on 2 cores (reports/block_timing.md) |
 
 Not in CI yet (see the open issues): the Liberty checks (`check-lib`, `check-arcs`,
-`sta-check`, `damage-liberty`) until lib/ is committed; `ro-check` and `make block`, which
-read the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`), whose P&R and
-simulations take longer than CI's budget allows and are run by hand.
+`sta-check`, `damage-liberty`) until lib/ is committed; `ro-check`, which reads the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
+simulations take longer than CI's budget allows and are run by hand (see Blocks).
 
 Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
 
@@ -209,6 +214,47 @@ must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The
 the extraction without parasitic resistors: on a 2x2 array of we_inv_1 the R network left the
 supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large as a DUT's
 leakage; without it the reading matched make leak to 0.03%.
+
+## Blocks (every-cell block, shift register)
+
+    make block NUM_CORES=2           # build/every/: every present row cell, routed and signed off (CI)
+    make block-report                # reports/block_timing.md
+    make sr MODE=1x32 [FF=tspc|tg|dfxtp] NUM_CORES=4   # build/sr/MODE[_FF]/ (MODE=4x8 too)
+    make sr-sim MODE=4x8 FF=tg [CORNER=tt|ss] [ACT=0|12.5|100]
+    make sr-power                    # reports/sr_power.md (builds and simulates what is missing)
+
+`blocks/flow.tcl` places and routes a structural netlist with OpenROAD-flow-scripts (sky130hd;
+Weldry LEF, Liberty from lib/ and GDS added; synthesis skipped; every instance and net
+dont_touch, CTS replaced by the netlist's own clock buffers; kit logic cells dont_use, only the
+kit's tap, fill and decap cells may appear, checked on the final netlist). The merged GDS takes
+the kit's hd cells from `$PDK_ROOT/sky130A/libs.ref` (ORFS's platform copy has licon.8a errors
+in some cells). Sign-off, every count a failure when not 0: Magic drc(full) on the flattened
+merged GDS, the kit's KLayout deck with feol, beol and offgrid, netgen LVS of Magic's
+extraction against `write_verilog -include_pwr_gnd` expanded with schematics/*.spice (verdict
+from netgen's JSON and report), OpenSTA at tt and ss with the routed SPEF (20 ns clock): no
+negative setup or hold slack. A cell of the netlist that the Liberty lacks stops the flow
+before ORFS, naming it. `NUM_CORES` (default: the machine's, at most 4) sets ORFS's and
+KLayout's threads.
+
+`make block` (blocks/every/): one path A -> Y through every present logic cell (the other
+inputs held by the gate's own tie cells; a shared tie net across the block left the router
+stubborn tiles), the flip-flops in the path clocked through a we_buf_2; core sized at 30%
+utilisation, at least 40 um a side. Its time is almost all detailed routing (pin access of the
+cells with an input pin beside the Y strip). Measured (reports/block_timing.md): 269 s wall for
+the block's flow on 2 cores (`taskset -c 0,1`, NUM_CORES=2; ORFS 252 s of it, detailed routing
+179 s; sign-off 17 s) on a machine at load average 14-22 from other jobs, with 27 of the 28
+present row cells: lib/ does not yet hold we_tspcff_1, so the full `make block` stops before
+ORFS naming it.
+
+`make sr`: 32 flip-flops (`we_tspcff_1`, `FF=tg` `we_tgff_1`, `FF=dfxtp` the kit's dfxtp_1 for
+the power comparison only), one `we_buf_2` per eight flip-flops; 1x32 one chain D -> Q, 4x8
+four chains D0..3 -> Q0..3. A bad MODE or FF exits 2 naming the allowed values. `make sr-sim`
+extracts the routed register flattened with R and C (Magic, `extract do resistance`), and runs
+ngspice at 1.8 V, 50 MHz, tt (25 C) or ss (100 C), on tests/cases/lfsr_ACT.txt (written by
+blocks/sr/lfsr.tcl: a 16-bit LFSR, 0, 12.5 and 100% data activity); each output, sampled 1 ns
+before every rising edge and required within 10% of a rail, must equal its input delayed by the
+chain length (48 compared bits per chain). Results in build/sr/MODE[_FF]/sim/CORNER_ACT.txt.
+These runs are not in CI (times in reports/block_timing.md); run them by hand as above.
 
 ## Folders
 

@@ -10,19 +10,47 @@ schematics/*.spice, OpenSTA with the routed SPEF, clock 20 ns (50 MHz).
 
 Cells (27): we_inv_1 we_inv_2 we_buf_1 we_buf_2 we_tiehi_1 we_tielo_1 we_nand2_1 we_nand2_2 we_nand3_1 we_nand3_2 we_nor2_1 we_nor2_2 we_nor3_1 we_nor3_2 we_aoi21_1 we_aoi21_2 we_aoi22_1 we_aoi22_2 we_aoi211_1 we_aoi211_2 we_oai21_1 we_oai21_2 we_oai22_1 we_oai22_2 we_oai211_1 we_oai211_2 we_tgff_1
 
+Present row cells NOT in this block (a run with a cell list): we_tspcff_1
+
 | check | value |
 |---|---|
-| result | FAIL |
+| Magic drc(full) errors | 0 |
+| KLayout deck errors | 0 |
+| netgen LVS | match |
+| devices in the top-level comparison | 58 |
+| setup slack tt (ns) | 14.811 |
+| hold slack tt (ns) | 2.431 |
+| setup slack ss (ns) | 12.852 |
+| hold slack ss (ns) | 2.728 |
+| result | PASS |
 
 | step | wall time (s) |
 |---|---|
+| orfs | 251.5 |
+| magic | 2.3 |
+| klayout_drc | 12.9 |
+| lvs | 1.3 |
+| sta | 0.3 |
+| total | 268.6 |
 
-Findings:
 
-- failed ORFS (see /work/main/build/every/orfs.log)
-- orfs_error [ERROR DRT-0073] No access point for u18/B1 (we_aoi22_1).
-- orfs_error [ERROR DRT-0073] No access point for u20/C1 (we_aoi211_1).
-- orfs_error [ERROR DRT-0073] No access point for u26/C1 (we_oai211_1).
-- orfs_error [ERROR DRT-0073] No access point for u28/CLK (we_tgff_1).
+ORFS stages (elapsed, from ORFS's logs):
 
-Liberty: /work/scratch/block/lib2 (tt_025C_1v80, ss_100C_1v60); worst paths in build/every/signoff/sta_*.txt.paths.
+stages of 5 s or more: 5_1_grt 10 s, 5_2_route 179 s
+
+Liberty: lib/ (tt_025C_1v80, ss_100C_1v60); worst paths in build/every/signoff/sta_*.txt.paths.
+
+## Shift registers (make sr, make sr-sim; not in CI)
+
+Each row: one build/sr/MODE[_FF]/report.txt (P&R and sign-off, same checks as above) and
+its simulations (sim/CORNER_ACT.txt: ngspice on the flattened Magic extraction with R and C).
+
+| block | result | cores | ORFS | Magic | KLayout | LVS | STA | total P&R + sign-off | extraction with parasitics |
+|---|---|---|---|---|---|---|---|---|---|
+| we_sr_1x32_tg | PASS | - | 195.6 | 2.7 | 14.5 | 1.2 | 0.3 | 214.9 | 4.061 |
+| we_sr_4x8_tg | PASS | 4 | 337.5 | 6.4 | 35.7 | 2.2 | 0.5 | 382.6 | - |
+
+| register | corner | activity (%) | result | bit errors | ngspice wall (s) |
+|---|---|---|---|---|---|
+| we_sr_1x32_tg | ss | 0 | PASS | 0 of 48 | 322.624 |
+| we_sr_1x32_tg | tt | 0 | PASS | 0 of 48 | 311.592 |
