@@ -139,10 +139,11 @@ sizing: $(SIZING_COMB:%=build/sizing/tt_025C_1v80/%.txt) $(SIZING_KIT:%=build/si
 .PHONY: sizing
 
 # ---- Liberty (tcl/char/): characterisation, checks, leakage, kit comparison
-# One ngspice session per cell and corner on build/CELL/CELL.pex.spice (make -j runs
-# cells in parallel); `make lib` assembles lib/weldry__CORNER.lib (committed) and
-# check-lib regenerates and compares.  check-arcs re-simulates one arc per cell in its
-# own deck; sta-check has OpenSTA read both files; leak C=CELL writes build/leak/CELL.txt.
+# One make job per cell and corner (ngspice pipe sessions) on build/CELL/CELL.pex.spice
+# (make -j runs cells in parallel); `make lib` assembles lib/weldry__CORNER.lib (commit
+# it; rerun whenever a cell changes) and check-lib regenerates and compares.  check-arcs
+# re-simulates one arc per cell in its own deck; sta-check has OpenSTA read both files;
+# leak C=CELL writes build/leak/CELL.txt, leak-check runs it on every cell.
 CORNERS    := tt_025C_1v80 ss_100C_1v60
 CHAR_SRC   := tcl/char/lib.tcl tcl/char/measure.tcl tcl/char/char.tcl tcl/cells.tcl
 LIBS       := $(CORNERS:%=lib/weldry__%.lib)
@@ -153,12 +154,17 @@ build/char/tt_025C_1v80/%.lib: build/%/report.txt build/models/tt.spice $(CHAR_S
 	@tclsh tcl/char/char.tcl $* tt_025C_1v80 $@
 build/char/ss_100C_1v60/%.lib: build/%/report.txt build/models/ss.spice $(CHAR_SRC)
 	@tclsh tcl/char/char.tcl $* ss_100C_1v60 $@
-build/char/weldry__tt_025C_1v80.lib: $(CHAR_TT) tcl/char/assemble.tcl
-	@tclsh tcl/char/assemble.tcl tt_025C_1v80 $@ $(CHAR_TT)
-build/char/weldry__ss_100C_1v60.lib: $(CHAR_SS) tcl/char/assemble.tcl
-	@tclsh tcl/char/assemble.tcl ss_100C_1v60 $@ $(CHAR_SS)
+# Every fragment is made (-k: a cell that fails is named, the others still come), then
+# each corner is assembled from the fragments that exist; a present cell without one is
+# named in the file's header and makes `make lib` and `make check-lib` fail.
+CHAR_ALL   := $(CHAR_TT) $(CHAR_SS)
+char-fragments:
+	@$(MAKE) --no-print-directory -k $(CHAR_ALL) || true
+build/char/weldry__%.lib: char-fragments tcl/char/assemble.tcl
+	@tclsh tcl/char/assemble.tcl $* $@ $(CELLS:%=build/char/$*/%.lib)
 lib: $(CORNERS:%=build/char/weldry__%.lib)
-	@mkdir -p lib; for c in $(CORNERS); do cp build/char/weldry__$$c.lib lib/; done; echo "lib/: $(LIBS)"
+	@mkdir -p lib; for c in $(CORNERS); do cp build/char/weldry__$$c.lib lib/; done; echo "lib/: $(LIBS)"; \
+	 tclsh tcl/char/check_lib.tcl -complete $(LIBS)
 check-lib: $(CORNERS:%=build/char/weldry__%.lib)
 	@tclsh tcl/char/check_lib.tcl $(foreach c,$(CORNERS),lib/weldry__$(c).lib build/char/weldry__$(c).lib)
 build/check_arcs/%.txt: lib/weldry__%.lib build/models/tt.spice build/models/ss.spice $(CELLS:%=build/%/report.txt) tcl/char/check_arcs.tcl
@@ -170,24 +176,31 @@ leak:
 	@$(WE) require-cell "$(C)" || exit 2
 	@$(MAKE) --no-print-directory build/$(C)/report.txt build/models/tt.spice build/models/ss.spice
 	@tclsh tcl/char/leak.tcl $(C)
+# CI: make leak on every present cell (make -j runs them in parallel); a failing cell's
+# result is dated back so the next run repeats it; leak_check.tcl fails if any state of
+# any cell leaks more than the pfet_01v8 variant (states equal by physics are reported)
+build/leak/%.txt: build/%/report.txt build/models/tt.spice build/models/ss.spice tcl/char/leak.tcl tcl/char/lib.tcl tcl/char/measure.tcl
+	@tclsh tcl/char/leak.tcl $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+leak-check:
+	@$(MAKE) --no-print-directory -k $(CELLS:%=build/leak/%.txt); tclsh tcl/char/leak_check.tcl $(CELLS)
 # the nearest kit cells through the same harness (kit netlists, no parasitics)
 KIT_PAIRS  := we_nand2_1:nand2_1 we_aoi21_1:a21oi_1 we_oai22_1:o22ai_1 we_tspcff_1:dfxtp_1
 build/kit_compare/sky130_fd_sc_hd__%.lib: build/models/tt.spice $(CHAR_SRC)
 	@tclsh tcl/char/char.tcl $(firstword $(subst :, ,$(filter %:$*,$(KIT_PAIRS)))) tt_025C_1v80 $@ \
 	    -netlist $(KIT_SPICE) -subckt sky130_fd_sc_hd__$* -name sky130_fd_sc_hd__$* -kit 1
 KIT_CMP    := we_nand2_1 we_aoi21_1 we_oai22_1 we_tspcff_1 we_tgff_1
-reports/kit_compare.md: $(filter $(KIT_CMP:%=build/char/tt_025C_1v80/%.lib),$(CHAR_TT)) \
-                        $(foreach p,$(KIT_PAIRS),build/kit_compare/sky130_fd_sc_hd__$(lastword $(subst :, ,$(p))).lib) \
-                        tcl/char/kit_compare.tcl
-	@tclsh tcl/char/kit_compare.tcl $@ build/kit_compare/leakage.png
-kit-compare: reports/kit_compare.md
+# (-k: a Weldry cell whose characterisation fails is named in the report as such)
+KIT_FRAGS  := $(filter $(KIT_CMP:%=build/char/tt_025C_1v80/%.lib),$(CHAR_TT)) \
+              $(foreach p,$(KIT_PAIRS),build/kit_compare/sky130_fd_sc_hd__$(lastword $(subst :, ,$(p))).lib)
+kit-compare: tcl/char/kit_compare.tcl
+	@$(MAKE) --no-print-directory -k $(KIT_FRAGS) || true; tclsh tcl/char/kit_compare.tcl reports/kit_compare.md build/kit_compare/leakage.png
 # a Liberty copy with one delay table halved must fail check-arcs
 damage-liberty: $(LIBS) build/models/tt.spice
 	@tclsh tests/damage_liberty.tcl
 # wall time of the whole characterisation, both corners, at -j2 and -j8 (a report, not a test)
-char-timing: $(CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss.spice
-	@tclsh tcl/char/timing.tcl reports/char_timing.md 2 8
-.PHONY: lib check-lib check-arcs sta-check leak kit-compare damage-liberty char-timing
+char-timing: build/models/tt.spice build/models/ss.spice
+	@$(MAKE) --no-print-directory -k $(CELLS:%=build/%/report.txt) || true; tclsh tcl/char/timing.tcl reports/char_timing.md 2 8
+.PHONY: lib check-lib check-arcs sta-check leak leak-check kit-compare damage-liberty char-timing char-fragments
 
 # ---- ring oscillators (tcl/ring.tcl builds, tcl/ring_check.tcl proves)
 # make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K] [FLOP=CELL]: we::ring in batch Magic ->

@@ -1,12 +1,20 @@
 # Stages added as the flow grows (read by tests/run.tcl after its own list).
-# Not here yet, each with the reason (README "What CI checks"): the Liberty checks
-# (check-lib, check-arcs, sta-check, damage-liberty: no committed Liberty yet), ro-check and
-# block (they read the Liberty), array-check and sr (not yet shown to pass end to end).
+# The Liberty stages come first: check-lib regenerates both corners from the extracted
+# cells (build/char/weldry__CORNER.lib, made by its own prerequisites) and compares them
+# with lib/; check-arcs, sta-check and damage-liberty read the committed lib/; check-verilog
+# compares verilog/weldry.v with a generation from the committed tt Liberty.
+# Not here yet, each with the reason (README "What CI checks"): ro-check (reads the
+# Liberty; not yet shown to pass end to end within the budget), array-check and sr.
 lappend stages \
-    check-verilog {check-verilog} "verilog/weldry.v compiles in Icarus and equals its regeneration" \
-    verify        {verify}        "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
-    damage-logic  {damage-logic}  "aoi21 A1/B1 swapped and a nand3 stack node cut: caught by LVS and by simulation" \
-    sizing        {sizing}        "the sizing rule: FO4 rise/fall balance of x1 gates, x2 output resistance half of x1"
+    check-lib      {check-lib}      "lib/weldry__tt_025C_1v80.lib and ss_100C_1v60.lib equal a fresh characterisation of every present cell" \
+    check-arcs     {check-arcs}     "one arc per cell re-simulated in its own deck within 10% of the interpolated Liberty table, tt and ss" \
+    sta-check      {sta-check}      "OpenSTA reads both Liberty files with no warning" \
+    damage-liberty {damage-liberty} "a Liberty copy with one delay table halved is caught by check-arcs" \
+    check-verilog  {check-verilog}  "verilog/weldry.v compiles in Icarus and equals its regeneration" \
+    verify         {verify}         "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
+    leak-check     {leak-check}     "make leak on every cell: no state leaks more than the pfet_01v8 variant (equal-by-physics states reported)" \
+    damage-logic   {damage-logic}   "aoi21 A1/B1 swapped and a nand3 stack node cut: caught by LVS and by simulation" \
+    sizing         {sizing}         "the sizing rule: FO4 rise/fall balance of x1 gates, x2 output resistance half of x1"
 # block: the every-cell block (blocks/every/): each present row cell at least once, placed
 # and routed by ORFS (sky130hd), Magic drc(full) and the KLayout deck (feol, beol, offgrid)
 # on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)

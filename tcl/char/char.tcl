@@ -1,6 +1,7 @@
 # Characterise one cell at one corner: one ngspice session (models loaded once), every
-# table point a transient in it.  Writes the cell's Liberty group to OUT and the figures
-# that reports use to OUT.dat (a Tcl dict).
+# table point a transient in it; a flip-flop adds one session per starting state (see
+# "flip-flops" in measure.tcl).  Writes the cell's Liberty group to OUT and the figures
+# that reports use to OUT.dat (a Tcl dict; for a flip-flop also the time of each part).
 #   tclsh tcl/char/char.tcl CELL CORNER OUT ?-netlist F -subckt S -name LIBCELL -kit 1?
 # Default netlist: build/CELL/CELL.pex.spice (extracted with parasitics).  -kit 1 takes
 # area from the kit's Liberty (for kit cells measured by the same harness).
@@ -160,35 +161,107 @@ proc tie_body {} {
 
 # ---------------------------------------------------------------- flip-flops
 proc seq_body {} {
-    global cell corner idx vdd dat
+    global cell corner idx vdd dat deck opts
     lassign [ch::ffpins $cell] D CLK Q
     set d1 [dict get $idx del1]; set d2 [dict get $idx del2]
     set s1 [lmap v $d1 {expr {$v * 1e-9}}]; set s2 [lmap v $d2 {expr {$v * 1e-12}}]
     set v1 [dict get $idx vio1]; set v2 [dict get $idx vio2]; set mp [dict get $idx mpw]
     set cload [lindex $s2 2]
+    set tt [clock milliseconds]
+    ch::ff_open $cell $corner $deck [file normalize [dict get $opts -netlist]] [dict get $opts -subckt] [ch::ff_states]
+    dict set dat time_states [expr {[clock milliseconds] - $tt}]; set tt [clock milliseconds]
     # clock-to-Q
+    # the window after the clock edge: from the two smaller loads of the row, delay and
+    # transition extrapolated linearly in load, delay + 3 transitions + 0.3 ns (Q within
+    # 1% of its rail, else the default window is used)
+    # estimates of the Q edge for the fine-step window: along the row from the two smaller
+    # loads (linear in load), the first column from the two faster slews (linear in slew)
+    proc lin {p1 p2 x1 x2 x} {
+        set f [expr {($x - $x2) / ($x2 - $x1)}]
+        return [dict map {k v} $p2 { expr {$v + $f * ($v - [dict get $p1 $k])} }]
+    }
     set grid {}
-    foreach sl $s1 {
+    foreach sl $s1 i [lsearch -all $s1 *] {
         set row {}
-        foreach ld $s2 { lappend row [ch::c2q_point $cell $corner $sl $ld] }
+        foreach ld $s2 k [lsearch -all $s2 *] {
+            set est ""
+            if {$k >= 2} {
+                set est [lin [lindex $row end-1] [lindex $row end] [lindex $s2 [expr {$k - 2}]] [lindex $s2 [expr {$k - 1}]] $ld]
+            } elseif {$i >= 2} {
+                set est [lin [lindex $grid end-1 $k] [lindex $grid end $k] [lindex $s1 [expr {$i - 2}]] [lindex $s1 [expr {$i - 1}]] $sl]
+            }
+            set win ""
+            if {$k >= 2} {
+                set w 0
+                foreach e {rise fall} {
+                    set p1 [lindex $row end-1]; set p2 [lindex $row end]
+                    set l1 [lindex $s2 [expr {$k - 2}]]; set l2 [lindex $s2 [expr {$k - 1}]]
+                    set f [expr {($ld - $l2) / ($l2 - $l1)}]
+                    set d [expr {[dict get $p2 delay_$e] + $f * ([dict get $p2 delay_$e] - [dict get $p1 delay_$e])}]
+                    set t [expr {[dict get $p2 tran_$e] + $f * ([dict get $p2 tran_$e] - [dict get $p1 tran_$e])}]
+                    set w [expr {max($w, $d + 3.0 * $t + 0.3e-9)}]
+                }
+                set win $w
+            }
+            lappend row [ch::c2q_point $cell $corner $sl $ld $win $est]
+        }
         lappend grid $row
     }
     set mid [lindex $grid 3 3]
-    # setup and hold
+    dict set dat time_c2q [expr {[clock milliseconds] - $tt}]; set tt [clock milliseconds]
+    # setup and hold: the push-out limit from one run far from the boundary per clock slew;
+    # every other point of a table starts from its neighbours' values
+    set runs 0
     foreach kind {setup hold} {
         foreach dir {rise fall} {
-            set rows {}
-            foreach cs $v1 {
-                set row {}
-                foreach ds $v2 { lappend row [ns [ch::constraint $cell $corner $kind $dir [expr {$cs * 1e-9}] [expr {$ds * 1e-9}] $cload]] }
-                lappend rows $row
+            set val [dict create]
+            unset -nocomplain slope
+            foreach cs $v1 i [lsearch -all $v1 *] {
+                set limit ""
+                foreach ds $v2 j [lsearch -all $v2 *] {
+                    lassign [ch::constraint_setup $cell $corner $kind $dir [expr {$cs * 1e-9}] [expr {$ds * 1e-9}] $cload] lo hi run
+                    set what "$cell $kind $dir cs $cs ds $ds"
+                    if {$limit eq ""} {
+                        set ch::cwin ""
+                        set nom [{*}$run $hi]; incr runs
+                        if {![dict get $nom T_ok]} { ch::die "$what: fails even at [expr {$hi * 1e9}] ns" }
+                        set limit [expr {1.1 * [dict get $nom T_delay]}]
+                    }
+                    set ch::cwin $limit
+                    if {$i == 0 && $j == 0} { set g "" } elseif {$i == 0} { set g [dict get $val 0,[expr {$j - 1}]]
+                    } elseif {$j == 0} { set g [dict get $val [expr {$i - 1}],0]
+                    } else { set g [expr {[dict get $val [expr {$i - 1}],$j] + [dict get $val $i,[expr {$j - 1}]] - [dict get $val [expr {$i - 1}],[expr {$j - 1}]]}] }
+                    if {$g ne ""} { set g [expr {min($hi, max($lo, $g))}] }
+                    lassign [ch::csearch $what $run $lo $hi $limit [expr {$g eq "" ? 0.0 : $g}] [expr {30e-12 + 0.03e-9 * ($cs + $ds) / 0.6}] slope \
+                                          [expr {max($ch::ctol, 0.001e-9 * ($cs + $ds) / 1.2)}]] x n
+                    incr runs $n
+                    dict set val $i,$j $x
+                }
             }
+            set rows {}
+            foreach i [lsearch -all $v1 *] { lappend rows [lmap j [lsearch -all $v2 *] {ns [dict get $val $i,$j]}] }
             set cons($kind,$dir) $rows
         }
     }
+    dict set dat runs_constraint $runs
+    dict set dat time_constraint [expr {[clock milliseconds] - $tt}]; set tt [clock milliseconds]
     # minimum pulse widths
-    set mpw(1) {}; set mpw(0) {}
-    foreach cs $mp { foreach l {1 0} { lappend mpw($l) [ns [ch::min_pulse $cell $corner $l [expr {$cs * 1e-9}] $cload]] } }
+    set mpw(1) {}; set mpw(0) {}; set runs 0
+    foreach cs $mp {
+        foreach l {1 0} {
+            lassign [ch::min_pulse_setup $cell $corner $l [expr {$cs * 1e-9}] $cload] lo hi run
+            set ch::cwin ""
+            set nom [{*}$run $hi]; incr runs
+            if {![dict get $nom T_ok]} { ch::die "$cell min pulse width level $l cs $cs: fails even at [expr {$hi * 1e9}] ns" }
+            set ch::cwin [expr {1.1 * [dict get $nom T_delay]}]
+            lassign [ch::csearch "$cell min pulse width level $l cs $cs" $run $lo $hi $ch::cwin] x n
+            incr runs $n
+            lappend mpw($l) [ns $x]
+        }
+    }
+    set ch::cwin ""
+    dict set dat runs_mpw $runs
+    dict set dat time_mpw [expr {[clock milliseconds] - $tt}]; set tt [clock milliseconds]
     # input power and capacitance
     foreach {pin which} [list $CLK clock $D data] {
         set pi [expr {[dict exists $idx pin,$pin] ? [dict get $idx pin,$pin] : $d1}]
@@ -201,6 +274,8 @@ proc seq_body {} {
         }
         set ipow($pin) [list $pi $er $ef]
     }
+    dict set dat time_power [expr {[clock milliseconds] - $tt}]
+    ch::ff_close
     dict set dat pin $CLK [dict create cap [expr {($capr($CLK) + $capf($CLK)) / 2}] \
         delay_rise [dict get $mid delay_rise] delay_fall [dict get $mid delay_fall] \
         e_rise [dict get $mid e_rise] e_fall [dict get $mid e_fall] e_clock_cycle_q_held $emid($CLK)]

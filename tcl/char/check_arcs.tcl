@@ -109,7 +109,7 @@ proc simulate {cell pin slew load dir} {
     set dir $we::root/build/check_arcs/$corner
     file mkdir $dir
     ch::writefile $dir/$cell.sp $d
-    file copy -force $we::root/build/models/spinit $dir/.spiceinit
+    ch::spiceinit $dir
     set here [pwd]; cd $dir
     catch {exec ngspice -b $cell.sp 2>@1} log
     cd $here

@@ -1,6 +1,23 @@
 # Committed Liberty equals the regenerated one (bit-exact: every number is rounded).
 #   tclsh tcl/char/check_lib.tcl COMMITTED REGENERATED...  (pairs)
+#   tclsh tcl/char/check_lib.tcl -complete LIB...     (only: every present cell is in each LIB)
+# Both forms fail when a present cell (tcl/we.tcl present) is missing from a file.
 source [file join [file dirname [info script]] lib.tcl]
+set present [exec tclsh $we::root/tcl/we.tcl present]
+proc complete {f} {
+    global present
+    set text [ch::readfile $f]
+    set have [lmap {- c} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set c}]
+    set miss [lmap c $present {if {$c in $have} continue; set c}]
+    if {[llength $miss]} { puts "check-lib: $f lacks present cell(s): [join $miss {, }]"; return 1 }
+    puts "check-lib: $f has every present cell ([llength $present])"
+    return 0
+}
+if {[lindex $argv 0] eq "-complete"} {
+    set bad 0
+    foreach f [lrange $argv 1 end] { if {![file exists $f]} { puts "check-lib: no $f"; incr bad } else { incr bad [complete $f] } }
+    exit [expr {$bad > 0}]
+}
 if {[llength $argv] == 0 || [llength $argv] % 2} { ch::die "usage: tclsh tcl/char/check_lib.tcl COMMITTED REGENERATED ..." 2 }
 set bad 0
 foreach {old new} $argv {
@@ -8,6 +25,7 @@ foreach {old new} $argv {
     if {![file exists $new]} { puts "check-lib: no regenerated $new"; incr bad; continue }
     set a [split [ch::readfile $old] \n]
     set b [split [ch::readfile $new] \n]
+    incr bad [complete $old]
     if {$a eq $b} { puts "check-lib: $old equals $new ([llength $a] lines)"; continue }
     incr bad
     # name the first difference and every cell that differs

@@ -62,7 +62,11 @@ foreach {we kit} $pairs {
     foreach {label d} [list $we $wd "$kc (harness)" $kd] {
         if {$d eq ""} {
             lappend missing $label
-            append md "| $label | [expr {[string match we_* $label] ? "not present (no layout committed yet)" : "not characterised"}] ||||||\n"
+            set why "not characterised"
+            if {[string match we_* $label]} {
+                set why [expr {[file exists $we::root/cells/$label.mag] ? "not characterised: its characterisation failed (see make lib)" : "not present (no layout committed yet)"}]
+            }
+            append md "| $label | $why ||||||\n"
             continue
         }
         set p [dict get $d pin $pin]
@@ -88,7 +92,7 @@ foreach {we kit} $pairs {
     }
 }
 append md [join $leakrows ""]
-if {[llength $missing]} { append md "\nNot present yet (no layout or schematic committed): [join [lsort -unique $missing] {, }].\n" }
+if {[llength $missing]} { append md "\nWithout figures (not present, or the characterisation failed): [join [lsort -unique $missing] {, }].\n" }
 
 # chart: one cluster per cell and state, Weldry beside the kit cell (harness), log scale
 if {[auto_execok gnuplot] eq ""} { ch::die "gnuplot is not installed (Debian package gnuplot-nox)" 2 }
@@ -97,7 +101,7 @@ file mkdir $dir
 set data ""
 foreach r $chart { lassign $r l a b; append data "\"$l\" $a $b\n" }
 ch::writefile $dir/leakage.dat $data
-set gp "set terminal pngcairo size 1600,700 font ',9'\nset output '[file normalize $png]'\n"
+set gp "set terminal pngcairo noenhanced size 1600,700 font ',9'\nset output '[file normalize $png]'\n"
 append gp "set title 'Leakage per state at $corner: Weldry (extracted, parasitics) vs nearest kit cell (same harness, kit netlist)'\n"
 append gp "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.8 border -1\n"
 append gp "set logscale y\nset ylabel 'leakage power (pW)'\nset xtics rotate by -60 scale 0\nset grid ytics\nset key top left\n"
@@ -105,7 +109,7 @@ append gp "plot '$dir/leakage.dat' using 2:xtic(1) title 'Weldry', '' using 3 ti
 ch::writefile $dir/leakage.gp $gp
 if {[catch {exec gnuplot $dir/leakage.gp 2>@1} msg]} {
     # pngcairo may be missing in a minimal gnuplot: fall back to the png terminal
-    ch::writefile $dir/leakage.gp [string map {"pngcairo size 1600,700 font ',9'" "png size 1600,700"} $gp]
+    ch::writefile $dir/leakage.gp [string map {"pngcairo noenhanced size 1600,700 font ',9'" "png noenhanced size 1600,700"} $gp]
     exec gnuplot $dir/leakage.gp 2>@1
 }
 ch::writefile $out $md

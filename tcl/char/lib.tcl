@@ -198,14 +198,24 @@ proc ch::deck {cell corner dir args} {
     file mkdir $dir
     set f $dir/[string tolower $sub]_$corner.sp
     writefile $f $d
-    file copy -force $we::root/build/models/spinit $dir/.spiceinit
+    spiceinit $dir
     return $f
+}
+
+# .spiceinit of a run folder: the kit's spinit, and one thread.  ngspice built with OpenMP
+# otherwise runs the device evaluation on two threads, the second as busy as the first:
+# measured here on we_tgff_1, a 3 ns transient took 0.58 s wall and 0.77 s CPU on two
+# threads, 0.32 s on one (and one thread keeps the sums in one order).
+proc ch::spiceinit {dir} {
+    file mkdir $dir
+    writefile $dir/.spiceinit "[readfile $we::root/build/models/spinit]set num_threads=1\n"
 }
 
 # ---------------------------------------------------------------- ngspice session
 # One ngspice in pipe mode per cell and corner.  ngspice echoes each command, so the
 # end of an answer is the whole line @@END@@ alone.
-proc ch::sp_open {deck} {
+# NOWAIT: return at once (the models load meanwhile); the first sp_cmd waits for them.
+proc ch::sp_open {deck {nowait 0}} {
     variable sp
     set here [pwd]
     cd [file dirname $deck]
@@ -214,7 +224,7 @@ proc ch::sp_open {deck} {
     set sp [open "|ngspice -p [file tail $deck] 2>@1" r+]
     cd $here
     fconfigure $sp -buffering line
-    sp_cmd "set numdgt=10"
+    if {!$nowait} { sp_cmd "set numdgt=10" }
     return $sp
 }
 proc ch::sp_cmd {text} {

@@ -129,6 +129,8 @@ proc ch::leak_comb {cell corner vals pfets} {
 # their final values); every node voltage at its end becomes a .nodeset for one copy of
 # the cell in a leakage deck holding one copy per state, each with its own supplies, and
 # one operating point of that deck gives every state's DC currents (a second ngspice run).
+# The same node voltages start the flip-flop's timing sessions (ch::ff_open).  Only the
+# final DC values matter: a 5 ps step (the state is settled 2 ns before the end).
 proc ch::seq_state_nodes {cell corner vals q nodes} {
     set vdd [dict get [corner $corner] vdd]
     lassign [ffpins $cell] D CLK Q
@@ -140,7 +142,7 @@ proc ch::seq_state_nodes {cell corner vals q nodes} {
     set c {}
     lappend c [set_input $CLK [wave 0 $ced 3e-9]]
     lappend c [set_input $D [wave [lindex $ded 0] [lrange $ded 1 end] 3e-9]]
-    lappend c "alter cl = 1e-15" "tran 1e-12 3e-9"
+    lappend c "alter cl = 1e-15" "tran 5e-12 3e-9"
     set i 0
     foreach n $nodes { lappend c "meas tran nv$i find v($n) at=2.99e-9"; incr i }
     sp_cmd [join $c \n]
@@ -151,6 +153,26 @@ proc ch::seq_state_nodes {cell corner vals q nodes} {
     set i 0
     foreach n $nodes { dict set out $n [dict get $v nv$i]; incr i }
     return $out
+}
+# Node voltages of every D/CLK/Q state ("D CLK Q" bits -> dict node -> V), computed once
+# per cell, netlist and corner in the current session.
+namespace eval ch { variable statecache [dict create] }
+proc ch::ff_state_table {cell corner netlist sub} {
+    variable statecache
+    set key [list $cell $corner $netlist $sub]
+    if {[dict exists $statecache $key]} { return [dict get $statecache $key] }
+    lassign [ffpins $cell] D CLK Q
+    set ports [subckt_ports $netlist $sub]
+    set inner [internal_nodes $netlist $sub $ports]
+    set nodes [concat [list [string tolower $Q]] [lmap n $inner {string cat xdut. [string tolower $n]}]]
+    set tab [dict create]
+    foreach s [states [list $D $CLK]] {
+        foreach q {0 1} {
+            dict set tab [list [dict get $s $D] [dict get $s $CLK] $q] [seq_state_nodes $cell $corner $s $q $nodes]
+        }
+    }
+    dict set statecache $key $tab
+    return $tab
 }
 
 # Internal nodes of subckt SUB (terminals of devices, resistors and capacitors).
@@ -179,8 +201,7 @@ proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     set vdd [dict get $c vdd]
     lassign [ffpins $cell] D CLK Q
     set ports [subckt_ports $netlist $sub]
-    set inner [internal_nodes $netlist $sub $ports]
-    set nodes [concat [list [string tolower $Q]] [lmap n $inner {string cat xdut. [string tolower $n]}]]
+    set tab [ff_state_table $cell $corner $netlist $sub]
     set states {}
     foreach s [states [list $D $CLK]] { foreach q {0 1} { lappend states [list $s $q] } }
     set deck "* Weldry leakage states of $sub ($cell) at $corner\n"
@@ -189,7 +210,7 @@ proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     set k 0
     foreach st $states {
         lassign $st vals q
-        set nv [seq_state_nodes $cell $corner $vals $q $nodes]
+        set nv [dict get $tab [list [dict get $vals $D] [dict get $vals $CLK] $q]]
         set conn {}
         foreach p $ports {
             set lp [string tolower $p]
@@ -225,7 +246,7 @@ proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     file mkdir $rundir
     set f $rundir/leak_[string tolower $sub]_$corner.sp
     writefile $f $deck
-    file copy -force $we::root/build/models/spinit $rundir/.spiceinit
+    ch::spiceinit $rundir
     set here [pwd]; cd $rundir
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b [file tail $f] 2>@1} log]} { set log $log }
@@ -301,7 +322,23 @@ proc ch::leak_result {v nodes pfets cell vdd} {
 # ---------------------------------------------------------------- flip-flops
 # Positive-edge D flip-flop (pins from cells.tcl: data input, clock, output).
 # The D ramp of clock-to-Q and power runs has the fixed slew ch::dslew.
-namespace eval ch { variable dslew 0.0531329e-9; variable coarse 0 }
+#
+# Speed: every flip-flop transient starts from a known stored state instead of first
+# clocking one in.  ch::ff_open reaches each D/CLK/Q state once by a transient in the main
+# session (ch::ff_state_table, shared with the leakage deck) and opens one more ngspice
+# session per starting state, whose deck carries that state's node voltages as .nodeset:
+# the initial operating point of every transient in it is then that stored state.
+# Constraints are found by a bracketed root search on the clock-to-Q push-out
+# (ch::csearch) seeded from the neighbouring table points, to a stated resolution.
+namespace eval ch {
+    variable dslew 0.0531329e-9
+    variable ctol 1e-12        ;# resolution of setup, hold and pulse-width searches (s; setup
+                               ;# and hold: 0.1% of the mean clock and data ramp where larger)
+    variable cwin ""           ;# search runs: the pass limit (s); windows end 1.5 limits after the clock
+    variable ffsess [dict create]
+    variable mainsp ""
+    variable dense ""          ;# {a b}: a run's fine-step window (see ch::ff_run)
+}
 
 proc ch::ffpins {cell} {
     set clk [we::cellinfo $cell clock]
@@ -309,38 +346,101 @@ proc ch::ffpins {cell} {
     return [list $d $clk [we::cellinfo $cell out]]
 }
 
-# One flip-flop transient: CLK and D waveforms (edges {t ramp v}; D: initial value first),
-# output load.  TESTS: {name nth tedge want}: Q must go to WANT after the NTH rising clock
-# edge (whose ramp starts at TEDGE).  WINDOWS: {name a b} energy/charge windows.
+# Open one session per starting state in STATES (lists {D CLK Q}) beside the main session
+# (the current one, on DECK).  The main session stays current.
+proc ch::ff_open {cell corner deck netlist sub states} {
+    variable sp; variable ffsess; variable mainsp
+    set mainsp $sp
+    set tab [ff_state_table $cell $corner $netlist $sub]
+    set base [readfile $deck]
+    set k [string last ".end" $base]
+    foreach st $states {
+        set ns ""
+        dict for {n v} [dict get $tab $st] { append ns ".nodeset v($n)=$v\n" }
+        set f [file rootname $deck]_s[join $st ""].sp
+        # Vdense: a dummy source whose PWL corners are breakpoints where a run wants a fine step
+        writefile $f "[string range $base 0 [expr {$k - 1}]]$ns\nVdense dense 0 pwl(0 0 1 0)\nRdense dense 0 1k\n.end\n"
+        # the sessions load their models side by side
+        sp_open $f 1
+        dict set ffsess $st $sp
+        set sp $mainsp
+    }
+    dict for {st ch} $ffsess { set sp $ch; sp_cmd "set numdgt=10" }
+    set sp $mainsp
+}
+proc ch::ff_use {st} {
+    variable sp; variable ffsess
+    if {![dict exists $ffsess $st]} { die "no flip-flop session for state $st" }
+    set sp [dict get $ffsess $st]
+}
+proc ch::ff_close {} {
+    variable sp; variable ffsess; variable mainsp
+    dict for {st ch} $ffsess { set sp $ch; sp_close }
+    set ffsess [dict create]
+    set sp $mainsp
+}
+# The starting states the timing runs use ({D CLK Q}).
+proc ch::ff_states {} { return {{0 0 0} {0 0 1} {1 0 0} {1 0 1} {1 1 0}} }
+
+# Largest time step of a flip-flop run: about a twelfth of the expected Q transition at
+# LOAD (28 ps + 12 ps/fF), 2 to 20 ps; searches (COARSE) at least 10 ps and 0.4% of the
+# slowest ramp RAMP (only the edge order and a 10% push-out are judged there: against a 2 ps
+# step, setup and hold moved by 1 ps at fast ramps, up to 4 ps at 5 ns ramps).  Against a 0.5 ps step the tgff_1 tables
+# moved by less than 1% (transition) and 0.2% (delay).
+proc ch::ffstep {load ramp coarse} {
+    set s [expr {min(20e-12, max(2e-12, (28e-12 + 12e3 * $load) / 12.0))}]
+    if {$coarse} { set s [expr {max($s, 10e-12, 0.004 * $ramp)}] }
+    return $s
+}
+
+# One flip-flop transient in the session of starting state ST ({D CLK Q}): CLK and D
+# waveforms (each: initial value first, then edges {t ramp v}), output load.
+# TESTS: {name tedge want ?tend?}: Q must go to WANT after the first rising clock edge
+# whose ramp starts at or after TEDGE, and still be there at TEND (default tstop).
+# WINDOWS: {name a b} energy/charge windows.
 # Returns dict: <name>_delay <name>_tran <name>_ok, e_<w> qclk_<w> qd_<w>.
-proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
+proc ch::ff_run {cell corner st cedges dedges tstop load tests {windows {}} {coarse 0}} {
     lassign [ffpins $cell] D CLK Q
     set vdd [dict get [corner $corner] vdd]
     set q [string tolower $Q]; set clk [string tolower $CLK]; set d [string tolower $D]
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    lassign $st d0 c0 q0
+    if {[lindex $cedges 0] != $c0 * $vdd || [lindex $dedges 0] != $d0 * $vdd} { die "ff_run: waveforms do not start in state $st" }
+    ff_use $st
     set c {}
-    lappend c [set_input $CLK [wave 0 $cedges $tstop]]
+    lappend c [set_input $CLK [wave [lindex $cedges 0] [lrange $cedges 1 end] $tstop]]
     lappend c [set_input $D [wave [lindex $dedges 0] [lrange $dedges 1 end] $tstop]]
     lappend c "alter cl = $load"
-    set rmin 1e-9
-    foreach e [concat $cedges [lrange $dedges 1 end]] { set rmin [expr {min($rmin, [lindex $e 1])}] }
-    # pass/fail runs (bisections) need the edge order, not 1% waveforms: a coarser step
-    variable coarse
-    set step [expr {$coarse ? max([tmax $rmin $load], 5e-12) : [tmax $rmin $load]}]
-    lappend c "tran $step $tstop"
+    set rmax 0
+    foreach e [concat [lrange $cedges 1 end] [lrange $dedges 1 end]] { set rmax [expr {max($rmax, [lindex $e 1])}] }
+    variable dense
+    if {$dense ne ""} {
+        # fine steps only from a to b (breakpoints every 4 fine steps), TM elsewhere
+        # (default 20 ps); FS the fine step (default ch::ffstep)
+        lassign $dense a b fs tm
+        if {$fs eq ""} { set fs [ffstep $load $rmax 0] }
+        if {$tm eq ""} { set tm 20e-12 }
+        set sp [expr {4 * $fs}]
+        set pts [list 0 0]; set k 0
+        for {set t $a} {$t < min($b, $tstop)} {set t [expr {$t + $sp}]} { lappend pts $t [expr {($k % 2) * 1e-3}]; incr k }
+        lappend pts [expr {$tstop + 1e-9}] 0
+        lappend c "alter @vdense\[pwl\] = [pwl $pts]"
+        lappend c "tran $fs $tstop 0 $tm"
+    } else {
+        lappend c "tran [ffstep $load $rmax $coarse] $tstop"
+    }
     set names {}
     foreach t $tests {
-        lassign $t n nth tedge want
+        lassign $t n tedge want
         set e [expr {$want ? "rise" : "fall"}]
         lappend c "let d$n = 1e30" "let t$n = 1e30" "let e$n = -1"
-        lappend c "meas tran d$n trig v($clk) val=$h rise=$nth targ v($q) val=$h td=$tedge $e=1"
+        lappend c "meas tran d$n trig v($clk) val=$h rise=1 td=$tedge targ v($q) val=$h td=$tedge $e=1"
         if {$want} {
             lappend c "meas tran t$n trig v($q) val=$lo rise=1 td=$tedge targ v($q) val=$hi rise=1 td=$tedge"
         } else {
             lappend c "meas tran t$n trig v($q) val=$hi fall=1 td=$tedge targ v($q) val=$lo fall=1 td=$tedge"
         }
-        # Q must still hold the value at the end of the test (next clock edge or tstop)
-        set tend [expr {[llength $t] > 4 ? [lindex $t 4] : $tstop - 1e-12}]
+        set tend [expr {[llength $t] > 3 ? [lindex $t 3] : $tstop - 1e-12}]
         lappend c "meas tran e$n find v($q) at=$tend"
         lappend names d$n t$n e$n
     }
@@ -350,15 +450,20 @@ proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
         lappend c "meas tran qc$n integ i(vin_$clk) from=$a to=$b" "meas tran qd$n integ i(vin_$d) from=$a to=$b"
         lappend names qp$n qb$n qc$n qd$n
     }
+    # the stored state at time 0 must be the one asked for
+    lappend c "meas tran q0 find v($q) at=1e-12"
+    lappend names q0
     sp_cmd [join $c \n]
     set v [sp_values $names]
     sp_cmd "destroy all"
+    if {![settled [dict get $v q0] $q0 $vdd]} { die "$cell: the session of state $st did not start with Q=$q0 (Q at [dict get $v q0] V)" }
     set r [dict create]
     foreach t $tests {
-        lassign $t n nth tedge want
+        lassign $t n tedge want
         dict set r ${n}_delay [dict get $v d$n]
         dict set r ${n}_tran [dict get $v t$n]
         dict set r ${n}_ok [expr {[dict get $v d$n] < 1e29 && [settled [dict get $v e$n] $want $vdd]}]
+        dict set r ${n}_end [dict get $v e$n]
     }
     foreach w $windows {
         set n [lindex $w 0]
@@ -369,153 +474,247 @@ proc ch::ff_run {cell corner cedges dedges tstop load tests {windows {}}} {
     return $r
 }
 
-# Clock-to-Q at clock slew CS and load: edge A captures 0, edge B captures 1 (Q rises),
-# edge C captures 0 (Q falls).  D moves early in each low phase.
-proc ch::c2q_point {cell corner cs load} {
-    variable dslew
+# Clock-to-Q at clock slew CS and load: two runs, each one clock rise from a stored state,
+# D=1 CLK=0 Q=0 (Q rises) and D=0 CLK=0 Q=1 (Q falls).  WIN: the time the output needs
+# after the clock ramp (default ch::settle); the energy window runs from the clock edge to
+# the end, and Q must be within 1% of its rail there (else the run is repeated with the
+# default window).  EST (dict delay_rise tran_rise delay_fall tran_fall, estimates from
+# the neighbouring table points): where the fine step is under 10 ps, it is kept only
+# around the expected Q edge (from the delay - 1 transition to the delay + 2 transitions
+# after the clock's 50%, 30 ps more each side; 20 ps elsewhere); when the measured edge
+# (10% to 90%) is not inside that window the run is repeated with the fine step throughout.  Against the fine step throughout, the
+# windowed runs of we_tgff_1 moved delays by under 0.1% and transitions by under 1%.
+proc ch::c2q_point {cell corner cs load {win ""} {est ""}} {
+    variable dense
     set vdd [dict get [corner $corner] vdd]
-    set rc [expr {$cs / 0.6}]; set rd [expr {$dslew / 0.6}]
-    set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set L [expr {$rc + $rd + 0.8e-9}]
-    set tA 20e-12
-    set fA [expr {$tA + $S}]
-    set tB [expr {$fA + $L}]
-    set fB [expr {$tB + $S}]
-    set tC [expr {$fB + $L}]
-    set tstop [expr {$tC + $S}]
-    set ced [list [list $tA $rc $vdd] [list $fA $rc 0] [list $tB $rc $vdd] [list $fB $rc 0] [list $tC $rc $vdd]]
-    set ded [list 0 [list [expr {$fA + $rc + 0.1e-9}] $rd $vdd] [list [expr {$fB + $rc + 0.1e-9}] $rd 0]]
-    set r [ff_run $cell $corner $ced $ded $tstop $load \
-               [list [list B 2 $tB 1 [expr {$fB - 1e-12}]] [list C 3 $tC 0]] \
-               [list [list B $tB $fB] [list C $tC $tstop]]]
-    if {![dict get $r B_ok] || ![dict get $r C_ok]} { die "$cell clock-to-Q at slew $cs load $load: Q did not switch" }
+    set rc [expr {$cs / 0.6}]
+    set tB 20e-12
+    set c50 [expr {$tB + $rc / 2}]
+    set res [dict create]
     set half [expr {0.5 * $load * $vdd * $vdd}]
-    return [dict create delay_rise [dict get $r B_delay] tran_rise [dict get $r B_tran] \
-                delay_fall [dict get $r C_delay] tran_fall [dict get $r C_tran] \
-                e_rise [expr {[dict get $r e_B] - $half}] e_fall [expr {[dict get $r e_C] - $half}]]
+    foreach dir {rise fall} st {{1 0 0} {0 0 1}} want {1 0} {
+        set tries [list [expr {[settle $load $corner] + 0.3e-9}]]
+        if {$win ne ""} { set tries [linsert $tries 0 $win] }
+        set dwins [list ""]
+        if {$est ne "" && [ffstep $load 0 0] < 10e-12} {
+            set d [dict get $est delay_$dir]; set t [dict get $est tran_$dir]
+            set dwins [list [list [expr {$c50 + $d - $t - 30e-12}] [expr {$c50 + $d + 2 * $t + 30e-12}]] ""]
+        }
+        foreach dw $dwins {
+            set dense $dw
+            foreach w $tries {
+                set tstop [expr {$tB + $rc + $w}]
+                set r [ff_run $cell $corner $st [list 0 [list $tB $rc $vdd]] [list [expr {[lindex $st 0] * $vdd}]] $tstop $load \
+                           [list [list B $tB $want]] [list [list B $tB $tstop]]]
+                # the shorter window must see Q within 1% of its rail (the energy is complete)
+                set e [dict get $r B_end]
+                set last [expr {$w eq [lindex $tries end]}]
+                if {[dict get $r B_ok] && ($last || ($want ? $e > 0.99 * $vdd : $e < 0.01 * $vdd))} break
+            }
+            set dense ""
+            if {$dw eq "" || ![dict get $r B_ok]} break
+            set m [expr {$c50 + [dict get $r B_delay]}]; set tr [dict get $r B_tran]
+            if {$m - 0.67 * $tr >= [lindex $dw 0] && $m + 0.67 * $tr <= [lindex $dw 1]} break
+        }
+        if {![dict get $r B_ok]} { die "$cell clock-to-Q at clock slew [expr {$cs * 1e9}] ns, load [expr {$load * 1e12}] pF (a table point): from the stored state D,CLK,Q = [join $st ,] the clock edge did not make Q $dir (Q at [format %.3g $e] V at the end): the cell cannot switch this load" }
+        dict set res delay_$dir [dict get $r B_delay]
+        dict set res tran_$dir [dict get $r B_tran]
+        dict set res e_$dir [expr {[dict get $r e_B] - $half}]
+    }
+    return $res
 }
 
-# Bisection for the smallest passing x in (lo, hi]; RUN x -> dict with T_ok, T_delay.
-# Pass: Q reaches the right value and its clock-to-Q delay is at most 1.1 times the
-# delay at hi (the kit's violation_delay_degrade_pct 10).  12 halvings of 3-4 ns give
-# about 1 ps resolution; these runs use a step of at least 5 ps.
-proc ch::bisect {what run lo hi} {
-    variable coarse 1
-    set nom [{*}$run $hi]
-    if {![dict get $nom T_ok]} { set coarse 0; die "$what: fails even at [expr {$hi * 1e9}] ns" }
-    set limit [expr {1.1 * [dict get $nom T_delay]}]
-    set r [{*}$run $lo]
-    if {[dict get $r T_ok] && [dict get $r T_delay] <= $limit} { set coarse 0; return $lo }
-    for {set i 0} {$i < 12} {incr i} {
-        set m [expr {($lo + $hi) / 2}]
-        set r [{*}$run $m]
-        if {[dict get $r T_ok] && [dict get $r T_delay] <= $limit} { set hi $m } else { set lo $m }
+# Smallest passing x in (lo, hi] to the resolution ch::ctol.  RUN x -> dict T_ok T_delay.
+# Pass: Q reaches the right value and its clock-to-Q delay is at most LIMIT (1.1 times
+# the delay far from the boundary, the kit's violation_delay_degrade_pct 10).  hi passes
+# (the caller measured it).  Without GUESS lo is tried first (a floor: lo passing returns
+# lo).  Near the boundary the push-out grows about exponentially as x shrinks, so
+# h(x) = ln((delay - nominal) / (0.1 nominal)) is nearly linear with its root at the answer:
+# each next x is the root of the line through the two points with the smallest |h| (one
+# each side when there are), nudged half a resolution across it (away from the side that
+# moved last, so the bracket closes from both ends); with one point only, the line of slope
+# SLOPEVAR (dh/dx of the previous search of the table, when the caller names a variable);
+# where neither exists, a step of DELTA (doubling) from GUESS or a bisection.  Ends when a
+# failing and a passing x are at most TOL (default ch::ctol) apart.  Returns {x runs}.
+proc ch::csearch {what run lo hi limit {guess ""} {delta 30e-12} {slopevar ""} {tol ""}} {
+    variable ctol
+    if {$tol ne ""} { set ctol $tol }
+    set slope ""
+    if {$slopevar ne ""} { upvar $slopevar sv; if {[info exists sv]} { set slope $sv } }
+    set nom [expr {$limit / 1.1}]
+    set n 0
+    set pts {}
+    set ev {{x} {
+        upvar n n; upvar run run; upvar limit limit; upvar nom nom; upvar pts pts
+        incr n
+        set r [{*}$run $x]
+        set ok [dict get $r T_ok]
+        set d [dict get $r T_delay]
+        set h ""
+        # below 2% the push-out is not yet the exponential one (other small effects)
+        if {$ok && $d > 1.02 * $nom} { set h [expr {log(($d - $nom) / (0.1 * $nom))}] }
+        lappend pts [list $x $h]
+        expr {$ok && $d <= $limit}
+    }}
+    # a: largest failing x (none yet: ""), b: smallest passing x
+    set a ""; set b $hi
+    if {$guess eq ""} {
+        if {[apply $ev $lo]} { return [list $lo $n] }
+        set a $lo
     }
-    set coarse 0
-    return $hi
+    set last ""; set dd $delta; set same 0; set hardfail 0
+    while {$a eq "" || $b - $a > $ctol} {
+        # the line through the two points of smallest |h|, preferring one on each side
+        set x ""; set x1 ""
+        set val [lsort -real -index 1 [lmap p $pts {if {[lindex $p 1] eq ""} continue; list [lindex $p 0] [expr {abs([lindex $p 1])}] [lindex $p 1]}]]
+        set pos [lsearch -all -inline -index 2 -not -regexp $val {^-}]
+        set neg [lsearch -all -inline -index 2 -regexp $val {^-}]
+        if {[llength $pos] && [llength $neg]} { set pair [list [lindex $pos 0] [lindex $neg 0]]
+        } elseif {[llength $val] >= 2} { set pair [lrange $val 0 1] } else { set pair {} }
+        if {[llength $pair] == 2} {
+            lassign [lindex $pair 0] x1 - h1; lassign [lindex $pair 1] x2 - h2
+            # only a line on which the push-out grows as x shrinks
+            if {$x1 != $x2 && ($h2 - $h1) / ($x2 - $x1) < 0} { set x [expr {$x1 - $h1 * ($x2 - $x1) / ($h2 - $h1)}] }
+        } elseif {[llength $val] == 1 && $slope ne "" && $slope < 0} {
+            lassign [lindex $val 0] x1 - h1
+            set x [expr {$x1 - $h1 / $slope}]
+        }
+        # a model step that ended in a run without any delay (Q never switched): the model
+        # does not reach there, bisect once
+        if {$x ne "" && $hardfail} { set x "" }
+        if {$x ne ""} {
+            set x [expr {$last eq "pass" ? $x - 0.5 * $ctol : $x + 0.5 * $ctol}]
+            # never further than four steps from the point nearest the boundary
+            set x [expr {min($x1 + 4 * $delta, max($x1 - 4 * $delta, $x))}]
+        } elseif {$guess ne "" && $n == 0} {
+            set x $guess
+        } elseif {$a eq ""} {
+            set x [expr {$b - $dd}]; set dd [expr {2 * $dd}]
+        } elseif {$last eq "fail" && $b >= $hi && $a + $dd < $b} {
+            set x [expr {$a + $dd}]; set dd [expr {2 * $dd}]
+        } else {
+            set x [expr {($a + $b) / 2}]
+        }
+        # stay inside the bracket, a quarter resolution from its ends
+        if {$a ne ""} { set x [expr {max($x, $a + 0.25 * $ctol)}] } else { set x [expr {max($x, $lo)}] }
+        set x [expr {min($x, $b - 0.25 * $ctol)}]
+        # four runs in a row on one side: the model is poor here, bisect
+        if {$a ne "" && $same >= 4} { set x [expr {($a + $b) / 2}]; set same 0 }
+        set was $last
+        set fromModel [expr {$x1 ne "" && !$hardfail}]
+        if {[apply $ev $x]} {
+            set b $x; set last pass
+        } else {
+            set a $x; set last fail
+        }
+        if {$last eq $was} { incr same } else { set same 1 }
+        set hardfail [expr {$fromModel && [lindex $pts end 1] eq "" && $last eq "fail"}]
+        if {$a eq "" && $b <= $lo} { return [list $lo $n] }
+        if {$n > 60} { die "$what: no convergence after $n runs" }
+    }
+    # the slope of the last two points with h either side of 0, for the next search
+    if {$slopevar ne ""} {
+        set val [lmap p $pts {if {[lindex $p 1] eq ""} continue; set p}]
+        set p1 [lsearch -inline -index 1 -regexp [lreverse $val] {^-}]
+        set p2 [lsearch -inline -index 1 -not -regexp [lreverse $val] {^-}]
+        if {$p1 ne "" && $p2 ne "" && [lindex $p1 0] != [lindex $p2 0]} {
+            set sv [expr {([lindex $p1 1] - [lindex $p2 1]) / ([lindex $p1 0] - [lindex $p2 0])}]
+        }
+    }
+    return [list $b $n]
 }
 
 # Setup or hold (KIND) for D edge DIR (rise|fall) at clock slew CS and data slew DS.
 # setup = time from D 50% to CLK 50% (D moves to the new value before the edge);
 # hold = time from CLK 50% to D 50% (D leaves the captured value after the edge).
-# Returns the constraint, or for KIND setup with lo reached, lo (a floor).
-proc ch::constraint {cell corner kind dir cs ds load} {
+# Returns the search bracket {lo hi} and RUN (a command taking x).
+proc ch::constraint_setup {cell corner kind dir cs ds load} {
     set vdd [dict get [corner $corner] vdd]
     set rc [expr {$cs / 0.6}]; set rd [expr {$ds / 0.6}]
     set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set LP [expr {$rc + 2 * $rd + 1.5e-9}]
-    set t1 20e-12
-    set f1 [expr {$t1 + $S}]
-    set t2 [expr {$f1 + $rc + $LP}]
-    set c50 [expr {$t2 + $rc / 2}]
-    if {$kind eq "setup"} {
-        set tstop [expr {$t2 + $rc + $S}]
-    } else {
-        # D leaves the captured value up to 1 ns after the clock ramp: Q must still hold after that
-        set tstop [expr {max($t2 + $rc + $S, $t2 + $rc + 1.0e-9 + $rd + 0.5e-9)}]
-    }
-    set ced [list [list $t1 $rc $vdd] [list $f1 $rc 0] [list $t2 $rc $vdd]]
-    set early [expr {$f1 + $rc + 0.1e-9}]
     set up [expr {$dir eq "rise"}]
-    # brackets that scale with the ramps (the ss tables reach 5 ns): at hi the data ramp is
-    # over 1.2 ns before the clock ramp starts (setup) or starts 1 ns after it ends (hold);
-    # at lo the data ramp starts 0.5 ns after the clock ramp (setup) or ends 1.2 ns before it
+    # brackets that scale with the ramps: at hi the data ramp is over 1.2 ns before the
+    # clock ramp starts (setup) or starts 1 ns after it ends (hold); at lo the data ramp
+    # starts 0.5 ns after the clock ramp (setup) or ends 1.2 ns before it starts (hold)
     if {$kind eq "setup"} {
         set lo [expr {-($rc + $rd) / 2 - 0.5e-9}]; set hi [expr {($rc + $rd) / 2 + 1.2e-9}]
     } else {
         set lo [expr {-($rc + $rd) / 2 - 1.2e-9}]; set hi [expr {($rc + $rd) / 2 + 1.0e-9}]
     }
-    set run [list ::ch::constraint_run $cell $corner $kind $up $ced $tstop $t2 $c50 $rd $early $vdd $load]
-    return [bisect "$cell $kind $dir cs $cs ds $ds" $run $lo $hi]
+    return [list $lo $hi [list ::ch::constraint_run $cell $corner $kind $up $rc $rd $S $vdd $load]]
 }
-proc ch::constraint_run {cell corner kind up ced tstop t2 c50 rd early vdd load x} {
+proc ch::constraint_run {cell corner kind up rc rd S vdd load x} {
+    # times relative to the clock ramp start, then shifted so the first edge starts at 20 ps
+    set c50 [expr {$rc / 2}]
     if {$kind eq "setup"} {
-        # D starts at the old value (captured by edge 1) and moves to the new at c50 - x
-        set ded [list [expr {(1 - $up) * $vdd}] [list [expr {$c50 - $x - $rd / 2}] $rd [expr {$up * $vdd}]]]
+        # from the stored old value (D = Q = !new), D moves to the new at c50 - x
+        set td [expr {$c50 - $x - $rd / 2}]
+        set st [list [expr {1 - $up}] 0 [expr {1 - $up}]]
+        set dv [expr {$up * $vdd}]
         set want $up
     } else {
-        # D starts at the value it leaves after the edge (so Q starts there), goes early
-        # to the value to capture, and leaves it at c50 + x
-        set ded [list [expr {$up * $vdd}] [list $early $rd [expr {(1 - $up) * $vdd}]] \
-                     [list [expr {$c50 + $x - $rd / 2}] $rd [expr {$up * $vdd}]]]
+        # D holds the value to capture (Q the other) and leaves it at c50 + x
+        set td [expr {$c50 + $x - $rd / 2}]
+        set st [list [expr {1 - $up}] 0 $up]
+        set dv [expr {$up * $vdd}]
         set want [expr {!$up}]
     }
-    ff_run $cell $corner $ced $ded $tstop $load [list [list T 2 $t2 $want]]
+    set sh [expr {20e-12 - min(0.0, $td)}]
+    set t2 $sh; set td [expr {$td + $sh}]
+    variable cwin
+    if {$cwin eq ""} {
+        set tstop [expr {max($t2 + $rc, $td + $rd) + $S}]
+    } else {
+        set tstop [expr {max($t2 + $rc / 2 + 1.5 * $cwin, $td + $rd + $cwin)}]
+    }
+    set ced [list 0 [list $t2 $rc $vdd]]
+    set ded [list [expr {[lindex $st 0] * $vdd}] [list $td $rd $dv]]
+    ff_run $cell $corner $st $ced $ded $tstop $load [list [list T $t2 $want]] {} 1
 }
 
 # Minimum clock pulse width (50% to 50%) at clock slew CS: LEVEL 1 = high pulse, 0 = low.
-# Floor: a pulse cannot be narrower than its own ramp (slew/0.6), as in the kit.
-proc ch::min_pulse {cell corner level cs load} {
-    variable dslew
+# Floor: a pulse cannot be narrower than its own ramp (slew/0.6), as in the kit; the search
+# reaches 1.5 ns above it.
+# Returns {lo hi run}.
+proc ch::min_pulse_setup {cell corner level cs load} {
     set vdd [dict get [corner $corner] vdd]
-    set rc [expr {$cs / 0.6}]; set rd [expr {$dslew / 0.6}]
+    set rc [expr {$cs / 0.6}]
     set S [expr {$rc + [settle $load $corner] + 0.3e-9}]
-    set W 3.0e-9
-    set run [list ::ch::min_pulse_run $cell $corner $level $rc $rd $S $W $vdd $load]
-    return [bisect "$cell min pulse width level $level cs $cs" $run $rc [expr {$rc + $W}]]
+    return [list $rc [expr {$rc + 1.5e-9}] [list ::ch::min_pulse_run $cell $corner $level $rc $S $vdd $load]]
 }
-proc ch::min_pulse_run {cell corner level rc rd S W vdd load w} {
+proc ch::min_pulse_run {cell corner level rc S vdd load w} {
+    variable cwin
     set t1 20e-12
-    set f1 [expr {$t1 + $S}]
     if {$level} {
-        # edge 1 captures 0; D rises in the low phase; the test edge opens a high pulse of width w
-        set t2 [expr {$f1 + $rc + $rd + 1.5e-9}]
-        set ded [list 0 [list [expr {$f1 + $rc + 0.1e-9}] $rd $vdd]]
-        set ced [list [list $t1 $rc $vdd] [list $f1 $rc 0] [list $t2 $rc $vdd] [list [expr {$t2 + $w}] $rc 0]]
-        set tstop [expr {$t2 + $rc + $W + $S}]
-        set tedge $t2
+        # stored 0 with D = 1: a high pulse of width w must capture the 1
+        set st {1 0 0}
+        set ced [list 0 [list $t1 $rc $vdd] [list [expr {$t1 + $w}] $rc 0]]
+        set tedge $t1
+        set tstop [expr {$t1 + $w + $rc + $S}]
+        if {$cwin ne ""} { set tstop [expr {max($t1 + $rc / 2 + 1.5 * $cwin, $t1 + $w + $rc + $cwin)}] }
     } else {
-        # edge 1 captures 0; CLK stays high while D rises; a low pulse of width w ends in the test edge
-        set tf [expr {$t1 + $S + $rd + 0.5e-9}]
-        set ded [list 0 [list [expr {$t1 + $S}] $rd $vdd]]
-        set ced [list [list $t1 $rc $vdd] [list $tf $rc 0] [list [expr {$tf + $w}] $rc $vdd]]
-        set tstop [expr {$tf + $rc + $W + $S}]
-        set tedge [expr {$tf + $w}]
+        # CLK high holding 0 with D = 1: a low pulse of width w ends in the capturing edge
+        set st {1 1 0}
+        set ced [list $vdd [list $t1 $rc 0] [list [expr {$t1 + $w}] $rc $vdd]]
+        set tedge [expr {$t1 + $w}]
+        set tstop [expr {$tedge + $rc + $S}]
+        if {$cwin ne ""} { set tstop [expr {$tedge + $rc / 2 + 1.5 * $cwin}] }
     }
-    ff_run $cell $corner $ced $ded $tstop $load [list [list T 2 $tedge 1]]
+    ff_run $cell $corner $st $ced [list $vdd] $tstop $load [list [list T $tedge 1]] {} 1
 }
 
-# which=clock: CLK toggles with D = Q = 0 (Q holds): energy of the 2nd clock rise and fall.
-# which=data: D toggles with CLK low (master follows, Q holds): energy of D rise and fall.
+# which=clock: CLK rises and falls with D = Q = 0 (Q holds): energy of the clock rise and fall.
+# which=data: D rises and falls with CLK low (master follows, Q holds).
 # Also the input charges (pin capacitance).
 proc ch::ff_input_power {cell corner which slew load} {
     set vdd [dict get [corner $corner] vdd]
     set r [expr {$slew / 0.6}]
     set P [expr {$r + 0.8e-9}]
     set t1 20e-12
-    if {$which eq "clock"} {
-        set ced [list [list $t1 $r $vdd] [list [expr {$t1 + $P}] $r 0] [list [expr {$t1 + 2*$P}] $r $vdd] [list [expr {$t1 + 3*$P}] $r 0]]
-        set ded [list 0]
-        set a [expr {$t1 + 2 * $P}]
-        set tstop [expr {$t1 + 4 * $P}]
-    } else {
-        set ced {}
-        set ded [list 0 [list $t1 $r $vdd] [list [expr {$t1 + $P}] $r 0]]
-        set a $t1
-        set tstop [expr {$t1 + 2 * $P}]
-    }
-    set b [expr {$a + $P}]
-    set res [ff_run $cell $corner $ced $ded $tstop $load {} [list [list R $a $b] [list F $b [expr {min($b + $P, $tstop)}]]]]
+    set e [list [list $t1 $r $vdd] [list [expr {$t1 + $P}] $r 0]]
+    if {$which eq "clock"} { set ced [concat 0 $e]; set ded {0} } else { set ced {0}; set ded [concat 0 $e] }
+    set tstop [expr {$t1 + 2 * $P}]
+    set res [ff_run $cell $corner {0 0 0} $ced $ded $tstop $load {} [list [list R $t1 [expr {$t1 + $P}]] [list F [expr {$t1 + $P}] $tstop]]]
     set k [expr {$which eq "clock" ? "qclk" : "qd"}]
     return [dict create e_rise [dict get $res e_R] e_fall [dict get $res e_F] \
                 q_in_rise [dict get $res ${k}_R] q_in_fall [dict get $res ${k}_F]]

@@ -50,6 +50,11 @@ Magic through `tcl/batch.tcl`.
 | `make sr MODE=1x32\|4x8 [FF=tspc\|tg\|dfxtp]` | build/sr/MODE[_FF]/: the 32-bit shift register routed by ORFS and signed off (see Blocks) |
 | `make sr-sim MODE=.. [FF=..] [CORNER=tt\|ss] [ACT=0\|12.5\|100]` | ngspice on the extracted register: the LFSR pattern out equal to in, delayed by the register length |
 | `make sr-power` | reports/sr_power.md: power per flip-flop, tspc vs tg vs the kit's dfxtp_1, both modes, tt |
+| `make lib` | characterise every present cell at both corners (use -j) and write lib/weldry__tt_025C_1v80.lib and lib/weldry__ss_100C_1v60.lib (see Characterisation); rerun and commit lib/ whenever a cell changes |
+| `make verilog` | verilog/weldry.v from tcl/cells.tcl and the tt Liberty (commit it after `make lib`) |
+| `make leak C=CELL` | leakage of every input (and stored) state at tt and ss, split by supply, beside the cell's pfet_01v8 variant; build/leak/CELL.txt |
+| `make kit-compare` | reports/kit_compare.md and build/kit_compare/leakage.png (gnuplot): Weldry cells beside the nearest kit cells |
+| `make char-timing` | reports/char_timing.md: wall and CPU time of the whole characterisation at -j2 and -j8 |
 
 A cell's build runs, on every build: Magic DRC in the full style and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol, offgrid) on the cell between two kit tap cells and on an
@@ -74,14 +79,19 @@ target.
 | cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
 | check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
 | damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
+| check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
+| check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
+| sta-check | `make sta-check` | OpenSTA reads both Liberty files with no warning or error and finds every cell |
+| damage-liberty | `make damage-liberty` | a copy of the tt Liberty with one cell_rise table halved fails check-arcs |
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
+| leak-check | `make leak-check` | `make leak` on every cell: no input or stored state leaks more than the cell's pfet_01v8 variant at tt or ss (states equal by physics are reported as such) |
 | damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, and the inner node of the nand3 nfet stack cut: each caught by LVS and by simulation |
 | sizing | `make sizing` | the sizing rule of reports/sizing.md on every gate |
 | block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. About 4.5 min on 2 cores (reports/block_timing.md) |
 
-Not in CI yet (see the open issues): the Liberty checks (`check-lib`, `check-arcs`,
-`sta-check`, `damage-liberty`) until lib/ is committed; `ro-check`, which reads the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
+Not in CI yet (see the open issues): `ro-check`, which reads the Liberty;
+`array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
 simulations take longer than CI's budget allows and are run by hand (see Blocks).
 
 Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
@@ -101,6 +111,47 @@ on met1-met3. PASS: no DRT-0073 (no access point), no DRT-0085 (no joint access 
 other OpenROAD error, 0 route violations. `make pin-access` also runs a damaged copy of
 we_inv_1's abstract (a met1 obstruction over input A) that must fail: "CAUGHT" in
 build/pin_access/damage/we_inv_1/verdict.txt. About 2 s per cell.
+
+## Characterisation (Liberty, Verilog, leakage)
+
+    make -j8 lib                  # build/char/CORNER/CELL.lib per cell and corner -> lib/weldry__CORNER.lib
+    make check-lib check-arcs sta-check damage-liberty
+    make verilog check-verilog    # verilog/weldry.v: specify delays from the tt Liberty
+    make leak C=we_nor3_1         # build/leak/we_nor3_1.txt;  make -j leak-check: every cell
+
+`tcl/char/char.tcl CELL CORNER OUT` characterises one cell on build/CELL/CELL.pex.spice (the
+extraction with parasitics) in ngspice pipe sessions (`ngspice -p`, models loaded once from
+build/models), one make job per cell and corner. Corners `tt_025C_1v80` (tt, 25 C, 1.80 V) and
+`ss_100C_1v60` (ss, 100 C, 1.60 V); index values, templates and conventions are the kit's for
+the nearest kit cell (delay at 50%, slew 20-80%, ns, pF, nW): 7x7 cell_rise/cell_fall and
+transitions, internal power, pin capacitance, `leakage_power` per `when` state (a flip-flop's
+states are D, CLK and the stored Q) and their mean as `cell_leakage_power` (V*I of VPWR and VPB,
+gmin 1e-18); flip-flops also the `ff` group, clock-to-Q 7x7, setup and hold 3x3 (violation at
+10% clock-to-Q push-out), minimum pulse width high and low. Every number is written with 5
+significant digits, and each run is deterministic (one ngspice thread), so a regeneration on
+the same machine equals the committed file byte for byte (`make check-lib`). `make lib` makes
+every fragment it can (make -k), assembles both corners, and fails naming any present cell whose
+characterisation failed (the file's header names it too), as does check-lib.
+
+Speed: every ngspice runs with `set num_threads=1` (ngspice's OpenMP device evaluation
+otherwise keeps a second thread as busy as the first: a 3 ns transient of we_tgff_1 took 0.58 s
+wall and 0.77 s CPU on two threads, against 0.32 s on one). A flip-flop starts every transient from a stored
+state: the eight D/CLK/Q states are reached once by transients, and one extra session per
+starting state carries that state's node voltages as `.nodeset`, so no run spends a clock
+cycle loading its initial state; clock-to-Q takes one clock edge per run. Setup, hold and
+pulse width are found to 1 ps (setup and hold: 0.1% of the mean clock and data ramp where
+that is larger) by a bracketed search on the push-out (the log of the delay
+increase is nearly linear near the boundary), each table point seeded from its neighbours.
+we_tgff_1, measured with /usr/bin/time on this 8-core machine while other jobs kept its load
+near 22: tt 46 s CPU, ss 66 s CPU (user + sys, ngspice included; 117 s and 154 s wall on the
+crowded machine); before these changes tt alone took 373 s on an idle machine.
+The whole library: reports/char_timing.md.
+
+`make leak C=CELL` (tcl/char/leak.tcl) writes the leakage of every state at both corners, split
+by supply, for the cell and for a copy of its netlist with every pfet_01v8_hvt made pfet_01v8,
+by the same procedures; a bad cell name stops with the list of known cells. A state where every
+pfet that holds a drain-source voltage is on is "equal by physics": the two must agree there,
+and the report says so.
 
 ## Ring oscillators
 
