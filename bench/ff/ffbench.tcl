@@ -380,16 +380,24 @@ proc ffb::leakstats {r} {
 proc ffb::main {argv} {
     variable root
     variable cells
-    set opts [dict create -corners {tt ss} -cells $cells -out $root/reports/ff_compare.md]
+    # -cache DIR: results of one cell and corner kept as DIR/CELL.CORNER.dict and read
+    # back when present (several processes can then share the work; the last assembles)
+    set opts [dict create -corners {tt ss} -cells $cells -out $root/reports/ff_compare.md -cache ""]
     foreach {k v} $argv {
-        if {![dict exists $opts $k]} { die "unknown option $k (use -corners -cells -out)" }
+        if {![dict exists $opts $k]} { die "unknown option $k (use -corners -cells -out -cache)" }
         dict set opts $k $v
     }
     set results [dict create]
     foreach cell [dict get $opts -cells] {
         foreach corner [dict get $opts -corners] {
             puts "ffbench: $cell $corner"
-            set r [run $cell $corner]
+            set cf [expr {[dict get $opts -cache] ne "" ? "[dict get $opts -cache]/$cell.$corner.dict" : ""}]
+            if {$cf ne "" && [file exists $cf]} {
+                set h [open $cf]; set r [read $h]; close $h
+            } else {
+                set r [run $cell $corner]
+                if {$cf ne "" && $r ne ""} { file mkdir [file dirname $cf]; set h [open $cf w]; puts -nonewline $h $r; close $h }
+            }
             if {$r eq ""} { puts "ffbench: $cell: no netlist, skipped"; break }
             dict set results $cell $corner $r
         }

@@ -202,7 +202,10 @@ proc ffs::main {} {
         lappend jobs fhold.$corner [tspcb::hold_deck $out/$bname.spice $cell $corner $holdnodes $plist]
         lappend jobs ftg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
-    foreach act {0.0 1.0} {
+    # FFS_QUICK=1: the chosen point at the six corners only (no 0%/100% activity, no
+    # loaded-Q runs; reports/ff_compare.md has those figures on the extracted netlist)
+    set quick [info exists ::env(FFS_QUICK)]
+    foreach act [expr {$quick ? {} : {0.0 1.0}}] {
         foreach corner {tt ss} {
             lassign [tspcb::capture_deck $out/$bname.spice $cell $corner $act $plist] deck bits
             dict set bitsof $corner.$act $bits
@@ -212,7 +215,7 @@ proc ffs::main {} {
     }
     # Q load: 20 fF more on every Q, both flip-flops
     set tspcb::cload 21f
-    foreach corner {tt ss} {
+    foreach corner [expr {$quick ? {} : {tt ss}}] {
         lappend jobs lcap.$corner [lindex [tspcb::capture_deck $out/$bname.spice $cell $corner 0.125 $plist] 0]
         lappend jobs ltg.$corner [lindex [tspcb::capture_deck $tg we_tgff_1 $corner 0.125 {}] 0]
     }
@@ -239,7 +242,7 @@ proc ffs::main {} {
     append r "The slave is written from both sides by nMOS access devices (XN8 m-Q, XN9 mb-qb), so each write pulls a side low, as in an SRAM: "
     append r "no nMOS has to pass a 1 against a slave nMOS, the ratio fight that forced R's 4 um access device and 3 um pull-ups.\n"
     append r "\nWhat the sweep shows: P works at minimum widths except that the master's p stack (wpm) needs about 0.55 um (0.42 fails capture), "
-    append r "and a stronger slave nMOS (wns 0.55) fails to be written; the PDP of the kept points spans only a few percent. "
+    append r "and a stronger slave nMOS (wns 0.55) fails to be written; among the kept points the PDP moves by a few percent except for a wider slave pull-up (wps), which slows the write. "
     append r "Widths are limited to what the 14-site layout holds (n <= $nmax um, p <= $pmax um); points beyond are listed but not kept.\n"
     append r "\n## Sweep (12.5% activity, 25 C; widths in um, changes from the candidate's defaults)\n\n"
     append r "| # | cand | changes | tt capture | ss capture | hold tt/ss worst mV | P tt uW | tcq tt ps | PDP tt fJ | P ss uW | tcq ss ps | kept |\n"
@@ -281,6 +284,9 @@ proc ffs::main {} {
         append r "[fmt [expr {[dict get $t p_total] * [dict get $t tcq_avg]}] 1e15 4] | [format %.2f [expr {[dict get $c p_total] / [dict get $t p_total]}]] |\n"
         dict set fin_res $corner [list $c $t]
     }
+    if {$quick} {
+        append r "\nOther activities and a loaded Q: not run in this report (FFS_QUICK); see reports/ff_compare.md for 0%, 12.5% and 100% activity on the extracted netlists.\n"
+    } else {
     append r "\nOther activities (50 ps step):\n\n| activity | corner | capture | P uW | 24T P uW | ratio |\n|---|---|---|---|---|---|\n"
     foreach act {0.0 1.0} {
         foreach corner {tt ss} {
@@ -295,9 +301,18 @@ proc ffs::main {} {
         set t [lindex [tspcb::capture_parse [dict get $fouts ltg.$corner] [dict get $bitsof $corner] $corner] 0]
         append r "| $corner | [expr {[dict get $c ok] ? "ok" : "FAIL"}] | [fmt [dict get $c tcq_avg] 1e12 1] | [expr {[dict get $t ok] ? "ok" : "FAIL"}] | [fmt [dict get $t tcq_avg] 1e12 1] |\n"
     }
+    }
     lassign [dict get $fin_res tt] c t
     set goal [expr {[dict get $c p_total] < [dict get $t p_total]}]
     append r "\nPower goal (below the 24T at 12.5%, tt): [expr {$goal ? "met" : "NOT met"}] ([fmt [dict get $c p_total] 1e6 3] uW against [fmt [dict get $t p_total] 1e6 3] uW).\n"
+    # the one node without a driver in some state (bench/ff/tspc_rfloat.tcl), schematic at the chosen sizes
+    append r "\n## The dynamic node r\n\n"
+    append r "r (the input stage output) has no driver while CLK=1 after a captured 0 with D still 0: its pull-up is off with CLK, its pull-downs off with D=0 and m=0. "
+    append r "It drives only XP3 and XN4; m stays held by XN4 and, through XN8, by the slave's XN7, so the stored state does not depend on r. Apart from it and the inner nodes of series stacks (n1, ns, na), every node is driven in every state. "
+    append r "That state held 1 us (`tclsh bench/ff/tspc_rfloat.tcl`, schematic):\n\n"
+    foreach line [split [exec tclsh $tspcb::here/tspc_rfloat.tcl $tspcb::root/schematics/$cell.spice tt ss100 ff] \n] {
+        if {[string match {*r at*} $line]} { append r "- $line\n" }
+    }
     tspcb::writefile $tspcb::root/reports/tspcff_sizing.md $r
     puts "wrote reports/tspcff_sizing.md; chosen point $best ($bname [dict get $bp ch])"
 }
