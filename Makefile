@@ -208,12 +208,18 @@ char-timing: build/models/tt.spice build/models/ss.spice
 # drc(full) and KLayout DRC, netgen LVS.  ENABLE: the NAND input taking EN (default A);
 # INPUT: the gate input in the ring (default A/A1); the output path divides by 2^K
 # (default 3; K=0 leaves the divider out).
-# make ro-check: one ring per gate at N=31 and we_inv_1 at N=11, 31, 101 (those two
-# without the divider), ngspice at tt and ss against 2N x the mean Liberty stage delay
-# (make -j runs them in parallel); writes reports/rings.md and fails if any ring fails.
+# make ro-check: one ring per gate at N=31 (the divider simulated in we_inv_1's), ngspice at
+# tt and ss against 2N x the mean Liberty stage delay, and the bad arguments of `make ro`;
+# the CI stage.  make ro-sweep: we_inv_1 at N=11, 31, 101 (those two without the divider).
+# Both write reports/rings.md (every ring built so far) and fail if any ring fails.
+# RO_LIBDIR: where weldry__CORNER.lib is read (default lib/; RO_LIBDIR=build/char for the
+# Liberty of `make lib` before it is committed).
 RO_GATES := we_inv_1 we_buf_1 we_nand2_1 we_nand3_1 we_nor2_1 we_nor3_1 \
             we_aoi21_1 we_aoi22_1 we_aoi211_1 we_oai21_1 we_oai22_1 we_oai211_1
-RO_RINGS := $(RO_GATES:%=%_31) we_inv_1_11 we_inv_1_101
+RO_CI    := $(RO_GATES:%=%_31)
+RO_SWEEP := we_inv_1_11 we_inv_1_31 we_inv_1_101
+RO_RINGS := $(RO_CI) we_inv_1_11 we_inv_1_101
+RO_LIBDIR ?= lib
 RO_SRC   := tcl/ring.tcl tcl/util.tcl tcl/views.tcl tcl/harness.tcl tcl/cells.tcl tcl/char/lib.tcl \
             $(wildcard cells/*.mag schematics/*.spice)
 N        ?= 31
@@ -235,16 +241,22 @@ build/ro/%/report.txt: $(RO_SRC)
 build/ro/we_inv_1_11/report.txt build/ro/we_inv_1_101/report.txt: RO_K := 0
 # the divider is the same in every ring: simulated (2^(K+1) ring cycles) in the fastest one
 RO_DIVIDER := we_inv_1_31
-build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_check.tcl $(wildcard lib/weldry__tt_025C_1v80.lib)
-	@tclsh tcl/ring_check.tcl sim build/ro/$* tt -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
-build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard lib/weldry__ss_100C_1v60.lib)
-	@tclsh tcl/ring_check.tcl sim build/ro/$* ss -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
+build/ro/%/sim_tt.txt: build/ro/%/report.txt build/models/tt.spice tcl/ring_check.tcl $(wildcard $(RO_LIBDIR)/weldry__tt_025C_1v80.lib)
+	@WE_LIBDIR=$(RO_LIBDIR) tclsh tcl/ring_check.tcl sim build/ro/$* tt -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
+build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_check.tcl $(wildcard $(RO_LIBDIR)/weldry__ss_100C_1v60.lib)
+	@WE_LIBDIR=$(RO_LIBDIR) tclsh tcl/ring_check.tcl sim build/ro/$* ss -divider $(if $(filter $*,$(RO_DIVIDER)),1,0) || { touch -d @0 $@; exit 1; }
 # a ring's report is an intermediate of its simulations: make would delete it
 .PRECIOUS: build/ro/%/report.txt
+# the report covers the rings asked for and any other of RO_RINGS already built
+ro_report = tclsh tcl/ring_check.tcl report $(sort $(1:%=build/ro/%) $(patsubst %/report.txt,%,$(wildcard $(RO_RINGS:%=build/ro/%/report.txt))))
 ro-check: build/models/tt.spice build/models/ss.spice
-	@$(MAKE) --no-print-directory -k $(foreach r,$(RO_RINGS),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt); \
-	 tclsh tcl/ring_check.tcl report $(RO_RINGS:%=build/ro/%)
-.PHONY: ro ro-check
+	@s=0; tclsh tcl/ring_check.tcl badinput || s=1; \
+	 $(MAKE) --no-print-directory -k $(foreach r,$(RO_CI),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt) || s=1; \
+	 $(call ro_report,$(RO_CI)) || s=1; exit $$s
+ro-sweep: build/models/tt.spice build/models/ss.spice
+	@s=0; $(MAKE) --no-print-directory -k $(foreach r,$(RO_SWEEP),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt) || s=1; \
+	 $(call ro_report,$(RO_SWEEP)) || s=1; exit $$s
+.PHONY: ro ro-check ro-sweep
 
 # ---- flip-flop comparison (bench/ff/ffbench.tcl): we_tspcff_1, we_tgff_1 (extracted, with
 # parasitics) and the kit's dfxtp_1 on one bench at tt and ss; writes reports/ff_compare.md

@@ -29,8 +29,10 @@ namespace eval we {
     variable ring_fills {8 sky130_fd_sc_hd__fill_8 4 sky130_fd_sc_hd__fill_4 2 sky130_fd_sc_hd__fill_2 1 sky130_fd_sc_hd__fill_1}
     variable ring_site 92
     # gates per tie pair (the pair sits amid them), and fill sites between neighbours
-    variable ring_tie_span 2
+    variable ring_tie_span 1
     variable ring_gap 0
+    # 1: every tied pin has a tie cell of its own (no tie net joins two pins)
+    variable ring_tie_per_pin 0
 }
 
 # ---------------------------------------------------------------- the plan (plain Tcl)
@@ -153,7 +155,7 @@ proc we::ring_plan {gate args} {
 #   pins, tie nets renamed per row), place {inst {x y orient}} in internal units.
 proc we::ring_place {plan} {
     variable ring_tie; variable ring_fills; variable ring_site; variable tapcell; variable rowh
-    variable tap_every
+    variable tap_every; variable ring_ffs
     set dirs {}
     dict for {c loc} [dict get $plan where] { lappend dirs [file dirname [lindex $loc 0]] }
     lappend dirs [kitdir]/libs.ref/sky130_fd_sc_hd/mag
@@ -161,9 +163,14 @@ proc we::ring_place {plan} {
     set items {}
     foreach s [dict get $plan stages] { lappend items [lrange $s 0 2] }
     foreach s [dict get $plan outpath] { lappend items $s }
-    variable ring_tie_span; variable ring_gap
+    variable ring_tie_span; variable ring_gap; variable ring_tie_per_pin
+    # tie cells' width per span of gates: a pair, or one cell per tied pin
     set tiew 0
-    dict for {v c} $ring_tie { incr tiew [cellwidth $c $dirs] }
+    if {$ring_tie_per_pin} {
+        dict for {p v} [dict get $plan side] { incr tiew [expr {$ring_tie_span * [cellwidth [dict get $ring_tie $v] $dirs]}] }
+    } else {
+        dict for {v c} $ring_tie { incr tiew [cellwidth $c $dirs] }
+    }
     set total 0
     foreach it $items { incr total [expr {[cellwidth [lindex $it 1] $dirs] + $ring_gap * $ring_site}] }
     if {[dict size [dict get $plan side]]} {
@@ -193,21 +200,26 @@ proc we::ring_place {plan} {
         set g 0
         for {set i 0} {$i < [llength $ri]} {incr i $ring_tie_span} {
             set chunk [lrange $ri $i [expr {$i + $ring_tie_span - 1}]]
+            # ties: tie net -> its value (1/0)
             set ties {}
             set cs {}
+            set tp 0
             foreach it $chunk {
                 set pins [lindex $it 2]
                 dict for {p net} $pins {
-                    if {$net in {TIEHI TIELO}} { dict set pins $p ${net}_${r}_$g; dict set ties $net 1 }
+                    if {$net in {TIEHI TIELO}} {
+                        set tn ${net}_${r}_$g
+                        if {$ring_tie_per_pin} { append tn _[incr tp] }
+                        dict set pins $p $tn
+                        dict set ties $tn [expr {$net eq "TIEHI"}]
+                    }
                 }
                 lappend cs [list [lindex $it 0] [lindex $it 1] $pins]
             }
             set tc {}
-            foreach {net v} {TIEHI 1 TIELO 0} {
-                if {[dict exists $ties $net]} {
-                    set c [dict get $ring_tie $v]
-                    lappend tc [list [string tolower $net]_${r}_$g $c [dict create [cellinfo $c out] ${net}_${r}_$g]]
-                }
+            foreach tn [lsort -dictionary [dict keys $ties]] {
+                set c [dict get $ring_tie [dict get $ties $tn]]
+                lappend tc [list [string tolower $tn] $c [dict create [cellinfo $c out] $tn]]
             }
             set mid [expr {[llength $cs] / 2}]
             lappend seq {*}[concat [lrange $cs 0 [expr {$mid - 1}]] $tc [lrange $cs $mid end]]
@@ -225,12 +237,18 @@ proc we::ring_place {plan} {
             }
             set seq $spaced
         }
-        # taps
+        # taps: at both ends, and in a row of gates at most every tap_every.  A row that
+        # holds a divider flip-flop has its end taps only (it is at most 20 um long, so no
+        # point is more than 10 um from a tap; Magic drc(full) checks the latch-up rules):
+        # an interior tap there gave a psdm.1 sliver (0.02 um, Magic's hierarchical GDS
+        # fix-up at the tap's edge) in the KLayout deck, see README
+        set every $tap_every
+        foreach it $seq { if {[lindex $it 1] in $ring_ffs} { set every 1e9 } }
         set tapped [list [list tap${r}_0 $tapcell {}]]
         set run 0; set t 1
         foreach it $seq {
             set cw [cellwidth [lindex $it 1] $dirs]
-            if {$run + $cw > $tap_every} { lappend tapped [list tap${r}_[incr t] $tapcell {}]; set run 0 }
+            if {$run + $cw > $every} { lappend tapped [list tap${r}_[incr t] $tapcell {}]; set run 0 }
             lappend tapped $it
             incr run $cw
         }

@@ -5,6 +5,8 @@
 #                               exit 1 when outside 10%.  -divider 1 (default) also runs
 #                               the divide-by-2^K (2^(K+1) ring cycles: a longer run)
 #   tclsh tcl/ring_check.tcl report DIR...    reports/rings.md from the sim_*.txt and report.txt
+#   tclsh tcl/ring_check.tcl badinput         bad `make ro` arguments: each must exit non-zero
+#                               with its message and leave build/ as it was
 # CORNER is a model corner of tcl/cells.tcl (tt, ss).  Liberty: lib/weldry__NAME.lib
 # (WE_LIBDIR may point elsewhere).  Models: build/models/CORNER.spice (make models).
 #
@@ -190,7 +192,7 @@ proc subckt_ports {file top} {
 }
 
 # ngspice: EN rises at 0.2 ns; the ring period from the rising crossings of r0
-# (cycles 2 to 2+M); with DIVIDER, OUT's period from its 2nd and 3rd crossings (this
+# (M cycles from the first); with DIVIDER, OUT's period from its 2nd and 3rd crossings (this
 # needs 2^(K+1) ring cycles).
 proc simulate {plan dir corner pex guess divider} {
     set top [dict get $plan top]
@@ -200,16 +202,22 @@ proc simulate {plan dir corner pex guess divider} {
     set run $dir/sim_$model
     file delete -force $run
     file mkdir $run
-    file copy -force $::root/build/models/spinit $run/.spiceinit
-    set M 3
-    set cycles [expr {2 + $M}]
+    # one thread: ngspice built with OpenMP otherwise spins a second thread while it
+    # waits (the characteriser measured twice the CPU for the same run, tcl/char/lib.tcl)
+    we::writefile $run/.spiceinit "[we::readfile $::root/build/models/spinit]set num_threads=1\n"
+    # the period over M cycles of r0 from its first rising crossing: the ring starts from
+    # one clean edge (the nodeset), and on we_nand2_1 N=31 the first cycle from the 1st
+    # crossing gave the same period to 5 digits as three from the 2nd, at 61% of the CPU
+    set M 2
+    set cycles [expr {1 + $M}]
     if {$k > 0 && $divider} { set cycles [expr {max($cycles, (2 << $k) + 3)}] }
     # GUESS (the Liberty period) sets the length; a ring slower than it by more than
     # the margin is run again twice as long (see cmd_sim)
     set tstop [expr {0.3e-9 + $cycles * $guess * 1.15}]
     # the step follows the stage delay (a sixth of it), not the period: a step of a
     # fiftieth of the period (ngspice's default limit) blurred N=101's edges and gave a
-    # period 5% long; a sixth is within 0.2% of a twentieth at N=31
+    # period 5% long; a sixth is within 0.2% of a twentieth at N=31 (we_nand2_1 N=31 tt:
+    # a third +0.5%, a twelfth -0.12% against a sixth)
     set step [expr {$guess / (2.0 * [dict get $plan n]) / 6.0}]
     set conns {}
     foreach p [subckt_ports $pex $top] {
@@ -231,14 +239,14 @@ proc simulate {plan dir corner pex guess divider} {
     }
     append s ".nodeset [join $ns]\n"
     append s ".tran $step $tstop\n.control\nrun\n"
-    # every ring node's transition (20-80%) on its third edges
+    # every ring node's transition (20-80%) on its second edges
     set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     for {set i 0} {$i < [dict get $plan n]} {incr i} {
-        append s "meas tran sr$i trig v(xr.r$i) val=$lo rise=3 targ v(xr.r$i) val=$hi rise=3\n"
-        append s "meas tran sf$i trig v(xr.r$i) val=$hi fall=3 targ v(xr.r$i) val=$lo fall=3\n"
+        append s "meas tran sr$i trig v(xr.r$i) val=$lo rise=2 targ v(xr.r$i) val=$hi rise=2\n"
+        append s "meas tran sf$i trig v(xr.r$i) val=$hi fall=2 targ v(xr.r$i) val=$lo fall=2\n"
     }
-    append s "meas tran ta when v(xr.r0)=$half rise=2\n"
-    append s "meas tran tb when v(xr.r0)=$half rise=[expr {2 + $M}]\n"
+    append s "meas tran ta when v(xr.r0)=$half rise=1\n"
+    append s "meas tran tb when v(xr.r0)=$half rise=[expr {1 + $M}]\n"
     if {$k > 0 && $divider} {
         # crossings 2 and 3: half an OUT period (the first may be a latch settling)
         append s "meas tran oa when v(out)=$half cross=2\nmeas tran ob when v(out)=$half cross=3\n"
@@ -474,6 +482,49 @@ proc cmd_report {dirs} {
     return [expr {[llength $fails] == 0}]
 }
 
+# ------------------------------------------------------------------ bad input
+# Each bad `make ro` must exit non-zero, say what is wrong, and leave build/ as it was.
+# build/ as `make ro` could touch it: the names at its top, everything in build/ro
+# (other work may change the rest of build/ meanwhile)
+proc snapshot {} {
+    set out [lsort [lmap f [glob -nocomplain -directory $::root/build *] {file tail $f}]]
+    foreach f [glob -nocomplain -directory $::root/build/ro *] {
+        lappend out ro/[file tail $f] [file mtime $f]
+        if {[file isdirectory $f]} { foreach g [lsort [glob -nocomplain -directory $f *]] { lappend out [file tail $g] [file mtime $g] } }
+    }
+    return $out
+}
+proc cmd_badinput {} {
+    set cases {
+        {G=nosuch N=31}              {unknown gate 'nosuch'}
+        {N=31}                       {give a gate}
+        {G=we_inv_1 N=30}            {stages 30 is even}
+        {G=we_inv_1 N=1}             {stages 1: a ring needs at least 3 stages}
+        {G=we_inv_1 N=-3}            {stages -3: a ring needs at least 3 stages}
+        {G=we_inv_1 N=x}             {stages 'x' is not an integer}
+        {G=we_tiehi_1 N=31}          {'we_tiehi_1' is a tie cell, not a gate}
+        {G=we_tspcff_1 N=31}         {'we_tspcff_1' is a seq cell, not a gate}
+        {G=we_inv_1 N=31 K=13}       {divide '13': give K in 0..12}
+        {G=we_inv_1 N=31 K=-1}       {divide '-1': give K in 0..12}
+        {G=we_nand2_1 N=31 INPUT=C}  {unknown input pin 'C' of we_nand2_1}
+        {G=we_inv_1 N=31 ENABLE=Z}   {unknown enable pin 'Z' of we_nand2_1}
+        {G=we_inv_1 N=31 FLOP=we_inv_1} {flip-flop 'we_inv_1': the divider takes}
+    }
+    set fails 0
+    foreach {args want} $cases {
+        set before [snapshot]
+        set rc [catch {exec make -C $::root --no-print-directory ro {*}$args 2>@1} out]
+        set after [snapshot]
+        set why ""
+        if {!$rc} { set why "exited 0" } \
+        elseif {[string first $want $out] < 0} { set why "said '[string trim $out]', not '$want'" } \
+        elseif {$before ne $after} { set why "changed build/" }
+        if {$why ne ""} { puts "ro bad input: make ro $args $why"; incr fails } \
+        else { puts "ok: make ro $args -> [lindex [split [string trim $out] \n] 0]" }
+    }
+    return [expr {$fails == 0}]
+}
+
 set cmd [lindex $argv 0]
 switch -- $cmd {
     sim {
@@ -485,5 +536,6 @@ switch -- $cmd {
         exit [expr {[cmd_sim $dir $model [dict get $opts -divider]] ? 0 : 1}]
     }
     report { exit [expr {[cmd_report [lrange $argv 1 end]] ? 0 : 1}] }
-    default { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER | report DIR..." }
+    badinput { exit [expr {[cmd_badinput] ? 0 : 1}] }
+    default { die "usage: tclsh tcl/ring_check.tcl sim DIR CORNER | report DIR... | badinput" }
 }

@@ -157,7 +157,9 @@ and the report says so.
 
     make ro G=we_oai22_1 N=31                 # build/ro/we_oai22_1_31/
     make ro G=we_nor2_1 N=31 ENABLE=A INPUT=A K=3
-    make -j2 ro-check                         # every gate, tt and ss; reports/rings.md
+    make -j2 ro-check                         # every gate at N=31, tt and ss (CI); reports/rings.md
+    make -j2 ro-sweep                         # we_inv_1 at N=11, 31, 101
+    make ro-check RO_LIBDIR=build/char        # against the Liberty of `make lib` before lib/ is committed
 
 Inside Magic: `source tcl/weldry.tcl; we::ring we_nor2_1 -stages 31 -enable A` (options
 `-input PIN`, `-divide K`, `-ff CELL`, `-out DIR`; `-magdir`/`-schdir` search draft folders
@@ -170,7 +172,13 @@ N odd, N >= 3: N inverting stages, the NAND one of them. The gate's other inputs
 the first state (in binary order, the one the characteriser uses for that arc) that makes the
 output follow the ring input: for a NAND-like input the others at 1, for a NOR-like input at
 0, for aoi22 from A1: A2=1, B1=B2=0; for oai22 from A1: A2=0, B1=0, B2=1. Ties are Weldry
-`we_tiehi_1`/`we_tielo_1` cells, one pair amid every two gates. `we_buf_1` is not inverting: its
+`we_tiehi_1`/`we_tielo_1` cells, one pair beside every gate (`ring_tie_span 1`). With one
+pair amid every two gates the detailed router took 8.8 min on the aoi22 ring and more than
+45 min (stopped) on oai211: B1/C1 of the 4-input gates sit between a neighbouring pad and
+the Y met1 L-shape and their met1 access collides (a cell finding, measured in the route
+logs); one pair per gate built the aoi22 ring in 2.1 min in a trial, 5.1 min in the ro-check run
+on this loaded machine; oai22 and oai211 (one pair per gate) were still routing after 20 min
+in the run of 2026-12-16 09:05, so the 4-input rings remain the cost and the risk of this stage. `we_buf_1` is not inverting: its
 ring is N-1 buffers and the NAND, the NAND the only inversion; the loop still inverts once and
 the period is still the sum of every stage's rise and fall delay, so the same check applies.
 Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q -> `we_inv_1`
@@ -179,7 +187,13 @@ K=0 leaves the divider out, and with K>0 and no flip-flop cell the build stops w
 saying so).
 
 Layout: the cells on mirrored hd rows in ring order (serpentine), kit `tapvpwrvgnd_1` at both
-ends of each row and at most every 10 um, kit fill to square the rows; rails joined by met1
+ends of each row and at most every 10 um, kit fill to square the rows; a row holding a divider
+flip-flop has its end taps only (rows are at most 27 um long, so no point is more than 14 um
+from a tap; Magic drc(full) checks the latch-up rules and gives 0). An interior tap there gave
+one psdm.1 error in the KLayout deck in 6 of 12 rings after the we_tspcff_1 redraw: a
+0.02 um psdm strip that Magic's hierarchical GDS output adds at the tap's edge leaves a
+0.375 um notch (KLayout edge pair in build/ro/GATE_N.failed/klayout_drc.lyrdb); not waived,
+avoided. rails joined by met1
 straps outside the rows (VGND left, VPWR right). Routing: one lean OpenROAD run on the cells'
 own LEF (written by Magic from the very layouts placed): fixed placement, met1 follow-pin
 rails, `global_route`, `detailed_route` on met1-met3, DEF read back into Magic over the cells'
@@ -193,7 +207,10 @@ ring goes to build/ro/GATE_N.failed/; bad arguments (unknown gate or pin, even N
 tie or sequential cell, K outside 0..12) stop before anything is written.
 
 Proof (`tcl/ring_check.tcl`, per ring and corner): ngspice on the extracted ring with its
-parasitics, EN rising at 0.2 ns, the period over three cycles of the ring node r0; in the
+parasitics (one thread), EN rising at 0.2 ns, the period over two cycles of the ring node r0
+from its first rising crossing (on we_nand2_1 N=31 at tt the same period to 5 digits as three
+cycles from the second, at 61% of the CPU; the time step is a sixth of the stage delay: a
+third gave +0.5%, a twelfth -0.12%); in the
 we_inv_1 N=31 ring (the fastest clock the divider sees) also the divider, at both corners:
 OUT's period must be 2^K ring periods within 2% (the divider is the same in every ring, and
 its run needs 2^(K+1) ring cycles, so the others run the ring alone). Against it, 2N times the mean
@@ -201,9 +218,24 @@ Liberty stage delay from `lib/weldry__CORNER.lib`: each stage's load is the Libe
 capacitance on its output net plus the extracted top-level capacitance of that net, its input
 transition is the previous stage's Liberty output transition, tables interpolated
 bilinearly; an edge is walked round the ring until the transitions settle. Pass within 10%.
-`make ro-check` builds and simulates the twelve rings (inv, buf, nand2, nand3, nor2, nor3,
-aoi21, aoi22, aoi211, oai21, oai22, oai211, all x1) at N=31 and we_inv_1 at N=11 and 101
-(those two with K=0: the sweep is about the ring, and a divider run at N=101 is long).
+`make ro-check` (the CI stage, after the Liberty stages) runs the bad arguments of `make ro`
+(`tclsh tcl/ring_check.tcl badinput`: each exits non-zero with its message, build/ro
+unchanged), builds and simulates the twelve rings (inv, buf, nand2, nand3, nor2, nor3, aoi21,
+aoi22, aoi211, oai21, oai22, oai211, all x1) at N=31 at tt and ss, and writes reports/rings.md.
+`make ro-sweep` adds we_inv_1 at N=11 and 101 (K=0: the sweep is about the ring, and a
+divider run at N=101 is long); the report lists every ring built so far.
+
+What ro-check proves: every gate's ring is generated, routed without violations, DRC clean
+(Magic full, KLayout deck), LVS-matched against a netlist not derived from the layout, and
+oscillates at tt and ss with a period within 10% of 2N x the mean Liberty stage delay at its
+actual load; the divider divides by 8; bad arguments are refused.  What it costs (measured 2026-12-16 with `make -j3 ro-check` on the shared 8-core machine,
+load average 22-27, so each job had well under one core; an upper bound): bad arguments 61 s
+wall (42 s CPU); ring builds inv/buf 38 s, nand2/nand3/nor2/nor3 41-50 s, aoi21/oai21 50 s,
+aoi211 135 s, aoi22 309 s, oai22 and oai211 over 20 min (the router, see above); simulation
+per ring and corner 35 s CPU at N=31 (we_nand2_1 tt, 77 s wall), the divider run 168 s wall.
+Without oai22/oai211 the rest is about 30 CPU-minutes, roughly 15 min on 2 cores (an estimate
+from these figures, not measured on a 2-core machine); with them it does not fit yet
+(see reports/rings.md for what failed in the last run).
 
 ## DUT array
 
