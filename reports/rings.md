@@ -11,68 +11,55 @@ sim transitions' reads the same delay tables at the transitions ngspice measured
 every ring node (a figure for diagnosis, not the check). Load and wire: mean per stage,
 tt. OUT / ring: OUT's period over the ring's (2^K expected), where the divider was simulated.
 
-Liberty read: /work/scratch/ring/lib/weldry__tt_025C_1v80.lib, /work/scratch/ring/lib/weldry__ss_100C_1v60.lib.
+Liberty read: build/ro/lib.snapshot/weldry__tt_025C_1v80.lib, build/ro/lib.snapshot/weldry__ss_100C_1v60.lib.
 
 ## Every gate, N = 31
 
 | gate | area um2 | DRC Magic / KLayout | LVS | tt sim ns | tt Liberty ns | tt error | tt error at sim transitions | ss sim ns | ss Liberty ns | ss error | ss error at sim transitions | f tt MHz | OUT / ring | load fF | wire fF | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| we_aoi211_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_aoi21_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_aoi22_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_buf_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_inv_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_nand2_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_nand3_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_nor2_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_nor3_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_oai211_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_oai21_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_aoi211_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_aoi21_1 | 540.5 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_aoi22_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_buf_1 | 244.0 | 0 / 0 | match | 7.1464 | 6.7403 | +6.02% | +5.24% | 12.6115 | 11.5818 | +8.89% | +8.46% | 139.9 | - | 2.749 | 0.616 | PASS |
+| we_inv_1 | 244.0 | 0 / 0 | match | 3.4081 | 3.1930 | +6.74% | +3.04% | 5.2058 | 4.7707 | +9.12% | +5.08% | 293.4 | - | 3.044 | 0.601 | FAIL |
+| we_nand2_1 | 400.4 | 0 / 0 | match | 5.0865 | 4.7251 | +7.65% | +5.13% | 8.4657 | 7.7978 | +8.57% | +6.25% | 196.6 | - | 3.255 | 0.807 | PASS |
+| we_nand3_1 | 400.4 | 0 / 0 | match | 7.3209 | 6.8571 | +6.76% | +4.37% | 12.6568 | 11.8964 | +6.39% | +4.15% | 136.6 | - | 3.341 | 0.883 | PASS |
+| we_nor2_1 | 400.4 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_nor3_1 | 400.4 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_oai211_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_oai21_1 | 540.5 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
 | we_oai22_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
 
 ## Period against N: we_inv_1
 
 | N | tt sim ns | tt Liberty ns | tt error | tt error at sim transitions | tt sim ps / stage edge | ss sim ns | ss Liberty ns | ss error | ss error at sim transitions | ss sim ps / stage edge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 11 | 1.2775 | 1.2091 | +5.66% | +3.24% | 58.07 | 1.9680 | 1.8264 | +7.75% | +5.28% | 89.45 |
-| 31 | - | - | -% | -% | - | - | - | -% | -% | - |
-| 101 | 10.3980 | 9.7691 | +6.44% | +3.91% | 51.48 | 15.8108 | 14.5011 | +9.03% | +6.30% | 78.27 |
+| 11 | - | - | -% | -% | - | - | - | -% | -% | - |
+| 31 | 3.4081 | 3.1930 | +6.74% | +3.04% | 54.97 | 5.2058 | 4.7707 | +9.12% | +5.08% | 83.96 |
+| 101 | - | - | -% | -% | - | - | - | -% | -% | - |
 
 ## Failures
 
-- we_inv_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_inv_1_31.failed)
-- we_inv_1 N=31 tt: not simulated
-- we_inv_1 N=31 ss: not simulated
-- we_buf_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_buf_1_31.failed)
-- we_buf_1 N=31 tt: not simulated
-- we_buf_1 N=31 ss: not simulated
-- we_nand2_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nand2_1_31.failed)
-- we_nand2_1 N=31 tt: not simulated
-- we_nand2_1 N=31 ss: not simulated
-- we_nand3_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nand3_1_31.failed)
-- we_nand3_1 N=31 tt: not simulated
-- we_nand3_1 N=31 ss: not simulated
-- we_nor2_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nor2_1_31.failed)
+- we_inv_1 N=31 tt: no OUT edges from the divide-by-8
+- we_inv_1 N=31 ss: no OUT edges from the divide-by-8
 - we_nor2_1 N=31 tt: not simulated
 - we_nor2_1 N=31 ss: not simulated
-- we_nor3_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_nor3_1_31.failed)
 - we_nor3_1 N=31 tt: not simulated
 - we_nor3_1 N=31 ss: not simulated
-- we_aoi21_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi21_1_31.failed)
 - we_aoi21_1 N=31 tt: not simulated
 - we_aoi21_1 N=31 ss: not simulated
-- we_aoi22_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi22_1_31.failed)
 - we_aoi22_1 N=31 tt: not simulated
 - we_aoi22_1 N=31 ss: not simulated
-- we_aoi211_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_aoi211_1_31.failed)
 - we_aoi211_1 N=31 tt: not simulated
 - we_aoi211_1 N=31 ss: not simulated
-- we_oai21_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai21_1_31.failed)
 - we_oai21_1 N=31 tt: not simulated
 - we_oai21_1 N=31 ss: not simulated
-- we_oai22_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai22_1_31.failed)
+- we_oai22_1 N=31: not built
 - we_oai22_1 N=31 tt: not simulated
 - we_oai22_1 N=31 ss: not simulated
-- we_oai211_1 N=31: not built: OpenROAD: [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1). (route.log) (partial outputs in /work/main/build/ro/we_oai211_1_31.failed)
 - we_oai211_1 N=31 tt: not simulated
 - we_oai211_1 N=31 ss: not simulated
+- we_inv_1 N=11 tt: not simulated
+- we_inv_1 N=11 ss: not simulated
+- we_inv_1 N=101 tt: not simulated
+- we_inv_1 N=101 ss: not simulated
