@@ -7,13 +7,13 @@ set work $we::root/build/every
 proc orfs_stages {orfs} {
     set out {}
     foreach f [lsort [glob -nocomplain $orfs/logs/sky130hd/*/base/*.log]] {
-        if {[regexp {Elapsed time: (?:(\d+):)?(\d+):([\d.]+)} [we::readfile $f] -> h m sec]} {
+        if {[regexp {Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\S* CPU time: user ([\d.]+) sys ([\d.]+)} [we::readfile $f] -> h m sec u sy]} {
             if {$h eq ""} { set h 0 }
             set t [expr {$h * 3600 + $m * 60 + $sec}]
-            if {$t >= 5} { lappend out "[file rootname [file tail $f]] [format %.0f $t] s" }
+            if {$t >= 5} { lappend out "[file rootname [file tail $f]] [format %.0f $t] s (CPU [format %.0f [expr {$u + $sy}]] s)" }
         }
     }
-    return [expr {[llength $out] ? "stages of 5 s or more: [join $out {, }]" : "-"}]
+    return [expr {[llength $out] ? "stages of 5 s or more, wall (CPU user+sys): [join $out {, }]" : "-"}]
 }
 proc kv {file} {
     set d [dict create]

@@ -90,7 +90,19 @@ foreach ff $ffs {
         append md "| [sr::module_name $mode $ff] | [join $g { | }] | $pex | [join $sims {, }] |\n"
     }
 }
-append md "\nPictures of the routed blocks: build/sr/MODE\[_FF\]/TOP.png (not committed).\n"
+# pictures of the routed Weldry registers go next to the report (kit dfxtp ones stay in build/)
+set pngs {}
+foreach ff {tspc tg} {
+    foreach mode $modes {
+        set name [sr::module_name $mode $ff]
+        set png [workdir $mode $ff]/$name.png
+        if {[file exists $png]} {
+            file copy -force $png [file dirname $out]/$name.png
+            lappend pngs "!\[$name\]($name.png)"
+        }
+    }
+}
+append md "\nPictures of the routed blocks (KLayout, from the merged GDS): build/sr/MODE\[_FF\]/TOP.png; the Weldry ones copied here:\n\n[join $pngs \n]\n"
 append md "\n## Build status\n\n"
 foreach ff $ffs {
     foreach mode $modes {
@@ -99,6 +111,9 @@ foreach ff $ffs {
         set ffcell [dict get $sr::ffs $ff]
         if {![string match sky130* $ffcell] && ![we::present $ffcell]} {
             append md "- $name: not built: $ffcell is not in cells/ and schematics/ yet\n"
+        } elseif {![file exists $w/report.txt] && ![string match sky130* $ffcell]
+                  && ($ffcell ni [blk::lib_cells [blk::weldry_lib tt_025C_1v80]] || $ffcell ni [blk::lib_cells [blk::weldry_lib ss_100C_1v60]])} {
+            append md "- $name: not built: lib/ has no Liberty for $ffcell (make sr stops before ORFS, naming it)\n"
         } elseif {![file exists $w/report.txt]} {
             append md "- $name: not built\n"
         } else {

@@ -25,6 +25,18 @@ proc srsim::pex {work top} {
     if {![file exists $gds]} { error "no routed block $gds: run make sr first" }
     set out $work/pex
     set sp $out/$top.pex.spice
+    # two sr-sim runs of one register (tt and ss side by side) must not both extract into
+    # one folder: the first takes a lock file, the other waits for it to go
+    set lock $work/pex.lock
+    for {set i 0} {[catch {close [open $lock {WRONLY CREAT EXCL}]}]} {incr i} {
+        if {$i > 900} { error "$lock held for 30 min: remove it if no extraction runs" }
+        after 2000
+    }
+    if {[catch {pex_locked $gds $out $sp $top} r]} { file delete $lock; error $r }
+    file delete $lock
+    return $r
+}
+proc srsim::pex_locked {gds out sp top} {
     if {[file exists $sp] && [file mtime $sp] >= [file mtime $gds]} { return [list $sp 0] }
     file delete -force $out
     file mkdir $out

@@ -18,25 +18,28 @@ Present row cells NOT in this block (a run with a cell list): we_tspcff_1
 | KLayout deck errors | 0 |
 | netgen LVS | match |
 | devices in the top-level comparison | 58 |
-| setup slack tt (ns) | 14.811 |
+| setup slack tt (ns) | 14.810 |
 | hold slack tt (ns) | 2.431 |
-| setup slack ss (ns) | 12.852 |
+| setup slack ss (ns) | 12.849 |
 | hold slack ss (ns) | 2.728 |
 | result | PASS |
 
 | step | wall time (s) |
 |---|---|
-| orfs | 251.5 |
-| magic | 2.3 |
-| klayout_drc | 12.9 |
-| lvs | 1.3 |
+| orfs | 628.2 |
+| magic | 5.6 |
+| klayout_drc | 27.1 |
+| lvs | 2.8 |
 | sta | 0.3 |
-| total | 268.6 |
+| total | 664.6 |
 
+cores: 2
+loadavg_start: 21.71
+loadavg_end: 13.61
 
 ORFS stages (elapsed, from ORFS's logs):
 
-stages of 5 s or more: 5_1_grt 10 s, 5_2_route 179 s
+stages of 5 s or more, wall (CPU user+sys): 3_3_place_gp 8 s (CPU 3 s), 5_1_grt 20 s (CPU 13 s), 5_2_route 458 s (CPU 268 s), 6_1_merge 12 s (CPU 5 s), 6_report 9 s (CPU 3 s)
 
 Liberty: lib/ (tt_025C_1v80, ss_100C_1v60); worst paths in build/every/signoff/sta_*.txt.paths.
 
@@ -47,10 +50,28 @@ its simulations (sim/CORNER_ACT.txt: ngspice on the flattened Magic extraction w
 
 | block | result | cores | ORFS | Magic | KLayout | LVS | STA | total P&R + sign-off | extraction with parasitics |
 |---|---|---|---|---|---|---|---|---|---|
+| we_sr_1x32_dfxtp | PASS | 4 | 259.4 | 12.7 | 83.6 | 5.3 | 5.4 | 367.0 | 5.094 |
 | we_sr_1x32_tg | PASS | - | 195.6 | 2.7 | 14.5 | 1.2 | 0.3 | 214.9 | 4.061 |
-| we_sr_4x8_tg | PASS | 4 | 337.5 | 6.4 | 35.7 | 2.2 | 0.5 | 382.6 | - |
+| we_sr_4x8_dfxtp | PASS | 4 | 247.9 | 11.1 | 56.2 | 1.7 | 6.5 | 324.0 | 3.583 |
+| we_sr_4x8_tg | PASS | 4 | 337.5 | 6.4 | 35.7 | 2.2 | 0.5 | 382.6 | 6.949 |
 
 | register | corner | activity (%) | result | bit errors | ngspice wall (s) |
 |---|---|---|---|---|---|
+| we_sr_1x32_dfxtp | tt | 0 | PASS | 0 of 48 | 554.872 |
+| we_sr_1x32_dfxtp | tt | 100 | PASS | 0 of 48 | 350.545 |
+| we_sr_1x32_dfxtp | tt | 12.5 | PASS | 0 of 48 | 374.473 |
 | we_sr_1x32_tg | ss | 0 | PASS | 0 of 48 | 322.624 |
+| we_sr_1x32_tg | ss | 100 | PASS | 0 of 48 | 697.099 |
+| we_sr_1x32_tg | ss | 12.5 | PASS | 0 of 48 | 559.338 |
 | we_sr_1x32_tg | tt | 0 | PASS | 0 of 48 | 311.592 |
+| we_sr_1x32_tg | tt | 100 | PASS | 0 of 48 | 739.83 |
+| we_sr_1x32_tg | tt | 12.5 | PASS | 0 of 48 | 389.052 |
+| we_sr_4x8_dfxtp | tt | 0 | PASS | 0 of 192 | 285.598 |
+| we_sr_4x8_dfxtp | tt | 100 | PASS | 0 of 192 | 259.378 |
+| we_sr_4x8_dfxtp | tt | 12.5 | PASS | 0 of 192 | 255.218 |
+| we_sr_4x8_tg | ss | 0 | PASS | 0 of 192 | 483.735 |
+| we_sr_4x8_tg | ss | 100 | PASS | 0 of 192 | 395.989 |
+| we_sr_4x8_tg | ss | 12.5 | PASS | 0 of 192 | 417.702 |
+| we_sr_4x8_tg | tt | 0 | PASS | 0 of 192 | 443.417 |
+| we_sr_4x8_tg | tt | 100 | PASS | 0 of 192 | 473.826 |
+| we_sr_4x8_tg | tt | 12.5 | PASS | 0 of 192 | 462.751 |

@@ -14,9 +14,9 @@ The dfxtp rows use the kit's sky130_fd_sc_hd__dfxtp_1 with the same Weldry clock
 |---|---|---|---|---|---|---|---|
 | we_tspcff_1 | 1x32 | - | - | - | - | 0 | 0 |
 | we_tspcff_1 | 4x8 | - | - | - | - | 0 | 0 |
-| we_tgff_1 | 1x32 | - | - | - | - | 0 | 0 |
-| we_tgff_1 | 4x8 | - | - | - | - | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | 1x32 | 2.67216 | 2.97959 | 5.02888 | 0.01645 - 0.11706 | 144 | 0 |
+| we_tgff_1 | 1x32 | 2.94554 | 3.20932 | 5.06826 | 0.01758 - 0.12730 | 144 | 0 |
+| we_tgff_1 | 4x8 | 2.94210 | 3.20636 | 5.03095 | 0.02084 - 0.08623 | 576 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | 1x32 | 2.67216 | 2.97959 | 5.03042 | 0.01645 - 0.11706 | 144 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | 4x8 | 2.71087 | 3.00627 | 5.06256 | 0.02128 - 0.11570 | 576 | 0 |
 
 ## Area
@@ -30,20 +30,23 @@ The dfxtp rows use the kit's sky130_fd_sc_hd__dfxtp_1 with the same Weldry clock
 
 | block | ORFS | Magic DRC+extract | KLayout DRC | LVS | STA | sign-off total | extraction with parasitics | simulations (tt: 0, 12.5, 100 %) |
 |---|---|---|---|---|---|---|---|---|
-| we_sr_1x32_tg | - | - | - | - | - | - | - | -, -, - |
-| we_sr_4x8_tg | - | - | - | - | - | - | - | -, -, - |
-| we_sr_1x32_dfxtp | 134.2 | 5.0 | 22.1 | 1.8 | 3.1 | 166.4 | - | 442.312, 491.072, 504.012 |
-| we_sr_4x8_dfxtp | 53.6 | 2.9 | 8.9 | 0.7 | 1.1 | 67.3 | - | 326.761, 352.125, 369.997 |
+| we_sr_1x32_tg | 195.6 | 2.7 | 14.5 | 1.2 | 0.3 | 214.9 | 4.061 | 311.592, 389.052, 739.83 |
+| we_sr_4x8_tg | 337.5 | 6.4 | 35.7 | 2.2 | 0.5 | 382.6 | 6.949 | 443.417, 462.751, 473.826 |
+| we_sr_1x32_dfxtp | 259.4 | 12.7 | 83.6 | 5.3 | 5.4 | 367.0 | 5.094 | 554.872, 374.473, 350.545 |
+| we_sr_4x8_dfxtp | 247.9 | 11.1 | 56.2 | 1.7 | 6.5 | 324.0 | 3.583 | 285.598, 255.218, 259.378 |
 
-Pictures of the routed blocks: build/sr/MODE[_FF]/TOP.png (not committed).
+Pictures of the routed blocks (KLayout, from the merged GDS): build/sr/MODE[_FF]/TOP.png; the Weldry ones copied here:
+
+![we_sr_1x32_tg](we_sr_1x32_tg.png)
+![we_sr_4x8_tg](we_sr_4x8_tg.png)
 
 ## Build status
 
-- we_sr_1x32_tspc: not built: we_tspcff_1 is not in cells/ and schematics/ yet
-- we_sr_4x8_tspc: not built: we_tspcff_1 is not in cells/ and schematics/ yet
-- we_sr_1x32_tg: FAIL: failed ORFS (see /work/main/build/sr/1x32_tg/orfs.log); orfs_error [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1).; orfs_error [ERROR DRT-0073] No access point for ff11/CLK (we_tgff_1).
-- we_sr_4x8_tg: FAIL: failed ORFS (see /work/main/build/sr/4x8_tg/orfs.log); orfs_error [ERROR DRT-0073] No access point for ff0/CLK (we_tgff_1).; orfs_error [ERROR DRT-0073] No access point for ff10/CLK (we_tgff_1).
+- we_sr_1x32_tspc: not built: lib/ has no Liberty for we_tspcff_1 (make sr stops before ORFS, naming it)
+- we_sr_4x8_tspc: not built: lib/ has no Liberty for we_tspcff_1 (make sr stops before ORFS, naming it)
+- we_sr_1x32_tg: PASS
+- we_sr_4x8_tg: PASS
 - we_sr_1x32_dfxtp: PASS
 - we_sr_4x8_dfxtp: PASS
 
-Missing (not built, failed or not simulated): build/sr/1x32/sim/tt_0.txt, build/sr/1x32/sim/tt_12.5.txt, build/sr/1x32/sim/tt_100.txt, build/sr/4x8/sim/tt_0.txt, build/sr/4x8/sim/tt_12.5.txt, build/sr/4x8/sim/tt_100.txt, build/sr/1x32_tg/sim/tt_0.txt, build/sr/1x32_tg/sim/tt_12.5.txt, build/sr/1x32_tg/sim/tt_100.txt, build/sr/4x8_tg/sim/tt_0.txt, build/sr/4x8_tg/sim/tt_12.5.txt, build/sr/4x8_tg/sim/tt_100.txt, build/sr/1x32/report.txt
+Missing (not built, failed or not simulated): build/sr/1x32/sim/tt_0.txt, build/sr/1x32/sim/tt_12.5.txt, build/sr/1x32/sim/tt_100.txt, build/sr/4x8/sim/tt_0.txt, build/sr/4x8/sim/tt_12.5.txt, build/sr/4x8/sim/tt_100.txt, build/sr/1x32/report.txt
