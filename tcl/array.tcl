@@ -20,7 +20,7 @@
 #
 # Layout: rows of Weldry cells, kit taps (sky130_fd_sc_hd__tapvpwrvgnd_1) at the row ends
 # and at most every 10 um, kit fill; each DUT sits under its site's logic.  Signals are
-# routed by a lean OpenROAD run (fixed placement, global + detailed route, met1-met3),
+# routed by a lean OpenROAD run (fixed placement, global + detailed route, met1-met4),
 # the DEF read back into Magic over the cells' own layouts; supplies are drawn here:
 # VGND met1 strap on the left, VPWR met2 strap and VPWR_DUT met4 strap on the right.
 # Sign-off: Magic drc(full) on the flattened array, the kit's KLayout deck (feol beol
@@ -36,7 +36,13 @@ namespace eval we {
     variable array_ffs {we_tspcff_1 we_tgff_1}
     # the decoders are 3-to-8
     variable array_max 8
-    variable array_logic {we_inv_1 we_inv_2 we_nand2_1 we_nor2_1 we_nand3_1 we_buf_2}
+    variable array_logic {we_inv_1 we_inv_2 we_nand2_1 we_nor2_1 we_nor2_2 we_nand3_1 we_buf_2}
+    # the input gate of a site (row select low, gated column data low): its A pin takes
+    # the row-wide rseln, run along the row in met1, so A must offer the router an
+    # mcon on a met1 track (we_nor2_2's A does; we_nor2_1's A, 0.17 um tall at y 1.16,
+    # does not, and rseln's jogs onto it left same-net met1 notches the router never
+    # cleared, see README "DUT array")
+    variable array_ingate we_nor2_2
     # sites of fill after each logic cell (pin access room for the router)
     variable array_gap 2
 }
@@ -63,7 +69,7 @@ proc we::array_ports {file cell} {
 # Validates the arguments; returns the logical description.  Nothing is written.
 proc we::array_plan {args} {
     variable root
-    variable array_default; variable array_max; variable array_logic
+    variable array_default; variable array_max; variable array_logic; variable array_ingate
     set opts [dict create -cells "" -rows 8 -cols 8 -out "" \
                   -magdir [list $root/cells] -schdir [list $root/schematics]]
     set keys [dict keys $opts]
@@ -84,7 +90,7 @@ proc we::array_plan {args} {
         if {$v eq ""} { error "we::array: $k needs a value (1..$array_max)" }
         if {![string is integer -strict $v]} { error "we::array: $k '$v' is not an integer (1..$array_max)" }
         if {$v < 1 || $v > $array_max} {
-            error "we::array: $k $v is outside 1..$array_max (the [string range $k 1 end-1] decoder is 3-to-8)"
+            error "we::array: $k $v is outside 1..$array_max (the [expr {$k eq "-rows" ? "row" : "column"}] decoder is 3-to-8)"
         }
     }
     set nr [dict get $opts -rows]
@@ -159,7 +165,7 @@ proc we::array_plan {args} {
             set dpins [dict create [cellinfo $cell out] y_${r}_$c]
             set i 0
             foreach p $ins {
-                lappend insts [list s${r}_${c}_in$i we_nor2_1 [dict create A rseln_$r B cinn_${c}_$i Y in_${r}_${c}_$i] \
+                lappend insts [list s${r}_${c}_in$i $array_ingate [dict create A rseln_$r B cinn_${c}_$i Y in_${r}_${c}_$i] \
                     [expr {$i < 2 ? "L${r}a" : "L${r}b"}] $c]
                 dict set dpins $p in_${r}_${c}_$i
                 incr i
@@ -470,7 +476,7 @@ proc we::array_schematic {plan file} {
 }
 
 # OpenROAD: the cells at their fixed places, IO pins on the top and bottom edges
-# (the supply straps take the sides), global and detailed route on met1-met3, DEF.
+# (the supply straps take the sides), global and detailed route on met1-met4, DEF.
 proc we::array_route {plan tmp lefs} {
     set kit [kitdir]/libs.ref/sky130_fd_sc_hd
     set um 0.005
@@ -500,128 +506,44 @@ proc we::array_route {plan tmp lefs} {
     append s "add_global_connection -net VGND -pin_pattern {^VGND\$|^VNB\$} -ground\n"
     append s "global_connect\n"
     append s "place_pins -hor_layers met3 -ver_layers met2 -exclude left:* -exclude right:*\n"
-    append s "set_routing_layers -signal met1-met3\n"
+    # Signals on met1-met4 (the VPWR_DUT strap and its met3/met4 stubs lie right of the
+    # die, clear of the router).  The global router is told to keep met1 for pin access
+    # (60% of its tracks withheld) and met2 half free, so the long row and column nets
+    # go to met3/met4: with met1-met3 and no adjustment the guides put the row select
+    # trunks on met1 through the logic rows and detailed routing stalled at 100+
+    # met1 spacing/short violations (README "DUT array").
+    append s "set_routing_layers -signal met1-met4\n"
+    append s "set_global_routing_layer_adjustment met1 0.6\n"
+    append s "set_global_routing_layer_adjustment met2 0.55\n"
+    append s "set_global_routing_layer_adjustment met3 0.2\n"
+    append s "set_global_routing_layer_adjustment met4 0.0\n"
     append s "global_route\n"
-    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 1\n"
+    # at most 20 detailed-route iterations: the 8x8 default mix came to 4 violations by
+    # the 15th and no further in the next (DUT pins, README "DUT array"); an unbounded
+    # run only burns CI time before the same verdict
+    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 1 -droute_end_iter 20\n"
     append s "write_def $tmp/array.def\n"
     writefile $tmp/route.tcl $s
     file delete -force $tmp/array.def
     catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl}
     if {![file exists $tmp/array.def]} {
-        # no access point to a pin at this offset from the tracks: report the instances
-        set stuck [regexp -all -inline {No access point for \S+/(\S+) \((\S+)\)} [readfile $tmp/route.log]]
+        # no access point to a pin: a finding for the cell's layout (make pin-access),
+        # named here; the array adds nothing over the cells
+        set log [readfile $tmp/route.log]
         set cps {}
-        foreach {- p c} $stuck { lappend cps [list $c $p] }
-        # no joint pattern for a cell's pins: every input of the cell
-        foreach {- c} [regexp -all -inline {No valid pattern for unique instance \S+, master is (\S+)\.} [readfile $tmp/route.log]] {
-            foreach p [cellinfo $c in] { lappend cps [list $c $p] }
-        }
-        if {[llength $cps]} { return [list noaccess [lsort -unique $cps]] }
+        foreach {- p c} [regexp -all -inline {No access point for \S+/(\S+) \((\S+)\)} $log] { lappend cps $c/$p }
+        foreach {- c} [regexp -all -inline {No valid pattern for unique instance \S+, master is (\S+)\.} $log] { lappend cps "$c (no joint access pattern)" }
+        if {[llength $cps]} { error "the router found no access to [join [lsort -unique $cps] {, }] (cell layout: see make pin-access); see $tmp/route.log" }
         error "OpenROAD wrote no DEF; see $tmp/route.log"
     }
     set nv 0
     if {[file exists $tmp/route_drc.rpt]} {
         set nv [regexp -all -line {^\s*violation type} [readfile $tmp/route_drc.rpt]]
     }
-    return [list routed $nv]
-}
-
-# The li1 rectangles of PIN in a Magic-written LEF (um): {x0 y0 x1 y1} ...
-proc we::array_lef_pin {lef pin} {
-    set in 0; set layer ""; set rects {}
-    foreach line [split [readfile $lef] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[lindex $w 0] eq "PIN"} { set in [expr {[lindex $w 1] eq $pin}]; continue }
-        if {!$in} continue
-        if {[lindex $w 0] eq "END" && [lindex $w 1] eq $pin} break
-        if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
-        if {[lindex $w 0] eq "RECT" && $layer eq "li1"} { lappend rects [lrange $w 1 4] }
-    }
-    if {![llength $rects]} { error "$lef: pin $pin has no li1 shape" }
-    return $rects
-}
-# An access pad for PIN, in cell coordinates (um): the mcon inside the largest li1
-# rectangle, on the met2 half-track grid (0.23) in x and a met1 track (0.17 + 0.34k) in
-# y where the rectangle allows, else centred; met1 0.29 x 0.40 around it.
-# Returns {mcon {x0 y0 x1 y1} met1 {x0 y0 x1 y1}}.
-proc we::array_pad_box {lef pin} {
-    set best {}; set ba -1
-    foreach r [array_lef_pin $lef $pin] {
-        lassign $r x0 y0 x1 y1
-        set a [expr {($x1 - $x0) * ($y1 - $y0)}]
-        if {$a > $ba} { set ba $a; set best $r }
-    }
-    lassign $best x0 y0 x1 y1
-    if {$x1 - $x0 < 0.169 || $y1 - $y0 < 0.169} { error "$lef: pin $pin is narrower than an mcon" }
-    set cx [array_snap_in [expr {$x0 + 0.085}] [expr {$x1 - 0.085}] 0.0 0.23]
-    set cy [array_snap_in [expr {$y0 + 0.085}] [expr {$y1 - 0.085}] 0.17 0.34]
-    return [dict create mcon [list [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]] \
-                        met1 [list [expr {$cx - 0.145}] [expr {$cy - 0.2}] [expr {$cx + 0.145}] [expr {$cy + 0.2}]]]
-}
-# A point of OFF + k * PITCH within LO..HI (um, to 0.005), else the middle.
-proc we::array_snap_in {lo hi off pitch} {
-    set k [expr {ceil(($lo - $off) / $pitch - 1e-9)}]
-    set v [expr {$off + $k * $pitch}]
-    if {$v <= $hi + 1e-9} { return [expr {round($v / 0.005) * 0.005}] }
-    return [expr {round(($lo + $hi) / 2.0 / 0.005) * 0.005}]
-}
-proc we::array_pad_list {pads} {
-    set l {}
-    dict for {c ps} $pads { foreach p [dict keys $ps] { lappend l $c/$p } }
-    return [expr {[llength $l] ? [join $l ,] : "none"}]
-}
-# The abstracts the router reads: the cells' LEFs, a padded pin's met1 pad added to its port.
-proc we::array_route_lefs {tmp lefs pads} {
-    if {![dict size $pads]} { return $lefs }
-    file mkdir $tmp/lef_route
-    set out {}
-    foreach l $lefs {
-        set c [file rootname [file tail $l]]
-        if {![dict exists $pads $c]} { lappend out $l; continue }
-        set txt ""
-        set pin ""
-        foreach line [split [string trimright [readfile $l]] \n] {
-            set w [regexp -all -inline {\S+} $line]
-            if {[lindex $w 0] eq "PIN"} { set pin [lindex $w 1] }
-            if {[lindex $w 0] eq "END" && [llength $w] == 1 && $pin ne "" && [dict exists $pads $c $pin]} {
-                # end of a PORT of a padded pin: the pad first
-                lassign [dict get $pads $c $pin met1] x0 y0 x1 y1
-                append txt "      LAYER met1 ;\n        RECT $x0 $y0 $x1 $y1 ;\n"
-            }
-            if {[lindex $w 0] eq "END" && [lindex $w 1] eq $pin} { set pin "" }
-            append txt $line \n
-        }
-        writefile $tmp/lef_route/$c.lef $txt
-        lappend out $tmp/lef_route/$c.lef
-    }
-    return $out
+    return $nv
 }
 
 # ---------------------------------------------------------------- Magic side
-
-# The access pads over every instance of a padded cell (top-level mcon + met1).
-proc we::array_pads {plan pads} {
-    variable rowh
-    if {![dict size $pads]} return
-    foreach it [dict get $plan insts] {
-        lassign $it name cell
-        if {![dict exists $pads $cell]} continue
-        lassign [dict get $plan place $name] x y o
-        dict for {p pad} [dict get $pads $cell] {
-            foreach {layer key} {metal1 met1 viali mcon} {
-                lassign [dict get $pad $key] x0 y0 x1 y1
-                set bx0 [expr {$x + round($x0 / 0.005)}]; set bx1 [expr {$x + round($x1 / 0.005)}]
-                if {$o eq "MX"} {
-                    set by0 [expr {$y + $rowh - round($y1 / 0.005)}]; set by1 [expr {$y + $rowh - round($y0 / 0.005)}]
-                } else {
-                    set by0 [expr {$y + round($y0 / 0.005)}]; set by1 [expr {$y + round($y1 / 0.005)}]
-                }
-                box $bx0 $by0 $bx1 $by1
-                paint $layer
-            }
-        }
-    }
-}
 
 proc we::array {args} {
     require_env
@@ -738,24 +660,8 @@ proc we::array_build {plan tmp} {
         lappend lefs $tmp/lef/$c.lef
     }
     set tr [time_ms]
-    # Some hand-drawn pins (a 0.17 um li1 patch off the 0.23 um grid) give the router
-    # no access point at any placement: such a pin gets an access pad (mcon + met1,
-    # drawn here over every instance, see array_pads) that the router's abstract
-    # lists as part of the pin, and the route is run again.
-    set pads {}
-    for {set try 1} {1} {incr try} {
-        array_verilog $plan $tmp/array.v
-        set rlefs [array_route_lefs $tmp $lefs $pads]
-        lassign [array_route $plan $tmp $rlefs] status v
-        if {$status eq "routed"} { set route_viol $v; break }
-        set new 0
-        foreach cp $v {
-            lassign $cp c p
-            if {![dict exists $pads $c $p]} { dict set pads $c $p [array_pad_box $tmp/lef/$c.lef $p]; incr new }
-        }
-        if {!$new || $try >= 6} { error "router found no pin access for [join $v {, }] after $try tries; see $tmp/route.log" }
-    }
-    set route_tries $try
+    array_verilog $plan $tmp/array.v
+    set route_viol [array_route $plan $tmp $lefs]
     array_schematic $plan $tmp/$top.schematic.spice
     set route_ms [expr {[time_ms] - $tr}]
 
@@ -766,7 +672,6 @@ proc we::array_build {plan tmp} {
     load $top
     def read $tmp/array.def -labels
     array_straps $plan
-    array_pads $plan $pads
     set w [dict get $plan width]
     set h [dict get $plan height]
     property FIXED_BBOX "0 0 $w $h"
@@ -854,7 +759,7 @@ proc we::array_build {plan tmp} {
         dut_inputs [dict get $plan ninputs] duts $ndut logic_cells $ncell taps $ntap fills $nfill \
         layout_rows [llength [dict get $plan rowlist]] \
         width_um [format %.2f [expr {$w * 0.005}]] height_um [format %.2f [expr {$h * 0.005}]] \
-        route_tries $route_tries access_pads [array_pad_list $pads] route_violations $route_viol extract_warnings $extract_warnings \
+        route_violations $route_viol extract_warnings $extract_warnings \
         drc_magic $drc_magic drc_klayout $drc_kl lvs [expr {[dict get $lvs ok] ? "match" : "mismatch"}] \
         route_ms $route_ms pex_ms $pex_ms drc_magic_ms $drc_ms drc_klayout_ms $kl_ms \
         build_ms [expr {[time_ms] - $t0}] result [expr {[llength $failed] ? "FAIL" : "PASS"}] failed $failed]

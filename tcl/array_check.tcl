@@ -12,7 +12,11 @@
 #       rest I0 = N x L(0), so one DUT in state X reads R(X) = I(X) - (N-1)/N x I0.
 #       Compared with I_VPWR + I_VPB of LEAKFILE (make leak's build/leak/CELL.txt, tt)
 #       within 10%.  -> DIR/leak.txt; exit 1 when any state is outside.
-#   tclsh tcl/array_check.tcl report OUT.md WALKDIR LEAKDIR SECONDS   the report.
+#   tclsh tcl/array_check.tcl probe DIR ?STEPS?   the walk's first STEPS steps (2) only:
+#       ngspice time, the whole walk extrapolated -> DIR/walk_probe.txt (used on the 8x8
+#       array, whose full walk is too slow for CI; the walk runs on a sub-array).
+#   tclsh tcl/array_check.tcl report OUT.md ARRAYDIR WALKDIR LEAKDIR SECONDS ?DIR...?   the report
+#       (further array folders as extra tables).
 set here [file dirname [file normalize [info script]]]
 namespace eval we { variable root [file dirname $here] }
 source $here/cells.tcl
@@ -156,7 +160,7 @@ proc run_ngspice {dir deck log} {
 }
 
 # ------------------------------------------------------------------ walk
-proc walk {dir} {
+proc walk {dir {probe 0}} {
     lassign [load_dir $dir] plan pex mdeck
     set k [dict get $plan ninputs]
     set sites [dict get $plan sites]
@@ -175,6 +179,8 @@ proc walk {dir} {
             lappend sched [list $r $c $cell [dict merge $a $v] $exp step]
         }
     }
+    set nfull [llength $sched]
+    if {$probe > 0} { set sched [lrange $sched 0 [expr {$probe - 1}]] }
     set n [llength $sched]
     set tstop [expr {$n * $T}]
     set d [deck_head $plan $pex $mdeck "array address walk: [llength [walk_sites $plan]] sites"]
@@ -204,8 +210,21 @@ proc walk {dir} {
     foreach s $sched { lappend mt [expr {($i + 1) * $T - 0.5e-9}]; incr i }
     append d "wrdata $dir/walk.data [join $probes]\nquit\n.endc\n.end\n"
     we::writefile $dir/walk.sp $d
+    file delete -force $dir/walk.data
     set ms [run_ngspice $dir $dir/walk.sp $dir/walk.log]
     if {![file exists $dir/walk.data]} { die "ngspice wrote no walk.data; see $dir/walk.log" 1 }
+    if {$probe > 0} {
+        # a timing probe: the first PROBE steps only, the whole walk extrapolated
+        set txt "# walk timing probe on [file tail $pex]: the first $n of $nfull steps ([expr {$n * $T * 1e9}] ns of [expr {$nfull * $T * 1e9}] ns)\n"
+        append txt "probe_steps $n\nfull_steps $nfull\nprobe_ngspice_ms $ms\n"
+        append txt "full_walk_estimate_s [format %.0f [expr {$ms / 1000.0 * $nfull / $n}]]\n"
+        we::writefile $dir/walk_probe.txt $txt
+        file rename -force $dir/walk.sp $dir/walk_probe.sp
+        file rename -force $dir/walk.log $dir/walk_probe.log
+        file delete -force $dir/walk.data
+        puts -nonewline $txt
+        return 0
+    }
     set data [read_wrdata $dir/walk.data]
     # values at the sample times
     set samples {}
@@ -321,10 +340,13 @@ proc leak {dir leakfile} {
     append d ".control\noption gmin=1e-18\noption abstol=1e-18\n"
     set sts [states $ins]
     # all-zero first (the rest state), then every state
+    # the state goes by its index: ngspice's echo puts spaces round the & of a when-string
+    set si 0
     foreach st $sts {
         set i 0
         foreach p $ins { append d "alter vdin$i dc=[expr {[dict get $st $p] * $::VDD}]\n"; incr i }
-        append d "op\necho @@ [whenstr $st] \$&i(vvdut) \$&i(vvpwr) \$&v(xa.y_${r}_$c)\n"
+        append d "op\necho @@ $si \$&i(vvdut) \$&i(vvpwr) \$&v(xa.y_${r}_$c)\n"
+        incr si
         append d "destroy all\n"
     }
     append d "quit\n.endc\n.end\n"
@@ -332,7 +354,7 @@ proc leak {dir leakfile} {
     set ms [run_ngspice $dir $dir/leak.sp $dir/leak.log]
     set got {}
     foreach line [split [we::readfile $dir/leak.log] \n] {
-        if {[regexp {^@@ (\S+) (\S+) (\S+) (\S+)} $line -> w idut ipwr y]} { dict set got $w [list $idut $ipwr $y] }
+        if {[regexp {^@@ (\d+) (\S+) (\S+) (\S+)} $line -> si idut ipwr y]} { dict set got [whenstr [lindex $sts $si]] [list $idut $ipwr $y] }
     }
     if {[dict size $got] != [llength $sts]} { die "ngspice gave [dict size $got] of [llength $sts] operating points; see $dir/leak.log" 1 }
     set z [whenstr [lindex $sts 0]]
@@ -373,19 +395,35 @@ proc kv {file} {
     }
     return $d
 }
-proc report {out walkdir leakdir secs} {
+proc report {out arraydir walkdir leakdir secs {extra {}}} {
     set t "# DUT array: build, sign-off and proofs\n\n"
     append t "Written by `make array-check` (tcl/array_check.tcl report) from the files it names;\n"
-    append t "the figures are this machine's (8 cores shared), wall-clock.\n\n"
-    append t "`make array-check` wall time: **[format %.0f $secs] s** (both builds, sign-off, walk, leakage).\n\n"
-    foreach dir [list $walkdir $leakdir] {
+    append t "the figures are this machine's (8 cores shared with other jobs), wall-clock.\n\n"
+    append t "`make array-check` wall time: **[format %.0f $secs] s** (three builds with sign-off, walk probe, walk, leakage).\n\n"
+    # the full array: a failed build keeps its report in DIR.failed
+    if {![file exists $arraydir/report.txt] && [file exists $arraydir.failed/report.txt]} { set arraydir $arraydir.failed }
+    foreach dir [concat [list $arraydir $walkdir $leakdir] $extra] {
+        if {![file exists $dir/report.txt]} {
+            if {[file exists $dir.failed/report.txt]} { set dir $dir.failed } else {
+                append t "## [file tail $dir]: no report.txt (the build stopped early; see [file tail $dir].failed/)\n\n"
+                continue
+            }
+        }
         set r [kv $dir/report.txt]
         append t "## [file tail $dir]: [dict get $r array] ([dict get $r rows_x_cols])\n\n"
         append t "| item | value |\n|---|---|\n"
-        foreach k {cells default_absent duts logic_cells taps fills width_um height_um route_tries access_pads route_violations drc_magic drc_klayout lvs route_ms pex_ms drc_magic_ms drc_klayout_ms build_ms result} {
+        foreach k {cells default_absent duts logic_cells taps fills width_um height_um route_violations drc_magic drc_klayout lvs route_ms pex_ms drc_magic_ms drc_klayout_ms build_ms result} {
             if {[dict exists $r $k]} { append t "| $k | [dict get $r $k] |\n" }
         }
+        foreach line [split [we::readfile $dir/report.txt] \n] {
+            if {[string match "failed *" $line]} { append t "| failed | [string range $line 7 end] |\n" }
+        }
         append t "\n"
+    }
+    foreach dir [concat [list $arraydir] $extra] {
+        if {[file exists $dir/walk_probe.txt]} {
+            append t "## Walk timing probe ([file tail $dir])\n\n```\n[string trimright [we::readfile $dir/walk_probe.txt]]\n```\n\n"
+        }
     }
     if {[file exists $walkdir/walk.txt]} {
         append t "## Address walk ([file tail $walkdir])\n\n```\n[string trimright [we::readfile $walkdir/walk.txt]]\n```\n\n"
@@ -396,10 +434,11 @@ proc report {out walkdir leakdir secs} {
     we::writefile $out $t
 }
 
-lassign $argv cmd a b c d
+lassign $argv cmd a b c d e
 switch -- $cmd {
     walk   { exit [walk [file normalize $a]] }
+    probe  { exit [walk [file normalize $a] [expr {$b eq "" ? 2 : $b}]] }
     leak   { exit [leak [file normalize $a] [file normalize $b]] }
-    report { report $a [file normalize $b] [file normalize $c] $d; exit 0 }
-    default { die "usage: array_check.tcl walk DIR | leak DIR LEAKFILE | report OUT WALKDIR LEAKDIR SECONDS" }
+    report { report $a [file normalize $b] [file normalize $c] [file normalize $d] $e [lmap x [lrange $argv 6 end] {file normalize $x}]; exit 0 }
+    default { die "usage: array_check.tcl walk DIR | probe DIR ?STEPS? | leak DIR LEAKFILE | report OUT ARRAYDIR WALKDIR LEAKDIR SECONDS ?DIR...?" }
 }
