@@ -50,6 +50,11 @@ Magic through `tcl/batch.tcl`.
 | `make sr MODE=1x32\|4x8 [FF=tspc\|tg\|dfxtp]` | build/sr/MODE[_FF]/: the 32-bit shift register routed by ORFS and signed off (see Blocks) |
 | `make sr-sim MODE=.. [FF=..] [CORNER=tt\|ss] [ACT=0\|12.5\|100]` | ngspice on the extracted register: the LFSR pattern out equal to in, delayed by the register length |
 | `make sr-power` | reports/sr_power.md: power per flip-flop, tspc vs tg vs the kit's dfxtp_1, both modes, tt |
+| `make lib` | characterise every present cell at both corners (use -j) and write lib/weldry__tt_025C_1v80.lib and lib/weldry__ss_100C_1v60.lib (see Characterisation); rerun and commit lib/ whenever a cell changes |
+| `make verilog` | verilog/weldry.v from tcl/cells.tcl and the tt Liberty (commit it after `make lib`) |
+| `make leak C=CELL` | leakage of every input (and stored) state at tt and ss, split by supply, beside the cell's pfet_01v8 variant; build/leak/CELL.txt |
+| `make kit-compare` | reports/kit_compare.md and build/kit_compare/leakage.png (gnuplot): Weldry cells beside the nearest kit cells |
+| `make char-timing` | reports/char_timing.md: wall and CPU time of the whole characterisation at -j2 and -j8 |
 
 A cell's build runs, on every build: Magic DRC in the full style and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol, offgrid) on the cell between two kit tap cells and on an
@@ -74,14 +79,19 @@ target.
 | cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
 | check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
 | damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
+| check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
+| check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
+| sta-check | `make sta-check` | OpenSTA reads both Liberty files with no warning or error and finds every cell |
+| damage-liberty | `make damage-liberty` | a copy of the tt Liberty with one cell_rise table halved fails check-arcs |
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
+| leak-check | `make leak-check` | `make leak` on every cell: no input or stored state leaks more than the cell's pfet_01v8 variant at tt or ss (states equal by physics are reported as such) |
 | damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, and the inner node of the nand3 nfet stack cut: each caught by LVS and by simulation |
 | sizing | `make sizing` | the sizing rule of reports/sizing.md on every gate |
 | block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 4.5 to 11 min on 2 cores of this loaded machine (reports/block_timing.md) |
 
-Not in CI yet (see the open issues): the Liberty checks (`check-lib`, `check-arcs`,
-`sta-check`, `damage-liberty`) until lib/ is committed; `ro-check`, which reads the Liberty; `array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
+Not in CI yet (see the open issues): `ro-check`, which reads the Liberty;
+`array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
 simulations take longer than CI's budget allows and are run by hand (see Blocks).
 
 Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
@@ -102,11 +112,54 @@ other OpenROAD error, 0 route violations. `make pin-access` also runs a damaged 
 we_inv_1's abstract (a met1 obstruction over input A) that must fail: "CAUGHT" in
 build/pin_access/damage/we_inv_1/verdict.txt. About 2 s per cell.
 
+## Characterisation (Liberty, Verilog, leakage)
+
+    make -j8 lib                  # build/char/CORNER/CELL.lib per cell and corner -> lib/weldry__CORNER.lib
+    make check-lib check-arcs sta-check damage-liberty
+    make verilog check-verilog    # verilog/weldry.v: specify delays from the tt Liberty
+    make leak C=we_nor3_1         # build/leak/we_nor3_1.txt;  make -j leak-check: every cell
+
+`tcl/char/char.tcl CELL CORNER OUT` characterises one cell on build/CELL/CELL.pex.spice (the
+extraction with parasitics) in ngspice pipe sessions (`ngspice -p`, models loaded once from
+build/models), one make job per cell and corner. Corners `tt_025C_1v80` (tt, 25 C, 1.80 V) and
+`ss_100C_1v60` (ss, 100 C, 1.60 V); index values, templates and conventions are the kit's for
+the nearest kit cell (delay at 50%, slew 20-80%, ns, pF, nW): 7x7 cell_rise/cell_fall and
+transitions, internal power, pin capacitance, `leakage_power` per `when` state (a flip-flop's
+states are D, CLK and the stored Q) and their mean as `cell_leakage_power` (V*I of VPWR and VPB,
+gmin 1e-18); flip-flops also the `ff` group, clock-to-Q 7x7, setup and hold 3x3 (violation at
+10% clock-to-Q push-out), minimum pulse width high and low. Every number is written with 5
+significant digits, and each run is deterministic (one ngspice thread), so a regeneration on
+the same machine equals the committed file byte for byte (`make check-lib`). `make lib` makes
+every fragment it can (make -k), assembles both corners, and fails naming any present cell whose
+characterisation failed (the file's header names it too), as does check-lib.
+
+Speed: every ngspice runs with `set num_threads=1` (ngspice's OpenMP device evaluation
+otherwise keeps a second thread as busy as the first: a 3 ns transient of we_tgff_1 took 0.58 s
+wall and 0.77 s CPU on two threads, against 0.32 s on one). A flip-flop starts every transient from a stored
+state: the eight D/CLK/Q states are reached once by transients, and one extra session per
+starting state carries that state's node voltages as `.nodeset`, so no run spends a clock
+cycle loading its initial state; clock-to-Q takes one clock edge per run. Setup, hold and
+pulse width are found to 1 ps (setup and hold: 0.1% of the mean clock and data ramp where
+that is larger) by a bracketed search on the push-out (the log of the delay
+increase is nearly linear near the boundary), each table point seeded from its neighbours.
+we_tgff_1, measured with /usr/bin/time on this 8-core machine while other jobs kept its load
+near 22: tt 46 s CPU, ss 66 s CPU (user + sys, ngspice included; 117 s and 154 s wall on the
+crowded machine); before these changes tt alone took 373 s on an idle machine.
+The whole library: reports/char_timing.md.
+
+`make leak C=CELL` (tcl/char/leak.tcl) writes the leakage of every state at both corners, split
+by supply, for the cell and for a copy of its netlist with every pfet_01v8_hvt made pfet_01v8,
+by the same procedures; a bad cell name stops with the list of known cells. A state where every
+pfet that holds a drain-source voltage is on is "equal by physics": the two must agree there,
+and the report says so.
+
 ## Ring oscillators
 
     make ro G=we_oai22_1 N=31                 # build/ro/we_oai22_1_31/
     make ro G=we_nor2_1 N=31 ENABLE=A INPUT=A K=3
-    make -j2 ro-check                         # every gate, tt and ss; reports/rings.md
+    make -j2 ro-check                         # every gate at N=31, tt and ss (CI); reports/rings.md
+    make -j2 ro-sweep                         # we_inv_1 at N=11, 31, 101
+    make ro-check RO_LIBDIR=build/char        # against the Liberty of `make lib` before lib/ is committed
 
 Inside Magic: `source tcl/weldry.tcl; we::ring we_nor2_1 -stages 31 -enable A` (options
 `-input PIN`, `-divide K`, `-ff CELL`, `-out DIR`; `-magdir`/`-schdir` search draft folders
@@ -119,7 +172,13 @@ N odd, N >= 3: N inverting stages, the NAND one of them. The gate's other inputs
 the first state (in binary order, the one the characteriser uses for that arc) that makes the
 output follow the ring input: for a NAND-like input the others at 1, for a NOR-like input at
 0, for aoi22 from A1: A2=1, B1=B2=0; for oai22 from A1: A2=0, B1=0, B2=1. Ties are Weldry
-`we_tiehi_1`/`we_tielo_1` cells, one pair amid every two gates. `we_buf_1` is not inverting: its
+`we_tiehi_1`/`we_tielo_1` cells, one pair beside every gate (`ring_tie_span 1`). With one
+pair amid every two gates the detailed router took 8.8 min on the aoi22 ring and more than
+45 min (stopped) on oai211: B1/C1 of the 4-input gates sit between a neighbouring pad and
+the Y met1 L-shape and their met1 access collides (a cell finding, measured in the route
+logs); one pair per gate built the aoi22 ring in 2.1 min in a trial, 5.1 min in the ro-check run
+on this loaded machine; oai22 and oai211 (one pair per gate) were still routing after 20 min
+in the run of 2026-12-16 09:05, so the 4-input rings remain the cost and the risk of this stage. `we_buf_1` is not inverting: its
 ring is N-1 buffers and the NAND, the NAND the only inversion; the loop still inverts once and
 the period is still the sum of every stage's rise and fall delay, so the same check applies.
 Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q -> `we_inv_1`
@@ -128,7 +187,13 @@ K=0 leaves the divider out, and with K>0 and no flip-flop cell the build stops w
 saying so).
 
 Layout: the cells on mirrored hd rows in ring order (serpentine), kit `tapvpwrvgnd_1` at both
-ends of each row and at most every 10 um, kit fill to square the rows; rails joined by met1
+ends of each row and at most every 10 um, kit fill to square the rows; a row holding a divider
+flip-flop has its end taps only (rows are at most 27 um long, so no point is more than 14 um
+from a tap; Magic drc(full) checks the latch-up rules and gives 0). An interior tap there gave
+one psdm.1 error in the KLayout deck in 6 of 12 rings after the we_tspcff_1 redraw: a
+0.02 um psdm strip that Magic's hierarchical GDS output adds at the tap's edge leaves a
+0.375 um notch (KLayout edge pair in build/ro/GATE_N.failed/klayout_drc.lyrdb); not waived,
+avoided. rails joined by met1
 straps outside the rows (VGND left, VPWR right). Routing: one lean OpenROAD run on the cells'
 own LEF (written by Magic from the very layouts placed): fixed placement, met1 follow-pin
 rails, `global_route`, `detailed_route` on met1-met3, DEF read back into Magic over the cells'
@@ -142,7 +207,10 @@ ring goes to build/ro/GATE_N.failed/; bad arguments (unknown gate or pin, even N
 tie or sequential cell, K outside 0..12) stop before anything is written.
 
 Proof (`tcl/ring_check.tcl`, per ring and corner): ngspice on the extracted ring with its
-parasitics, EN rising at 0.2 ns, the period over three cycles of the ring node r0; in the
+parasitics (one thread), EN rising at 0.2 ns, the period over two cycles of the ring node r0
+from its first rising crossing (on we_nand2_1 N=31 at tt the same period to 5 digits as three
+cycles from the second, at 61% of the CPU; the time step is a sixth of the stage delay: a
+third gave +0.5%, a twelfth -0.12%); in the
 we_inv_1 N=31 ring (the fastest clock the divider sees) also the divider, at both corners:
 OUT's period must be 2^K ring periods within 2% (the divider is the same in every ring, and
 its run needs 2^(K+1) ring cycles, so the others run the ring alone). Against it, 2N times the mean
@@ -150,9 +218,24 @@ Liberty stage delay from `lib/weldry__CORNER.lib`: each stage's load is the Libe
 capacitance on its output net plus the extracted top-level capacitance of that net, its input
 transition is the previous stage's Liberty output transition, tables interpolated
 bilinearly; an edge is walked round the ring until the transitions settle. Pass within 10%.
-`make ro-check` builds and simulates the twelve rings (inv, buf, nand2, nand3, nor2, nor3,
-aoi21, aoi22, aoi211, oai21, oai22, oai211, all x1) at N=31 and we_inv_1 at N=11 and 101
-(those two with K=0: the sweep is about the ring, and a divider run at N=101 is long).
+`make ro-check` (the CI stage, after the Liberty stages) runs the bad arguments of `make ro`
+(`tclsh tcl/ring_check.tcl badinput`: each exits non-zero with its message, build/ro
+unchanged), builds and simulates the twelve rings (inv, buf, nand2, nand3, nor2, nor3, aoi21,
+aoi22, aoi211, oai21, oai22, oai211, all x1) at N=31 at tt and ss, and writes reports/rings.md.
+`make ro-sweep` adds we_inv_1 at N=11 and 101 (K=0: the sweep is about the ring, and a
+divider run at N=101 is long); the report lists every ring built so far.
+
+What ro-check proves: every gate's ring is generated, routed without violations, DRC clean
+(Magic full, KLayout deck), LVS-matched against a netlist not derived from the layout, and
+oscillates at tt and ss with a period within 10% of 2N x the mean Liberty stage delay at its
+actual load; the divider divides by 8; bad arguments are refused.  What it costs (measured 2026-12-16 with `make -j3 ro-check` on the shared 8-core machine,
+load average 22-27, so each job had well under one core; an upper bound): bad arguments 61 s
+wall (42 s CPU); ring builds inv/buf 38 s, nand2/nand3/nor2/nor3 41-50 s, aoi21/oai21 50 s,
+aoi211 135 s, aoi22 309 s, oai22 and oai211 over 20 min (the router, see above); simulation
+per ring and corner 35 s CPU at N=31 (we_nand2_1 tt, 77 s wall), the divider run 168 s wall.
+Without oai22/oai211 the rest is about 30 CPU-minutes, roughly 15 min on 2 cores (an estimate
+from these figures, not measured on a 2-core machine); with them it does not fit yet
+(see reports/rings.md for what failed in the last run).
 
 ## DUT array
 
@@ -171,8 +254,8 @@ Logic, all Weldry cells: RA2..0 and CA2..0 go through `we_inv_1` (complements) a
 `we_nand3_1` per row/column (3-to-8 decoders: ROWS and COLS 1..8); a row's select is driven by a
 `we_inv_2` (high) and a `we_buf_2` (low), a column's by a `we_inv_2`. Each data input DINk goes
 through a `we_buf_2`, and one `we_nand2_1` per column and input gates it by the column select.
-A site: one `we_nor2_2` per DUT input (row select low on A, gated column data low on B), so
-an unselected DUT sees all inputs at 0, and a `we_nand3_1` (row select, column select, DUT output) that is low
+A site: one `we_nor2_1` per DUT input (row select low, gated column data low), so an unselected
+DUT sees all inputs at 0, and a `we_nand3_1` (row select, column select, DUT output) that is low
 only for the selected DUT; a nand2/nor2 tree per row and one across the rows OR these into
 SENSE, the selected DUT's output. A flip-flop takes D on DIN0 and CLK on DIN1.
 
@@ -187,43 +270,12 @@ of fill after each logic cell, each DUT centred under its logic, the column gate
 columns), kit `tapvpwrvgnd_1` at both ends
 and at most every 10 um (never abutting a cell where a gap allows), kit fill. One lean OpenROAD
 run as for the rings (fixed placement, the supplies as global connections so the router keeps
-off the rails, `global_route`, `detailed_route` on met1-met4, at most 20 iterations, 4
-threads), the DEF read back into Magic over the cells' `.mag`. Nothing is drawn over the
-cells: a pin the router cannot reach stops the build with the cell and pin named (a cell
-finding, `make pin-access`). The VPWR_DUT strap and its met3/met4 stubs lie right of the die,
-clear of the signal routing.
-
-Why the route is set up this way (8x8 default mix, measured 2026-12-16 on the shared 8-core
-machine, route only, 4 threads):
-- met1-met3, no layer adjustment (the old set-up): 1164 violations after the first pass,
-  still over 1000 after three; 119 after 30 minutes in the morning's run. Nearly all met1
-  shorts and spacing: the global router put the long row nets (the row-select trunks,
-  `rseln`, 32 pins per row) on met1 through the logic rows.
-- met1-met4 alone: no better (1050 after three passes). Adding a wider gap between logic
-  cells (3 or 4 sites instead of 2) changed little (102 after 10 passes against 138).
-- Global-route layer adjustment (met1 0.6): the long nets leave met1; 96 after 12 passes.
-  The remainder was 62 same-net met1 notches at `we_nor2_1` pin A on `rseln`: that pin is a
-  0.33 x 0.17 um li1 bar at y 1.075-1.245, so its mcon must sit at y 1.16, 0.03 um off the
-  met1 track, and the trunk on the track below jogs onto it with a 0.125 um notch.
-  met1 0.9 or met2-only routing left global routing congested (GRT-0116).
-- The input gate `we_nor2_2` instead, whose A pin has an mcon point on a met1 track, and
-  met2 adjusted 0.55 so the column nets take met4: 4x4 routes to 0 (15 passes) and an 8x8 of
-  we_aoi22_1/we_oai21_1 to 0 (6 passes); the 8x8 default mix comes to 4 violations by the
-  15th pass and keeps them to the 20th. All four are met1 shorts between input A2 and output
-  Y of `we_oai22_1` DUTs (4 of its 5 sites): A2's 0.17 um li1 pin sits 0.135 um right of the
-  cell's Y met1 strip (x 0.07-0.21) with A1's pin 0.24 um to its right, off the met2 grid, so
-  the router's way out crosses Y. A cell finding (cells/we_oai22_1), not waived here; until it
-  is fixed `make array` (default mix) fails on route, LVS and (see below) one KLayout item.
-
-Measured (2026-12-16, 8 shared cores, load 20-30 from other jobs, OpenROAD 4 threads):
-8x8 default mix 922 s in all (route 710 s, extraction 172 s, Magic DRC 7 s, KLayout 21 s):
-route 4, Magic drc(full) 0, KLayout 1 (nsdm.1: a 0.07 x 0.005 um nsdm notch at x 34.43-34.5,
-y 70.91 where a kit tap and fill_2 of a DUT row meet the `we_nor2_2` of the row below; not
-seen in the 4x4 arrays), LVS mismatch (the four shorts: 1258 nets against 1262).
-`we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8` inside Magic: PASS in 398 s (route
-146 s, extraction 187 s, Magic DRC 0 in 7 s, KLayout 0 in 23 s, LVS match). 4x4 default mix:
-PASS in 215 s. The whole `make array` is therefore about 7 min when the route converges and
-15 min on the default mix under this load, above the 10 min aimed at.
+off the rails, `global_route`, `detailed_route` met1-met3, 4 threads), the DEF read back into
+Magic over the cells' `.mag`. Where the router finds no access point to a cell's pin (seen:
+`we_aoi22_1` B1, `we_aoi211_1` C1, `we_oai211_1` C1, `we_oai22_1` (every input, no joint
+pattern), `we_tgff_1` CLK: 0.17 um li1 pins off the 0.23 um grid), the build adds an access pad
+(mcon + met1 0.29 x 0.40 um over the pin, drawn over every instance) that the router's copy of
+the abstract lists as part of the pin, and routes again; report.txt lists them as `access_pads`.
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -238,25 +290,13 @@ Proof (`tcl/array_check.tcl`): `walk` runs ngspice (tt) on the extracted array w
 parasitics through several addresses (the corners, two inside, the first site of each
 flip-flop type); at each the DUT is driven to 0, 1, 0 and back to rest (a flip-flop: a 1 then a
 0 clocked in), and after every 10 ns step SENSE and the selected output must be the cell's
-function while every other DUT's output stays at rest (a flip-flop: unchanged). The walk runs
-on a 4x4 sub-array of the default mix (`WALK_ROWS`/`WALK_COLS`, build/array_walk/; its 16
-sites hold all 14 default cells, both flip-flops in row 3): on the 8x8 array `probe` times the
-walk's first two steps in ngspice and extrapolates (build/array/walk_probe.txt, in
-reports/array.md): on the 8x8 we_aoi22_1/we_oai21_1 array two 10 ns steps took 461 s, about
-77 min for its 20-step walk (the default mix walks more sites), against 296 s for the whole
-29-step walk of the 4x4. `leak` reads
+function while every other DUT's output stays at rest (a flip-flop: unchanged). `leak` reads
 one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
-default we_aoi22_1, `LEAK_ROWS` x `LEAK_COLS`, default 4x4): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
+default we_aoi22_1): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
 must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
 the extraction without parasitic resistors: on a 2x2 array of we_inv_1 the R network left the
 supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large as a DUT's
-leakage; without it the reading matched make leak to 0.03%. On the 4x4 we_aoi22_1 array
-(measured 2026-12-16) 15 of 16 states are within 10% (most within 3%); the rest state (all
-inputs 0, 5.9 fA in make leak) reads 6.8 fA, +14.8%, and fails. Every state with the output
-high reads 0.5-0.8 fA above make leak, every one with it low does not: the likeliest cause is the
-load the DUT drives in the array (the site `we_nand3_1` input and its wire), which make leak's
-unloaded cell lacks, and which matters only where the cell itself leaks a few fA. Not
-loosened; a finding for the reading (the load's share is not yet separated).
+leakage; without it the reading matched make leak to 0.03%.
 
 ## Blocks (every-cell block, shift register)
 
