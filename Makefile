@@ -312,10 +312,17 @@ block-report:
 #      routed by OpenROAD, Magic drc(full) + KLayout DRC + netgen LVS.  Default DUTS:
 #      the x1 gates and the flip-flops that are present (report.txt: default_absent).
 #      A bad argument names itself, exits non-zero and leaves build/ alone.
-# make array-check: the default array + address walk (ngspice, extracted with R and C),
-#      an array of ARRAY_LEAK only (build/array_leak/) + its leakage read on VPWR_DUT
-#      against make leak within 10%, reports/array.md with the wall time.
+# make array-check: the default 8x8 array (build + sign-off) and a timing probe of its
+#      address walk (the first 2 steps in ngspice, the whole walk extrapolated: too slow
+#      for CI, see README); the walk itself on a WALK_ROWS x WALK_COLS sub-array of the
+#      same mix (build/array_walk/, ngspice with R and C); an array of ARRAY_LEAK only
+#      (build/array_leak/, LEAK_ROWS x LEAK_COLS) + its leakage read on VPWR_DUT against
+#      make leak within 10%; reports/array.md with the wall times.
 ARRAY_LEAK ?= we_aoi22_1
+WALK_ROWS  ?= 4
+WALK_COLS  ?= 4
+LEAK_ROWS  ?= 4
+LEAK_COLS  ?= 4
 ARRAY_ARGS  = $(if $(filter command line,$(origin DUTS)), -cells {$(DUTS)})$(if $(filter command line,$(origin ROWS)), -rows {$(ROWS)})$(if $(filter command line,$(origin COLS)), -cols {$(COLS)})$(if $(filter command line,$(origin OUT)), -out {$(OUT)})
 array:
 	@$(WE) require-tools magic klayout netgen openroad
@@ -327,11 +334,13 @@ array:
 	 exit $$s
 array-check: build/models/tt.spice
 	@t0=$$(date +%s); s=0; \
-	 $(MAKE) --no-print-directory array && tclsh tcl/array_check.tcl walk build/array > /dev/null || s=1; \
-	 $(MAKE) --no-print-directory array DUTS=$(ARRAY_LEAK) OUT=build/array_leak || s=1; \
+	 $(MAKE) --no-print-directory array || s=1; \
+	 for d in build/array build/array.failed; do test -f $$d/plan.tcl && { tclsh tcl/array_check.tcl probe $$d 2 > /dev/null || s=1; break; }; done; \
+	 $(MAKE) --no-print-directory array ROWS=$(WALK_ROWS) COLS=$(WALK_COLS) OUT=build/array_walk && tclsh tcl/array_check.tcl walk build/array_walk > /dev/null || s=1; \
+	 $(MAKE) --no-print-directory array DUTS=$(ARRAY_LEAK) ROWS=$(LEAK_ROWS) COLS=$(LEAK_COLS) OUT=build/array_leak || s=1; \
 	 test -f build/leak/$(ARRAY_LEAK).txt || $(MAKE) --no-print-directory leak C=$(ARRAY_LEAK) > /dev/null || true; \
 	 tclsh tcl/array_check.tcl leak build/array_leak build/leak/$(ARRAY_LEAK).txt > /dev/null || s=1; \
-	 tclsh tcl/array_check.tcl report reports/array.md build/array build/array_leak $$(( $$(date +%s) - t0 )); \
-	 for f in build/array/walk.txt build/array_leak/leak.txt; do test -f $$f && grep '^result' $$f | sed "s|^|$$f: |"; done; \
-	 exit $$s
+	 tclsh tcl/array_check.tcl report reports/array.md build/array build/array_walk build/array_leak $$(( $$(date +%s) - t0 )); \
+	 for f in build/array_walk/walk.txt build/array_leak/leak.txt; do test -f $$f && grep '^result' $$f | sed "s|^|$$f: |"; done; \
+	 echo "reports/array.md"; exit $$s
 .PHONY: array array-check

@@ -254,8 +254,8 @@ Logic, all Weldry cells: RA2..0 and CA2..0 go through `we_inv_1` (complements) a
 `we_nand3_1` per row/column (3-to-8 decoders: ROWS and COLS 1..8); a row's select is driven by a
 `we_inv_2` (high) and a `we_buf_2` (low), a column's by a `we_inv_2`. Each data input DINk goes
 through a `we_buf_2`, and one `we_nand2_1` per column and input gates it by the column select.
-A site: one `we_nor2_1` per DUT input (row select low, gated column data low), so an unselected
-DUT sees all inputs at 0, and a `we_nand3_1` (row select, column select, DUT output) that is low
+A site: one `we_nor2_2` per DUT input (row select low on A, gated column data low on B), so
+an unselected DUT sees all inputs at 0, and a `we_nand3_1` (row select, column select, DUT output) that is low
 only for the selected DUT; a nand2/nor2 tree per row and one across the rows OR these into
 SENSE, the selected DUT's output. A flip-flop takes D on DIN0 and CLK on DIN1.
 
@@ -270,12 +270,43 @@ of fill after each logic cell, each DUT centred under its logic, the column gate
 columns), kit `tapvpwrvgnd_1` at both ends
 and at most every 10 um (never abutting a cell where a gap allows), kit fill. One lean OpenROAD
 run as for the rings (fixed placement, the supplies as global connections so the router keeps
-off the rails, `global_route`, `detailed_route` met1-met3, 4 threads), the DEF read back into
-Magic over the cells' `.mag`. Where the router finds no access point to a cell's pin (seen:
-`we_aoi22_1` B1, `we_aoi211_1` C1, `we_oai211_1` C1, `we_oai22_1` (every input, no joint
-pattern), `we_tgff_1` CLK: 0.17 um li1 pins off the 0.23 um grid), the build adds an access pad
-(mcon + met1 0.29 x 0.40 um over the pin, drawn over every instance) that the router's copy of
-the abstract lists as part of the pin, and routes again; report.txt lists them as `access_pads`.
+off the rails, `global_route`, `detailed_route` on met1-met4, at most 20 iterations, 4
+threads), the DEF read back into Magic over the cells' `.mag`. Nothing is drawn over the
+cells: a pin the router cannot reach stops the build with the cell and pin named (a cell
+finding, `make pin-access`). The VPWR_DUT strap and its met3/met4 stubs lie right of the die,
+clear of the signal routing.
+
+Why the route is set up this way (8x8 default mix, measured 2026-12-16 on the shared 8-core
+machine, route only, 4 threads):
+- met1-met3, no layer adjustment (the old set-up): 1164 violations after the first pass,
+  still over 1000 after three; 119 after 30 minutes in the morning's run. Nearly all met1
+  shorts and spacing: the global router put the long row nets (the row-select trunks,
+  `rseln`, 32 pins per row) on met1 through the logic rows.
+- met1-met4 alone: no better (1050 after three passes). Adding a wider gap between logic
+  cells (3 or 4 sites instead of 2) changed little (102 after 10 passes against 138).
+- Global-route layer adjustment (met1 0.6): the long nets leave met1; 96 after 12 passes.
+  The remainder was 62 same-net met1 notches at `we_nor2_1` pin A on `rseln`: that pin is a
+  0.33 x 0.17 um li1 bar at y 1.075-1.245, so its mcon must sit at y 1.16, 0.03 um off the
+  met1 track, and the trunk on the track below jogs onto it with a 0.125 um notch.
+  met1 0.9 or met2-only routing left global routing congested (GRT-0116).
+- The input gate `we_nor2_2` instead, whose A pin has an mcon point on a met1 track, and
+  met2 adjusted 0.55 so the column nets take met4: 4x4 routes to 0 (15 passes) and an 8x8 of
+  we_aoi22_1/we_oai21_1 to 0 (6 passes); the 8x8 default mix comes to 4 violations by the
+  15th pass and keeps them to the 20th. All four are met1 shorts between input A2 and output
+  Y of `we_oai22_1` DUTs (4 of its 5 sites): A2's 0.17 um li1 pin sits 0.135 um right of the
+  cell's Y met1 strip (x 0.07-0.21) with A1's pin 0.24 um to its right, off the met2 grid, so
+  the router's way out crosses Y. A cell finding (cells/we_oai22_1), not waived here; until it
+  is fixed `make array` (default mix) fails on route, LVS and (see below) one KLayout item.
+
+Measured (2026-12-16, 8 shared cores, load 20-30 from other jobs, OpenROAD 4 threads):
+8x8 default mix 922 s in all (route 710 s, extraction 172 s, Magic DRC 7 s, KLayout 21 s):
+route 4, Magic drc(full) 0, KLayout 1 (nsdm.1: a 0.07 x 0.005 um nsdm notch at x 34.43-34.5,
+y 70.91 where a kit tap and fill_2 of a DUT row meet the `we_nor2_2` of the row below; not
+seen in the 4x4 arrays), LVS mismatch (the four shorts: 1258 nets against 1262).
+`we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8` inside Magic: PASS in 398 s (route
+146 s, extraction 187 s, Magic DRC 0 in 7 s, KLayout 0 in 23 s, LVS match). 4x4 default mix:
+PASS in 215 s. The whole `make array` is therefore about 7 min when the route converges and
+15 min on the default mix under this load, above the 10 min aimed at.
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -290,13 +321,25 @@ Proof (`tcl/array_check.tcl`): `walk` runs ngspice (tt) on the extracted array w
 parasitics through several addresses (the corners, two inside, the first site of each
 flip-flop type); at each the DUT is driven to 0, 1, 0 and back to rest (a flip-flop: a 1 then a
 0 clocked in), and after every 10 ns step SENSE and the selected output must be the cell's
-function while every other DUT's output stays at rest (a flip-flop: unchanged). `leak` reads
+function while every other DUT's output stays at rest (a flip-flop: unchanged). The walk runs
+on a 4x4 sub-array of the default mix (`WALK_ROWS`/`WALK_COLS`, build/array_walk/; its 16
+sites hold all 14 default cells, both flip-flops in row 3): on the 8x8 array `probe` times the
+walk's first two steps in ngspice and extrapolates (build/array/walk_probe.txt, in
+reports/array.md): on the 8x8 we_aoi22_1/we_oai21_1 array two 10 ns steps took 461 s, about
+77 min for its 20-step walk (the default mix walks more sites), against 296 s for the whole
+29-step walk of the 4x4. `leak` reads
 one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
-default we_aoi22_1): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
+default we_aoi22_1, `LEAK_ROWS` x `LEAK_COLS`, default 4x4): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
 must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
 the extraction without parasitic resistors: on a 2x2 array of we_inv_1 the R network left the
 supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large as a DUT's
-leakage; without it the reading matched make leak to 0.03%.
+leakage; without it the reading matched make leak to 0.03%. On the 4x4 we_aoi22_1 array
+(measured 2026-12-16) 15 of 16 states are within 10% (most within 3%); the rest state (all
+inputs 0, 5.9 fA in make leak) reads 6.8 fA, +14.8%, and fails. Every state with the output
+high reads 0.5-0.8 fA above make leak, every one with it low does not: the likeliest cause is the
+load the DUT drives in the array (the site `we_nand3_1` input and its wire), which make leak's
+unloaded cell lacks, and which matters only where the cell itself leaks a few fA. Not
+loosened; a finding for the reading (the load's share is not yet separated).
 
 ## Blocks (every-cell block, shift register)
 
