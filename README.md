@@ -299,14 +299,15 @@ machine, route only, 4 threads):
   is fixed `make array` (default mix) fails on route, LVS and (see below) one KLayout item.
 
 Measured (2026-12-16, 8 shared cores, load 20-30 from other jobs, OpenROAD 4 threads):
-8x8 default mix 922 s in all (route 710 s, extraction 172 s, Magic DRC 7 s, KLayout 21 s):
+8x8 default mix 922 s in all (route 710 s, extraction 172 s, Magic DRC 7 s, KLayout 21 s;
+a second run inside `make array-check`: 698 s, route 483 s), the same result both times:
 route 4, Magic drc(full) 0, KLayout 1 (nsdm.1: a 0.07 x 0.005 um nsdm notch at x 34.43-34.5,
 y 70.91 where a kit tap and fill_2 of a DUT row meet the `we_nor2_2` of the row below; not
 seen in the 4x4 arrays), LVS mismatch (the four shorts: 1258 nets against 1262).
 `we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8` inside Magic: PASS in 398 s (route
 146 s, extraction 187 s, Magic DRC 0 in 7 s, KLayout 0 in 23 s, LVS match). 4x4 default mix:
-PASS in 215 s. The whole `make array` is therefore about 7 min when the route converges and
-15 min on the default mix under this load, above the 10 min aimed at.
+PASS in 147-215 s. The whole `make array` is therefore about 7 min when the route converges and
+12-15 min on the default mix (20 passes) under this load, above the 10 min aimed at.
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -326,8 +327,9 @@ on a 4x4 sub-array of the default mix (`WALK_ROWS`/`WALK_COLS`, build/array_walk
 sites hold all 14 default cells, both flip-flops in row 3): on the 8x8 array `probe` times the
 walk's first two steps in ngspice and extrapolates (build/array/walk_probe.txt, in
 reports/array.md): on the 8x8 we_aoi22_1/we_oai21_1 array two 10 ns steps took 461 s, about
-77 min for its 20-step walk (the default mix walks more sites), against 296 s for the whole
-29-step walk of the 4x4. `leak` reads
+77 min for its 20-step walk; on the default-mix 8x8 (routed with the 4 shorts) 284 s for two
+of its 34 steps, about 80 min; the whole 29-step walk of the 4x4 took 199-296 s. `make
+array-check` took 1481 s in all (reports/array.md). `leak` reads
 one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
 default we_aoi22_1, `LEAK_ROWS` x `LEAK_COLS`, default 4x4): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
 must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
@@ -336,10 +338,10 @@ supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large 
 leakage; without it the reading matched make leak to 0.03%. On the 4x4 we_aoi22_1 array
 (measured 2026-12-16) 15 of 16 states are within 10% (most within 3%); the rest state (all
 inputs 0, 5.9 fA in make leak) reads 6.8 fA, +14.8%, and fails. Every state with the output
-high reads 0.5-0.8 fA above make leak, every one with it low does not: the likeliest cause is the
-load the DUT drives in the array (the site `we_nand3_1` input and its wire), which make leak's
-unloaded cell lacks, and which matters only where the cell itself leaks a few fA. Not
-loosened; a finding for the reading (the load's share is not yet separated).
+high reads 0.5-0.8 fA above make leak. The load the DUT drives (a `we_nand3_1` C input) is not
+the cause: in ngspice on the schematics an aoi22 at rest draws the same VPWR current, to five
+digits, with and without that load. The source of the extra fA is open; the check is not
+loosened (a finding for the reading, which matters only where the cell leaks a few fA).
 
 ## Blocks (every-cell block, shift register)
 
