@@ -13,7 +13,7 @@
 # non-inverting gate (buf) runs as N-1 buffers and the NAND, the NAND the only
 # inversion: the loop still inverts once, and the period is still the sum of every
 # stage's rise and fall delay.  Output path for a pad: stage 0's output -> we_buf_1 ->
-# K toggle flip-flops (Q -> we_inv_1 -> D; -ff, else we_tspcff_1, else we_tgff_1) ->
+# K toggle flip-flops (Q -> we_inv_1 -> D; -ff, else we_tgff_1, else we_tspcff_1) ->
 # we_buf_2 -> OUT.
 # Outputs go to OUT.tmp and move to OUT only when every check passes (else OUT.failed);
 # argument errors are raised before anything is written.
@@ -24,7 +24,11 @@ namespace eval we {
     variable ring_tapbuf we_buf_1
     variable ring_padbuf we_buf_2
     variable ring_divinv we_inv_1
-    variable ring_ffs {we_tspcff_1 we_tgff_1}
+    # divider flip-flops, first present wins.  we_tgff_1 first: we_tspcff_1's slave is
+    # written through nMOS pass gates and loses the write to its own storage node when
+    # the clock edge is slow; in the we_inv_1 N=31 ring (d0 from we_buf_1, 119 ps 20-80
+    # at tt) its Q peaks at 0.70 V and never toggles (README, Ring oscillators)
+    variable ring_ffs {we_tgff_1 we_tspcff_1}
     # kit fill cells (sites -> cell) to square off the rows
     variable ring_fills {8 sky130_fd_sc_hd__fill_8 4 sky130_fd_sc_hd__fill_4 2 sky130_fd_sc_hd__fill_2 1 sky130_fd_sc_hd__fill_1}
     variable ring_site 92

@@ -182,9 +182,29 @@ in the run of 2026-12-16 09:05, so the 4-input rings remain the cost and the ris
 ring is N-1 buffers and the NAND, the NAND the only inversion; the loop still inverts once and
 the period is still the sum of every stage's rise and fall delay, so the same check applies.
 Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q -> `we_inv_1`
--> D; `-ff`, else `we_tspcff_1`, else `we_tgff_1`) -> `we_buf_2` -> OUT, dividing by 2^K (default K=3;
+-> D; `-ff`, else `we_tgff_1`, else `we_tspcff_1`) -> `we_buf_2` -> OUT, dividing by 2^K (default K=3;
 K=0 leaves the divider out, and with K>0 and no flip-flop cell the build stops with an error
 saying so).
+
+Why `we_tgff_1` first (measured 2026-12-16, ngspice on build/we_tspcff_1/we_tspcff_1.pex.spice
+and the extracted ring): `we_tspcff_1` fails on a slow clock edge, not on frequency. In the
+we_inv_1 N=31 ring at tt the divider clock d0 (`we_buf_1` driving five clocked gates and the
+wire) rises in 119 ps (20-80%); the first flip-flop's Q peaks at 0.696 V and never toggles, so
+d2, d3 and OUT stay put. A lone `we_tspcff_1` (Q -> `we_inv_1` -> D, Q also loading one
+more `we_tspcff_1` CLK) on an ideal clock of 34 ns period toggles with 0-100% ramps of 40, 60, 80
+and 100 ps and sticks (Q max 0.755, 0.724, 0.704, 0.665, 0.617, 0.372 V) at 130, 160, 200, 400,
+600, 1000 ps at tt; at ss (1.60 V, 100 C) it still toggles at 160 ps. With a sharp clock it
+divides at the ring's 293 MHz (bench: `we_buf_1` from an ideal 40 ps clock, 110 ps at d0: the
+first stage divides, just inside the limit), but the ripple divider clocks each later stage
+from the previous Q, a storage node pulled up by the slave's 0.42 um hvt pfet: 605 ps rise
+(20-80%), and the second stage sticks even at 29 MHz (period 34 ns). The mechanism, from the
+internal nodes: while CLK rises slowly, N8 (m-Q) conducts before N9 has pulled qb low through
+mb, so the slave's N7 discharges m through N8 (the master holds m high only through P3-P5 in
+series once P4 is off); m falls, mb rises, and the slave keeps its old state. Clocking each
+later stage from the previous stage's `we_inv_1` output (db) instead of Q divided by 8 at tt
+and ss in the bench, but the first stage's margin at d0 stays thin, so the ring takes
+`we_tgff_1`, which divided by 8.012 in the ring at tt. Reported to the cell's owner: a clock
+slew limit for `we_tspcff_1` (and a Q-load limit when Q drives a clock).
 
 Layout: the cells on mirrored hd rows in ring order (serpentine), kit `tapvpwrvgnd_1` at both
 ends of each row and at most every 10 um, kit fill to square the rows; a row holding a divider
