@@ -30,7 +30,10 @@ cell:
 	@$(WE) require-cell "$(C)" || exit 2
 	@$(MAKE) --no-print-directory build/$(C)/report.txt
 
-build/%/report.txt: cells/%.mag schematics/%.spice $(wildcard tcl/*.tcl klayout/*.py)
+# the cell flow's own sources (ring.tcl and array.tcl are sourced too but do not change a cell)
+CELL_FLOW  := tcl/batch.tcl tcl/weldry.tcl tcl/cells.tcl tcl/util.tcl tcl/template.tcl tcl/harness.tcl \
+              tcl/views.tcl $(wildcard klayout/*.py)
+build/%/report.txt: cells/%.mag schematics/%.spice $(CELL_FLOW)
 	@$(WE) require-tools magic klayout netgen
 	@mkdir -p build
 	@WE_CMD="views $*" $(MAGIC) tcl/batch.tcl > build/$*.log 2>&1 || { tail -3 build/$*.log; exit 1; }
@@ -53,7 +56,7 @@ models: build/models/tt.spice build/models/ss.spice build/models/ff.spice
 
 # ---- damaged copies (tests/damage.tcl): each must be caught
 DAMAGE_KINDS := spacing contact lefpin
-FLOW_SRC := $(wildcard tcl/*.tcl klayout/*.py) tests/damage.tcl
+FLOW_SRC := $(CELL_FLOW) tests/damage.tcl
 build/damage/spacing/%/verdict.txt: cells/%.mag $(FLOW_SRC)
 	@tclsh tests/damage.tcl spacing $* || { rm -f $@; exit 1; }
 build/damage/contact/%/verdict.txt: cells/%.mag $(FLOW_SRC)
@@ -147,8 +150,11 @@ sizing: $(SIZING_COMB:%=build/sizing/tt_025C_1v80/%.txt) $(SIZING_KIT:%=build/si
 CORNERS    := tt_025C_1v80 ss_100C_1v60
 CHAR_SRC   := tcl/char/lib.tcl tcl/char/measure.tcl tcl/char/char.tcl tcl/cells.tcl
 LIBS       := $(CORNERS:%=lib/weldry__%.lib)
-CHAR_TT    := $(CELLS:%=build/char/tt_025C_1v80/%.lib)
-CHAR_SS    := $(CELLS:%=build/char/ss_100C_1v60/%.lib)
+# released cells: present and not held back (tcl/cells.tcl "held"; `tclsh tcl/we.tcl held` says why)
+LIB_CELLS  := $(shell tclsh tcl/we.tcl released 2>/dev/null)
+SAY_HELD    = tclsh tcl/we.tcl held | sed 's/^/held back from the Liberty and blocks: /'
+CHAR_TT    := $(LIB_CELLS:%=build/char/tt_025C_1v80/%.lib)
+CHAR_SS    := $(LIB_CELLS:%=build/char/ss_100C_1v60/%.lib)
 KIT_SPICE  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 build/char/tt_025C_1v80/%.lib: build/%/report.txt build/models/tt.spice $(CHAR_SRC)
 	@tclsh tcl/char/char.tcl $* tt_025C_1v80 $@
@@ -161,11 +167,12 @@ CHAR_ALL   := $(CHAR_TT) $(CHAR_SS)
 char-fragments:
 	@$(MAKE) --no-print-directory -k $(CHAR_ALL) || true
 build/char/weldry__%.lib: char-fragments tcl/char/assemble.tcl
-	@tclsh tcl/char/assemble.tcl $* $@ $(CELLS:%=build/char/$*/%.lib)
+	@tclsh tcl/char/assemble.tcl $* $@ $(LIB_CELLS:%=build/char/$*/%.lib)
 lib: $(CORNERS:%=build/char/weldry__%.lib)
 	@mkdir -p lib; for c in $(CORNERS); do cp build/char/weldry__$$c.lib lib/; done; echo "lib/: $(LIBS)"; \
 	 tclsh tcl/char/check_lib.tcl -complete $(LIBS)
 check-lib: $(CORNERS:%=build/char/weldry__%.lib)
+	@$(SAY_HELD)
 	@tclsh tcl/char/check_lib.tcl $(foreach c,$(CORNERS),lib/weldry__$(c).lib build/char/weldry__$(c).lib)
 build/check_arcs/%.txt: lib/weldry__%.lib build/models/tt.spice build/models/ss.spice $(CELLS:%=build/%/report.txt) tcl/char/check_arcs.tcl
 	@mkdir -p $(dir $@); tclsh tcl/char/check_arcs.tcl $< $* > $@.tmp; s=$$?; cat $@.tmp; [ $$s = 0 ] && mv $@.tmp $@
@@ -298,8 +305,9 @@ sr-power: build/models/tt.spice tests/cases/lfsr_0.txt tests/cases/lfsr_12.5.txt
 	   for a in 0 12.5 100; do test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/sim/tt_$$a.txt || tclsh blocks/sr/sim.tcl $$m tt $$a $$f || true; done; \
 	 done; done
 	@tclsh blocks/sr/power.tcl reports/sr_power.md
-block: $(CELLS:%=build/%/report.txt)
+block: $(LIB_CELLS:%=build/%/report.txt)
 	@$(WE) require-tools openroad magic klayout netgen sta
+	@$(SAY_HELD)
 	@tclsh blocks/every/every.tcl
 block-report:
 	@tclsh blocks/every/timing.tcl reports/block_timing.md

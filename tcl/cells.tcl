@@ -5,6 +5,7 @@
 #   func   Verilog expression of the output (comb and tie cells)
 #   kit    nearest sky130_fd_sc_hd cell (area, XOR and characterisation comparisons)
 #   clock  the clock pin of sequential cells
+#   held   why a present cell is held back from the Liberty and the blocks (absent: released)
 namespace eval we {
     variable celltable {
         we_inv_1    {kind comb in {A}               out Y  func {~A}                        kit inv_1}
@@ -33,7 +34,8 @@ namespace eval we {
         we_oai22_2  {kind comb in {A1 A2 B1 B2}     out Y  func {~((A1|A2)&(B1|B2))}        kit o22ai_2}
         we_oai211_1 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_1}
         we_oai211_2 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_2}
-        we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
+        we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
+                     held {Q is the slave's storage node and loses a written 1 at 5 fF of load (tt, schematic): not fit for the Liberty or a block until resized}}
         we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
     }
     variable kitlib sky130_fd_sc_hd
@@ -53,6 +55,9 @@ namespace eval we {
         variable root
         expr {[file exists $root/cells/$cell.mag] && [file exists $root/schematics/$cell.spice]}
     }
+    # Released: present and not held back.  A held cell (key "held", with the reason) goes
+    # through every cell check but stays out of the Liberty, the blocks and the leak gate.
+    proc released {cell} { expr {[present $cell] && [cellinfo $cell held] eq ""} }
     proc require_cell {cell} {
         if {![known $cell]} {
             error "unknown cell '$cell'; known cells: [cellnames]"

@@ -156,3 +156,23 @@ proc we::canonical_lef {path} {
     if {![string match "MACRO *" $body]} { error "lef write $path: unexpected start: [string range $body 0 40]" }
     set h [open $path w]; puts -nonewline $h $header$body; close $h
 }
+
+# Magic's ext2spice writes the parasitic R and C elements in an order that changes from run
+# to run (same elements, same values: hash-table order).  The order reaches ngspice's matrix
+# and moved Liberty numbers in the 5th digit, so check-lib could not compare exactly.  Sort
+# each subcircuit's R and C lines by their text (name aside) and renumber them.
+proc we::canonical_spice {path} {
+    set out {}; set rs {}; set cs {}
+    foreach line [split [we::readfile $path] \n] {
+        if {[regexp {^R\d+ (.*)$} $line -> rest]} { lappend rs $rest; continue }
+        if {[regexp {^C\d+ (.*)$} $line -> rest]} { lappend cs $rest; continue }
+        if {[string match ".ends*" $line]} {
+            set i 0; foreach r [lsort $rs] { lappend out "R$i $r"; incr i }
+            set i 0; foreach c [lsort $cs] { lappend out "C$i $c"; incr i }
+            set rs {}; set cs {}
+        }
+        lappend out $line
+    }
+    if {[llength $rs] || [llength $cs]} { error "canonical_spice $path: R/C lines outside a subcircuit" }
+    set h [open $path w]; puts -nonewline $h [join $out \n]; close $h
+}

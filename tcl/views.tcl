@@ -88,6 +88,7 @@ proc we::views_build {cell magdir schem tmp {quick 0}} {
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -p $tmp/pex -o $tmp/$cell.pex.spice
+    canonical_spice $tmp/$cell.pex.spice
     extract path $tmp/lvs
     extract no all
     extract all

@@ -11,6 +11,15 @@ switch -- $cmd {
         foreach c [we::cellnames] { if {[we::present $c]} { lappend out $c } }
         puts [join $out " "]
     }
+    released {
+        foreach c [we::cellnames] { if {[we::released $c]} { lappend out $c } }
+        puts [join $out " "]
+    }
+    held {
+        foreach c [we::cellnames] {
+            if {[we::present $c] && ![we::released $c]} { puts "$c: [we::cellinfo $c held]" }
+        }
+    }
     require-cell {
         set c [lindex $args 0]
         if {$c eq ""} { puts stderr "weldry: give a cell: C=CELL; known cells: [we::cellnames]"; exit 2 }

@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] .. flow.tcl]
 set cells $argv
 if {![llength $cells]} {
-    foreach c [we::cellnames] { if {[we::present $c]} { lappend cells $c } }
+    foreach c [we::cellnames] { if {[we::released $c]} { lappend cells $c } }
 }
 set work $we::root/build/every
 if {[catch {

@@ -3,14 +3,15 @@
 #   tclsh tcl/char/check_lib.tcl -complete LIB...     (only: every present cell is in each LIB)
 # Both forms fail when a present cell (tcl/we.tcl present) is missing from a file.
 source [file join [file dirname [info script]] lib.tcl]
-set present [exec tclsh $we::root/tcl/we.tcl present]
+# the released cells: present and not held back (tcl/cells.tcl "held")
+set present [exec tclsh $we::root/tcl/we.tcl released]
 proc complete {f} {
     global present
     set text [ch::readfile $f]
     set have [lmap {- c} [regexp -all -inline {\n    cell \("([^"]+)"\)} $text] {set c}]
     set miss [lmap c $present {if {$c in $have} continue; set c}]
-    if {[llength $miss]} { puts "check-lib: $f lacks present cell(s): [join $miss {, }]"; return 1 }
-    puts "check-lib: $f has every present cell ([llength $present])"
+    if {[llength $miss]} { puts "check-lib: $f lacks released cell(s): [join $miss {, }]"; return 1 }
+    puts "check-lib: $f has every released cell ([llength $present])"
     return 0
 }
 if {[lindex $argv 0] eq "-complete"} {
