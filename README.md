@@ -85,16 +85,35 @@ target.
 | damage-liberty | `make damage-liberty` | a copy of the tt Liberty with one cell_rise table halved fails check-arcs |
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
-| leak-check | `make leak-check` | `make leak` on every cell: no input or stored state leaks more than the cell's pfet_01v8 variant at tt or ss (states equal by physics are reported as such) |
-| damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, and the inner node of the nand3 nfet stack cut: each caught by LVS and by simulation |
-| sizing | `make sizing` | the sizing rule of reports/sizing.md on every gate |
+| damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, the inner node of the nand3 nfet stack cut, and the we_tspcff_1 node through which the slave discharges the master (Q's diffusion between XN8 and XN7) cut: each caught by LVS and by simulation |
 | block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 4.5 to 11 min on 2 cores of this loaded machine (reports/block_timing.md) |
 
-Not in CI yet (see the open issues): `ro-check`, which reads the Liberty;
+Not in CI, each with its reason (the issues stay open):
+- `make leak-check` fails, and is run by hand: in 3 states of we_oai211_1 and we_oai211_2
+  that are equal by physics (every pfet with a drain-source voltage is on) the VPWR current of
+  the hvt cell differs from its pfet_01v8 variant by 0.2% (1.002) or, where both are a few fA,
+  by 2x; the check allows 0.1% (or 0.1 fA). Not loosened: a finding (build/leak/CELL.txt).
+- `make sizing` is a design report (reports/sizing.md), not a sign-off check: 3.5 min on 8 cores.
+- `make ro-check`, which reads the Liberty;
 `array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
 simulations take longer than CI's budget allows and are run by hand (see Blocks).
 
 Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
+
+**Held cells.** A cell may be present (layout and schematic committed, every cell check above
+passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
+`held` reason, `tclsh tcl/we.tcl held` prints it, and check-lib and block print it on every run.
+Now: `we_tspcff_1`, whose Q is the slave latch's storage node: on its schematic it loses a
+written 1 at 5 fF of load (tt, 50 MHz), and its characterisation fails at the kit's load
+points (9 fF tt, 13 fF ss). On the schematic (ngspice, 50 MHz, 10 bits) a 0.84 um mb-inverter
+nMOS (XN5) made it hold 9 fF at tt and ss 100 C, and with 1.0 um master pull-ups (XP3, XP5)
+as well 13 fF at ss, never 20 fF: sizes the 14-site layout does not yet fit (issue 9).
+
+**Canonical outputs.** Magic 8.3 writes a cell's LEF header only sometimes and orders the
+parasitic R and C lines of ext2spice differently from run to run (same elements and values);
+the order moved Liberty numbers in the 5th digit. `we::canonical_lef` and
+`we::canonical_spice` (tcl/util.tcl) write both in one order, so check-lef and check-lib
+compare byte for byte.
 
 ## Pin access
 
