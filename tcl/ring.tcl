@@ -9,7 +9,7 @@
 # The ring: stage 0 is we_nand2_1 (EN on -enable, the ring on the other input); stages
 # 1..N-1 are GATE, the ring through -input, the other inputs tied to the first state
 # (binary order, as the characteriser picks it) that makes the output follow -input,
-# through we_tiehi_1 / we_tielo_1 (one pair per row).  N odd: N inverting stages.  A
+# through we_tiehi_1 / we_tielo_1 (one per tied pin, beside its gate).  N odd: N inverting stages.  A
 # non-inverting gate (buf) runs as N-1 buffers and the NAND, the NAND the only
 # inversion: the loop still inverts once, and the period is still the sum of every
 # stage's rise and fall delay.  Output path for a pad: stage 0's output -> we_buf_1 ->
@@ -35,8 +35,11 @@ namespace eval we {
     # gates per tie pair (the pair sits amid them), and fill sites between neighbours
     variable ring_tie_span 1
     variable ring_gap 0
-    # 1: every tied pin has a tie cell of its own (no tie net joins two pins)
-    variable ring_tie_per_pin 0
+    # 1: every tied pin has a tie cell of its own beside its gate (no tie net joins two
+    # pins).  Measured on we_oai211_1 N=31 (2026-12-16, loaded machine): a shared pair per
+    # gate routed for over 20 min; one fill site between all cells (ring_gap 1) 28 min and
+    # rows too long for the latch-up rules; a tie per pin built in 101 s, router 0
+    variable ring_tie_per_pin 1
 }
 
 # ---------------------------------------------------------------- the plan (plain Tcl)

@@ -191,13 +191,19 @@ N odd, N >= 3: N inverting stages, the NAND one of them. The gate's other inputs
 the first state (in binary order, the one the characteriser uses for that arc) that makes the
 output follow the ring input: for a NAND-like input the others at 1, for a NOR-like input at
 0, for aoi22 from A1: A2=1, B1=B2=0; for oai22 from A1: A2=0, B1=0, B2=1. Ties are Weldry
-`we_tiehi_1`/`we_tielo_1` cells, one pair beside every gate (`ring_tie_span 1`). With one
-pair amid every two gates the detailed router took 8.8 min on the aoi22 ring and more than
-45 min (stopped) on oai211: B1/C1 of the 4-input gates sit between a neighbouring pad and
-the Y met1 L-shape and their met1 access collides (a cell finding, measured in the route
-logs); one pair per gate built the aoi22 ring in 2.1 min in a trial, 5.1 min in the ro-check run
-on this loaded machine; oai22 and oai211 (one pair per gate) were still routing after 20 min
-in the run of 2026-12-16 09:05, so the 4-input rings remain the cost and the risk of this stage. `we_buf_1` is not inverting: its
+`we_tiehi_1`/`we_tielo_1` cells, one per tied pin, beside its gate (`ring_tie_per_pin 1`).
+B1/C1 of the 4-input gates sit between a neighbouring pad and the Y met1 L-shape and their
+met1 access collides (a cell finding, measured in the route logs), so how the ties are shared
+sets the router's time. Measured on this loaded machine (2026-12-16): one pair amid every two
+gates, aoi22 8.8 min, oai211 over 45 min (stopped); one pair per gate, aoi211 135 s, aoi22
+309 s, oai211 over 20 min, oai22 over 25 min; one pair per gate plus a fill site between every
+two cells (`ring_gap 1`), oai211 28 min and its rows 34 um long, too long for the latch-up rules
+in the divider's row (Magic LU.2/LU.3, 4 errors), oai22 over 31 min (stopped); one tie per pin,
+OpenROAD (route.tcl to ring.def, file times) in the `make -j3 ro-check` run of 10:02: inv 6 s,
+buf 7, nand2 5, nand3 6, nor2 5, nor3 6, aoi21 7, oai21 8, aoi22 35, oai211 59, aoi211 94 s,
+and oai22 still routing after 15.5 min (stopped): the tie per pin cured oai211 (20+ min to
+59 s) and aoi22 (309 to 35 s), not oai22 (A2=0, B1=0, B2=1 tied: three tie cells per gate),
+and aoi211 is still over a minute. `we_buf_1` is not inverting: its
 ring is N-1 buffers and the NAND, the NAND the only inversion; the loop still inverts once and
 the period is still the sum of every stage's rise and fall delay, so the same check applies.
 Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q -> `we_inv_1`
@@ -273,8 +279,17 @@ wall (42 s CPU); ring builds inv/buf 38 s, nand2/nand3/nor2/nor3 41-50 s, aoi21/
 aoi211 135 s, aoi22 309 s, oai22 and oai211 over 20 min (the router, see above); simulation
 per ring and corner 35 s CPU at N=31 (we_nand2_1 tt, 77 s wall), the divider run 168 s wall.
 Without oai22/oai211 the rest is about 30 CPU-minutes, roughly 15 min on 2 cores (an estimate
-from these figures, not measured on a 2-core machine); with them it does not fit yet
-(see reports/rings.md for what failed in the last run).
+from these figures, not measured on a 2-core machine).
+Last run (2026-12-16 10:02, `make -j3 ro-check`, tie per pin, `we_tgff_1` divider, same loaded
+machine): 1133 s wall, 3131 s user + 45 s sys CPU, with oai22 killed after 15.5 min of routing.
+Eleven rings build clean (router 0, Magic 0, KLayout 0, LVS match) and pass at tt and ss
+(+1.7% to +8.9% tt, +3.6% to +9.7% ss; the divider 8.012 tt, 8.005 ss); oai22 was not built,
+and one bad-argument case (K=13) failed as "changed build/": the check snapshots every entry
+of build/, and other jobs on this shared tree write there meanwhile; rerun alone at 10:22,
+all 13 cases passed.
+About 53 CPU-minutes, up to 15 of them oai22's unfinished route, so roughly 19 min on 2 cores
+without oai22 (an estimate from CPU time): over the 12-minute share, and oai22 does not route.
+ro-check stays out of CI (tests/stages.tcl) until oai22 routes and the total fits.
 
 ## DUT array
 

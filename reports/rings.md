@@ -11,23 +11,23 @@ sim transitions' reads the same delay tables at the transitions ngspice measured
 every ring node (a figure for diagnosis, not the check). Load and wire: mean per stage,
 tt. OUT / ring: OUT's period over the ring's (2^K expected), where the divider was simulated.
 
-Liberty read: build/ro/lib.snapshot/weldry__tt_025C_1v80.lib, build/ro/lib.snapshot/weldry__ss_100C_1v60.lib.
+Liberty read: lib/weldry__tt_025C_1v80.lib, lib/weldry__ss_100C_1v60.lib.
 
 ## Every gate, N = 31
 
 | gate | area um2 | DRC Magic / KLayout | LVS | tt sim ns | tt Liberty ns | tt error | tt error at sim transitions | ss sim ns | ss Liberty ns | ss error | ss error at sim transitions | f tt MHz | OUT / ring | load fF | wire fF | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| we_aoi211_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_aoi21_1 | 540.5 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_aoi22_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_buf_1 | 244.0 | 0 / 0 | match | 7.1464 | 6.7403 | +6.02% | +5.24% | 12.6115 | 11.5818 | +8.89% | +8.46% | 139.9 | - | 2.749 | 0.616 | PASS |
-| we_inv_1 | 244.0 | 0 / 0 | match | 3.4081 | 3.1930 | +6.74% | +3.04% | 5.2058 | 4.7707 | +9.12% | +5.08% | 293.4 | - | 3.044 | 0.601 | FAIL |
-| we_nand2_1 | 400.4 | 0 / 0 | match | 5.0865 | 4.7251 | +7.65% | +5.13% | 8.4657 | 7.7978 | +8.57% | +6.25% | 196.6 | - | 3.255 | 0.807 | PASS |
-| we_nand3_1 | 400.4 | 0 / 0 | match | 7.3209 | 6.8571 | +6.76% | +4.37% | 12.6568 | 11.8964 | +6.39% | +4.15% | 136.6 | - | 3.341 | 0.883 | PASS |
-| we_nor2_1 | 400.4 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_nor3_1 | 400.4 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_oai211_1 | 590.6 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
-| we_oai21_1 | 540.5 | 0 / 0 | match | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
+| we_aoi211_1 | 709.4 | 0 / 0 | match | 13.6946 | 12.9010 | +6.15% | +4.25% | 22.5724 | 20.7993 | +8.52% | +6.30% | 73.0 | - | 4.070 | 1.680 | PASS |
+| we_aoi21_1 | 540.5 | 0 / 0 | match | 9.1539 | 8.5548 | +7.00% | +4.80% | 14.9889 | 13.8244 | +8.42% | +6.27% | 109.2 | - | 3.755 | 1.346 | PASS |
+| we_aoi22_1 | 709.4 | 0 / 0 | match | 10.4624 | 9.6038 | +8.94% | +6.06% | 17.3687 | 15.8346 | +9.69% | +7.04% | 95.6 | - | 3.917 | 1.588 | PASS |
+| we_buf_1 | 275.3 | 0 / 0 | match | 7.1385 | 6.7140 | +6.32% | +5.50% | 12.5962 | 11.5385 | +9.17% | +8.72% | 140.1 | - | 2.715 | 0.581 | PASS |
+| we_inv_1 | 275.3 | 0 / 0 | match | 3.3525 | 3.1499 | +6.43% | +3.97% | 5.1214 | 4.7038 | +8.88% | +6.24% | 298.3 | 8.012 | 2.978 | 0.534 | PASS |
+| we_nand2_1 | 385.4 | 0 / 0 | match | 5.1804 | 4.8174 | +7.54% | +5.00% | 8.6222 | 7.9519 | +8.43% | +6.10% | 193.0 | - | 3.367 | 0.919 | PASS |
+| we_nand3_1 | 540.5 | 0 / 0 | match | 7.6807 | 7.1806 | +6.96% | +4.50% | 13.2678 | 12.4585 | +6.50% | +4.15% | 130.2 | - | 3.662 | 1.205 | PASS |
+| we_nor2_1 | 385.4 | 0 / 0 | match | 5.7667 | 5.6083 | +2.82% | +0.81% | 9.2462 | 8.7381 | +5.81% | +3.49% | 173.4 | - | 3.308 | 0.875 | PASS |
+| we_nor3_1 | 540.5 | 0 / 0 | match | 8.6310 | 8.4866 | +1.70% | -0.24% | 14.1032 | 13.6194 | +3.55% | +1.24% | 115.9 | - | 3.652 | 1.169 | PASS |
+| we_oai211_1 | 709.4 | 0 / 0 | match | 11.2946 | 10.7948 | +4.63% | +3.58% | 19.1621 | 18.2568 | +4.96% | +3.55% | 88.5 | - | 4.014 | 1.633 | PASS |
+| we_oai21_1 | 540.5 | 0 / 0 | match | 10.3448 | 9.9575 | +3.89% | +2.46% | 16.9229 | 16.1426 | +4.83% | +3.08% | 96.7 | - | 3.727 | 1.318 | PASS |
 | we_oai22_1 | - | - / - | - | - | - | -% | -% | - | - | -% | -% | - | - | - | - | FAIL |
 
 ## Period against N: we_inv_1
@@ -35,31 +35,15 @@ Liberty read: build/ro/lib.snapshot/weldry__tt_025C_1v80.lib, build/ro/lib.snaps
 | N | tt sim ns | tt Liberty ns | tt error | tt error at sim transitions | tt sim ps / stage edge | ss sim ns | ss Liberty ns | ss error | ss error at sim transitions | ss sim ps / stage edge |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 11 | - | - | -% | -% | - | - | - | -% | -% | - |
-| 31 | 3.4081 | 3.1930 | +6.74% | +3.04% | 54.97 | 5.2058 | 4.7707 | +9.12% | +5.08% | 83.96 |
+| 31 | 3.3525 | 3.1499 | +6.43% | +3.97% | 54.07 | 5.1214 | 4.7038 | +8.88% | +6.24% | 82.6 |
 | 101 | - | - | -% | -% | - | - | - | -% | -% | - |
 
 ## Failures
 
-- we_inv_1 N=31 tt: no OUT edges from the divide-by-8
-- we_inv_1 N=31 ss: no OUT edges from the divide-by-8
-- we_nor2_1 N=31 tt: not simulated
-- we_nor2_1 N=31 ss: not simulated
-- we_nor3_1 N=31 tt: not simulated
-- we_nor3_1 N=31 ss: not simulated
-- we_aoi21_1 N=31 tt: not simulated
-- we_aoi21_1 N=31 ss: not simulated
-- we_aoi22_1 N=31 tt: not simulated
-- we_aoi22_1 N=31 ss: not simulated
-- we_aoi211_1 N=31 tt: not simulated
-- we_aoi211_1 N=31 ss: not simulated
-- we_oai21_1 N=31 tt: not simulated
-- we_oai21_1 N=31 ss: not simulated
-- we_oai22_1 N=31: not built
-- we_oai22_1 N=31 tt: not simulated
-- we_oai22_1 N=31 ss: not simulated
-- we_oai211_1 N=31 tt: not simulated
-- we_oai211_1 N=31 ss: not simulated
-- we_inv_1 N=11 tt: not simulated
-- we_inv_1 N=11 ss: not simulated
 - we_inv_1 N=101 tt: not simulated
 - we_inv_1 N=101 ss: not simulated
+- we_inv_1 N=11 tt: not simulated
+- we_inv_1 N=11 ss: not simulated
+- we_oai22_1 N=31: not built: OpenROAD: openroad: child killed: software termination signal (route.log) (partial outputs in /work/main/build/ro/we_oai22_1_31.failed)
+- we_oai22_1 N=31 tt: not simulated
+- we_oai22_1 N=31 ss: not simulated
