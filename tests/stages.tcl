@@ -21,6 +21,6 @@ lappend stages \
 # on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)
 lappend stages \
     block          {block}          "every row cell routed by ORFS in one block: Magic drc(full) 0, KLayout deck 0, netgen LVS match, STA tt/ss without violations"
-# ro-check is not a CI stage yet: it does not pass (the we_tspcff_1 divider does not toggle at
-# the inv ring's 293 MHz) and the 4-input gates' rings take 5-25+ minutes to route; run it by
-# hand with `make ro-check` (README "Ring oscillators").
+# ro-check is not a CI stage yet: the we_oai22_1 ring does not route (stopped after 15 min);
+# the other eleven rings pass at tt and ss (reports/rings.md), about 19 min on 2 cores.
+# Run it by hand with `make ro-check` (README "Ring oscillators").
