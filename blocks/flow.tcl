@@ -158,6 +158,9 @@ proc blk::orfs {cfg files} {
     set log $work/orfs.log
     set cmd [list make -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$work/orfs/config.mk \
                  WORK_HOME=$work/orfs NUM_CORES=[dict get $cfg cores] "GDS_FILES=[join $gdsfiles]" finish]
+    # ORFS's Makefile is not safe in parallel (2_1_floorplan.sdc is a side product of another
+    # rule): keep the jobserver of a surrounding `make -j` (tests/run.tcl) out of it
+    foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { catch {unset ::env($v)} }
     if {[catch {exec {*}$cmd >& $log} msg]} {
         error "ORFS failed for [dict get $cfg name]; see $log:\n[exec tail -15 $log]"
     }
