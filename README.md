@@ -86,7 +86,7 @@ target.
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
 | damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, the inner node of the nand3 nfet stack cut, and the we_tspcff_1 node through which the slave discharges the master (Q's diffusion between XN8 and XN7) cut: each caught by LVS and by simulation |
-| block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 4.5 to 11 min on 2 cores of this loaded machine (reports/block_timing.md) |
+| block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 225 s on 2 cores of a clean clone (reports/ci_timing.md); the every-cell block holds the 27 released cells (we_tspcff_1 is held, see below) |
 
 Not in CI, each with its reason (the issues stay open):
 - `make leak-check` fails, and is run by hand: in 3 states of we_oai211_1 and we_oai211_2
@@ -98,7 +98,10 @@ Not in CI, each with its reason (the issues stay open):
 `array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
 simulations take longer than CI's budget allows and are run by hand (see Blocks).
 
-Timing of each stage: build/test_timing.md after a run; measured figures in reports/.
+Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a clean clone
+(`taskset -c 0,1`): 50.8 min for the whole run, cells 1219 s (inflated by another run on the
+same cores; 177 s on 6 cores), check-lib 603 s, damage 489 s, block 225 s, verify 177 s
+(reports/ci_timing.md).
 
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
 passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
