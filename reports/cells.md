@@ -30,8 +30,7 @@ Made by `make report-cells` (tclsh tests/report.tcl cells) from build/CELL/repor
 | we_oai22_2 | 9 | 4.14 | 11.261 | 16 (8/8) | 0 | o22ai_2 | 10 | 12.512 | 0.90 | 0/0 | 0 | match |
 | we_oai211_1 | 5 | 2.30 | 6.256 | 8 (4/4) | 0 | o211ai_1 | 6 | 7.507 | 0.83 | 0/0 | 0 | match |
 | we_oai211_2 | 9 | 4.14 | 11.261 | 16 (8/8) | 0 | o211ai_2 | 10 | 12.512 | 0.90 | 0/0 | 0 | match |
+| we_tspcff_1 | 14 | 6.44 | 17.517 | 17 (8/9) | 5 | dfxtp_1 | 16 | 20.019 | 0.87 | 0/0 | 0 | match |
 | we_tgff_1 | 16 | 7.36 | 20.019 | 24 (12/12) | 12 | dfxtp_1 | 16 | 20.019 | 1.00 | 0/0 | 0 | match |
 
-Not built (no layout yet, or build failed): we_tspcff_1
-
-One cell's full build (make cell C=we_inv_1, all checks): median 98.6 s of 3 runs (158.271 98.576 77.877 s), 8 cores, load average about 18 (other jobs running beside it; an unloaded build of we_inv_1 with one other cell in the harness took 9 s).
+One cell's full build (make cell C=we_inv_1, all checks): median 36.9 s of 3 runs (37.046 36.921 36.388 s), 8 cores, load average 6.29 when it ended.

@@ -2,7 +2,7 @@
 
 Made by `make damage` (tests/damage.tcl per kind and cell, then tclsh tests/report.tcl damage).
 
-Caught 81 of 81 made (0 not applicable).
+Caught 84 of 84 made (0 not applicable).
 
 | kind | cell | verdict | figures |
 |---|---|---|---|
@@ -33,6 +33,7 @@ Caught 81 of 81 made (0 not applicable).
 | contact | we_tgff_1 | CAUGHT | polycont 77 157 111 191 removed: lvs mismatch |
 | contact | we_tiehi_1 | CAUGHT | polycont 154 215 188 249 removed: lvs mismatch |
 | contact | we_tielo_1 | CAUGHT | polycont 154 215 188 249 removed: lvs mismatch |
+| contact | we_tspcff_1 | CAUGHT | polycont 78 283 112 317 removed: lvs mismatch |
 | lefpin | we_aoi211_1 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_aoi211_2 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_aoi21_1 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
@@ -58,8 +59,9 @@ Caught 81 of 81 made (0 not applicable).
 | lefpin | we_oai22_1 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_oai22_2 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_tgff_1 | CAUGHT | pin D moved by 0.430 um: 1 pin(s) off |
-| lefpin | we_tiehi_1 | CAUGHT | pin HI moved by 0.455 um: 1 pin(s) off |
+| lefpin | we_tiehi_1 | CAUGHT | pin HI moved by 0.770 um: 1 pin(s) off |
 | lefpin | we_tielo_1 | CAUGHT | pin LO moved by 0.350 um: 1 pin(s) off |
+| lefpin | we_tspcff_1 | CAUGHT | pin D moved by 0.430 um: 1 pin(s) off |
 | spacing | we_aoi211_1 | CAUGHT | magic 5 klayout 2 |
 | spacing | we_aoi211_2 | CAUGHT | magic 5 klayout 2 |
 | spacing | we_aoi21_1 | CAUGHT | magic 5 klayout 2 |
@@ -87,3 +89,4 @@ Caught 81 of 81 made (0 not applicable).
 | spacing | we_tgff_1 | CAUGHT | magic 12 klayout 2 |
 | spacing | we_tiehi_1 | CAUGHT | magic 5 klayout 2 |
 | spacing | we_tielo_1 | CAUGHT | magic 5 klayout 2 |
+| spacing | we_tspcff_1 | CAUGHT | magic 5 klayout 2 |
