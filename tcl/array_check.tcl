@@ -387,14 +387,7 @@ proc leak {dir leakfile} {
 }
 
 # ------------------------------------------------------------------ report
-proc kv {file} {
-    set d {}
-    if {![file exists $file]} { return $d }
-    foreach line [split [we::readfile $file] \n] {
-        if {[regexp {^(\w+) (.*)$} $line -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
+proc kv {file} { we::readkv $file }
 proc report {out arraydir walkdir leakdir secs {extra {}}} {
     set t "# DUT array: build, sign-off and proofs\n\n"
     append t "Written by `make array-check` (tcl/array_check.tcl report) from the files it names;\n"

@@ -58,6 +58,7 @@ namespace eval we {
     # Released: present and not held back.  A held cell (key "held", with the reason) goes
     # through every cell check but stays out of the Liberty, the blocks and the leak gate.
     proc released {cell} { expr {[present $cell] && [cellinfo $cell held] eq ""} }
+    proc released_cells {} { lmap c [cellnames] { expr {[released $c] ? $c : [continue]} } }
     proc require_cell {cell} {
         if {![known $cell]} {
             error "unknown cell '$cell'; known cells: [cellnames]"

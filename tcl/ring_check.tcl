@@ -377,16 +377,7 @@ proc cmd_sim {dir model divider} {
 }
 
 # ------------------------------------------------------------------ report
-proc readkv {f} {
-    set d {}
-    if {![file exists $f]} { return $d }
-    foreach line [split [we::readfile $f] \n] {
-        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} {
-            if {$k in {why failed}} { dict lappend d $k $v } else { dict set d $k $v }
-        }
-    }
-    return $d
-}
+proc readkv {f} { we::readkv $f {why failed} }
 proc g {d k} { if {[dict exists $d $k]} { return [dict get $d $k] }; return "-" }
 
 proc cmd_report {dirs} {

@@ -14,6 +14,19 @@ proc we::run {log args} {
 }
 
 proc we::readfile {f} { set h [open $f]; set s [read $h]; close $h; return $s }
+
+# A "key value" report (report.txt, sim_*.txt, walk.txt ...) as a dict; a missing file is an
+# empty dict.  Keys named in LISTKEYS collect every line's value as a list.
+proc we::readkv {f {listkeys {}}} {
+    set d [dict create]
+    if {![file exists $f]} { return $d }
+    foreach line [split [we::readfile $f] \n] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} {
+            if {$k in $listkeys} { dict lappend d $k $v } else { dict set d $k $v }
+        }
+    }
+    return $d
+}
 proc we::writefile {f s} { set h [open $f w]; puts -nonewline $h $s; close $h }
 
 # FIXED_BBOX of a .mag file, in Magic internal units (0.005 um for magscale 1 2).

@@ -12,8 +12,7 @@ switch -- $cmd {
         puts [join $out " "]
     }
     released {
-        foreach c [we::cellnames] { if {[we::released $c]} { lappend out $c } }
-        puts [join $out " "]
+        puts [join [we::released_cells] " "]
     }
     held {
         foreach c [we::cellnames] {

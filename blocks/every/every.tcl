@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] .. flow.tcl]
 set cells $argv
 if {![llength $cells]} {
-    foreach c [we::cellnames] { if {[we::released $c]} { lappend cells $c } }
+    set cells [we::released_cells]
 }
 set work $we::root/build/every
 if {[catch {

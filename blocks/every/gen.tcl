@@ -109,7 +109,7 @@ if {[info exists argv0] && [file tail $argv0] eq "gen.tcl"} {
     set cells [lrange $argv 1 end]
     if {$out eq ""} { puts stderr "usage: tclsh blocks/every/gen.tcl OUT.v ?CELL ...?"; exit 2 }
     if {![llength $cells]} {
-        foreach c [we::cellnames] { if {[we::released $c]} { lappend cells $c } }
+        set cells [we::released_cells]
     }
     if {[catch {every::netlist $cells} v]} { puts stderr "every: $v"; exit 2 }
     set h [open $out w]; puts -nonewline $h $v; close $h

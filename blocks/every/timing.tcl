@@ -15,13 +15,7 @@ proc orfs_stages {orfs} {
     }
     return [expr {[llength $out] ? "stages of 5 s or more, wall (CPU user+sys): [join $out {, }]" : "-"}]
 }
-proc kv {file} {
-    set d [dict create]
-    foreach line [split [we::readfile $file] \n] {
-        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
+proc kv {file} { we::readkv $file }
 if {![file exists $work/report.txt]} { puts stderr "block-report: no $work/report.txt: run make block"; exit 1 }
 set r [dict create]
 set why {}

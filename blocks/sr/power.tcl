@@ -7,13 +7,7 @@ source [file join [file dirname [file normalize [info script]]] .. flow.tcl]
 source [file join $blk::here sr gen.tcl]
 source [file join $blk::here sr sim.tcl]
 
-proc kv {file} {
-    set d [dict create]
-    foreach line [split [we::readfile $file] \n] {
-        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
+proc kv {file} { we::readkv $file }
 proc workdir {mode ff} { return $we::root/build/sr/[expr {$ff eq "tspc" ? $mode : "${mode}_$ff"}] }
 
 # cell area of the netlist (um^2) and of one flip-flop, from the LEFs
