@@ -47,23 +47,6 @@ namespace eval we {
     variable array_gap 2
 }
 
-proc we::array_locate {cell magdirs schdirs} {
-    set mag ""; set sch ""
-    foreach d $magdirs { if {[file exists $d/$cell.mag]} { set mag [file normalize $d/$cell.mag]; break } }
-    foreach d $schdirs { if {[file exists $d/$cell.spice]} { set sch [file normalize $d/$cell.spice]; break } }
-    if {$mag eq "" || $sch eq ""} { return {} }
-    return [list $mag $sch]
-}
-
-# Ports of subckt CELL in FILE, in order.
-proc we::array_ports {file cell} {
-    foreach line [split [string map [list "\n+" " "] [readfile $file]] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} { return [lrange $w 2 end] }
-    }
-    error "$file has no .subckt $cell"
-}
-
 # ---------------------------------------------------------------- the plan (plain Tcl)
 
 # Validates the arguments; returns the logical description.  Nothing is written.
@@ -101,7 +84,7 @@ proc we::array_plan {args} {
     if {![llength $cells]} {
         set defaulted 1
         foreach c $array_default {
-            if {[known $c] && [array_locate $c $magdirs $schdirs] ne ""} { lappend cells $c } else { lappend absent $c }
+            if {[known $c] && [locate_cell $c $magdirs $schdirs] ne ""} { lappend cells $c } else { lappend absent $c }
         }
         if {![llength $cells]} { error "we::array: none of the default cells is present ($array_default)" }
     }
@@ -110,12 +93,12 @@ proc we::array_plan {args} {
         if {![known $c]} { error "we::array: unknown cell '$c'; known cells: [cellnames]" }
         set kind [cellinfo $c kind]
         if {$kind ni {comb seq}} { error "we::array: '$c' is a $kind cell: a DUT needs inputs (give gates or flip-flops)" }
-        set loc [array_locate $c $magdirs $schdirs]
+        set loc [locate_cell $c $magdirs $schdirs]
         if {$loc eq ""} { error "we::array: cell '$c' is not present (no $c.mag in $magdirs or no $c.spice in $schdirs)" }
         dict set where $c $loc
     }
     foreach c $array_logic {
-        set loc [array_locate $c $magdirs $schdirs]
+        set loc [locate_cell $c $magdirs $schdirs]
         if {$loc eq ""} { error "we::array: the selection logic needs $c, which is not present" }
         dict set where $c $loc
     }
@@ -450,55 +433,24 @@ proc we::array_verilog {plan file} {
 # The LVS reference: the array's instances over the cells' hand-written schematics
 # (the layout plays no part in it).  DUT rails go to VPWR_DUT, the rest to VPWR.
 proc we::array_schematic {plan file} {
-    set top [dict get $plan top]
-    set s "* DUT array [dict get $plan rows]x[dict get $plan cols]: LVS reference written by we::array\n"
-    append s "* from the array's logical description and schematics/*.spice, not from the layout\n"
-    set used {}
-    set body ""
-    foreach it [dict get $plan insts] {
-        lassign $it name cell pins
-        if {![dict exists [dict get $plan where] $cell]} continue
-        set sch [lindex [dict get $plan where $cell] 1]
-        dict set used $cell $sch
-        set vp [expr {[string match dut_* $name] ? "VPWR_DUT" : "VPWR"}]
-        set rails [dict create VPWR $vp VPB $vp VGND VGND VNB VGND]
-        set nets {}
-        foreach p [array_ports $sch $cell] {
-            if {[dict exists $pins $p]} { lappend nets [dict get $pins $p] } \
-            elseif {[dict exists $rails $p]} { lappend nets [dict get $rails $p] } \
-            else { error "$cell: schematic port $p has no connection in the array" }
-        }
-        append body "X$name [join $nets] $cell\n"
-    }
-    dict for {cell sch} $used { append s "\n" [string trimright [readfile $sch]] "\n" }
-    append s "\n.subckt $top [join [dict get $plan ports]] VPWR VPWR_DUT VGND\n" $body ".ends\n"
-    writefile $file $s
+    set head "* DUT array [dict get $plan rows]x[dict get $plan cols]: LVS reference written by we::array\n"
+    append head "* from the array's logical description and schematics/*.spice, not from the layout\n"
+    plan_schematic $plan $file $head ".subckt [dict get $plan top] [join [dict get $plan ports]] VPWR VPWR_DUT VGND" \
+        [list apply {name {
+            set vp [expr {[string match dut_* $name] ? "VPWR_DUT" : "VPWR"}]
+            return [list VPWR $vp VPB $vp VGND VGND VNB VGND]
+        }}]
 }
 
 # OpenROAD: the cells at their fixed places, IO pins on the top and bottom edges
 # (the supply straps take the sides), global and detailed route on met1-met4, DEF.
 proc we::array_route {plan tmp lefs} {
-    set kit [kitdir]/libs.ref/sky130_fd_sc_hd
     set um 0.005
     set s "# written by we::array: route a fixed placement\n"
     append s "set_thread_count 4\n"
-    append s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\n"
-    foreach l $lefs { append s "read_lef $l\n" }
-    append s "read_verilog $tmp/array.v\nlink_design [dict get $plan top]\n"
-    set w [expr {[dict get $plan width] * $um}]
-    set h [expr {[dict get $plan height] * $um}]
-    append s "initialize_floorplan -die_area {0 0 $w $h} -core_area {0 0 $w $h} -site unithd\n"
-    # the hd platform's routing tracks
-    append s "make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46\n"
-    append s "make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68\n"
-    append s "make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92\n"
-    append s "make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40\n"
-    dict for {inst p} [dict get $plan place] {
-        lassign $p x y o
-        append s "place_inst -name $inst -location {[expr {$x * $um}] [expr {$y * $um}]} -orientation $o -status FIRM\n"
-    }
+    append s [or_head [kitdir]/libs.ref/sky130_fd_sc_hd [dict get $plan top] $tmp/array.v $lefs \
+                  [expr {[dict get $plan width] * $um}] [expr {[dict get $plan height] * $um}]]
+    append s [or_place [dict get $plan place]]
     # the supplies as nets, so the router keeps off the rails (unconnected power pins
     # are not obstacles to it); their wiring is drawn in Magic
     append s "add_global_connection -net VPWR_DUT -inst_pattern {dut_.*} -pin_pattern {^VPWR\$|^VPB\$} -power\n"
@@ -521,26 +473,7 @@ proc we::array_route {plan tmp lefs} {
     # at most 20 detailed-route iterations: the 8x8 default mix came to 4 violations by
     # the 15th and no further in the next (DUT pins, README "DUT array"); an unbounded
     # run only burns CI time before the same verdict
-    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 1 -droute_end_iter 20\n"
-    append s "write_def $tmp/array.def\n"
-    writefile $tmp/route.tcl $s
-    file delete -force $tmp/array.def
-    catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl}
-    if {![file exists $tmp/array.def]} {
-        # no access point to a pin: a finding for the cell's layout (make pin-access),
-        # named here; the array adds nothing over the cells
-        set log [readfile $tmp/route.log]
-        set cps {}
-        foreach {- p c} [regexp -all -inline {No access point for \S+/(\S+) \((\S+)\)} $log] { lappend cps $c/$p }
-        foreach {- c} [regexp -all -inline {No valid pattern for unique instance \S+, master is (\S+)\.} $log] { lappend cps "$c (no joint access pattern)" }
-        if {[llength $cps]} { error "the router found no access to [join [lsort -unique $cps] {, }] (cell layout: see make pin-access); see $tmp/route.log" }
-        error "OpenROAD wrote no DEF; see $tmp/route.log"
-    }
-    set nv 0
-    if {[file exists $tmp/route_drc.rpt]} {
-        set nv [regexp -all -line {^\s*violation type} [readfile $tmp/route_drc.rpt]]
-    }
-    return $nv
+    return [or_route $tmp $s array.def "-verbose 1 -droute_end_iter 20"]
 }
 
 # ---------------------------------------------------------------- Magic side
@@ -549,25 +482,7 @@ proc we::array {args} {
     require_env
     set plan [array_plan {*}$args]
     require_tools openroad klayout netgen
-    set out [dict get $plan out]
-    set tmp $out.tmp
-    file delete -force $tmp $out.failed
-    file mkdir $tmp
-    set here [pwd]
-    if {[catch {array_build $plan $tmp} rep opts]} {
-        cd $here
-        file delete -force $out
-        file rename $tmp $out.failed
-        return -options $opts "$rep (partial outputs in $out.failed)"
-    }
-    cd $here
-    file delete -force $out
-    if {[dict get $rep result] eq "PASS"} {
-        file rename $tmp $out
-        return $rep
-    }
-    file rename $tmp $out.failed
-    error "array [dict get $plan rows]x[dict get $plan cols] failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
+    return [build_into [dict get $plan out] "array [dict get $plan rows]x[dict get $plan cols]" [list array_build $plan]]
 }
 
 # Supply straps outside the rows.  Rail k sits at y = k * rowh: even k VGND, odd k the
@@ -682,19 +597,7 @@ proc we::array_build {plan tmp} {
 
     # extraction with parasitics, hierarchical, in the build folder
     set te [time_ms]
-    file mkdir $tmp/pex $tmp/lvs
-    cd $tmp/pex
-    load $top
-    select top cell
-    extract path $tmp/pex
-    extract all
-    extract do resistance
-    extract all
-    set extract_warnings [feedback count]
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice extresist on
-    ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    set extract_warnings [extract_structure $top $tmp]
     # the same extraction without the parasitic resistors, for DC leakage: the R
     # network (down to 0.5 ohm) leaves ngspice's supply current a fraction of a pA
     # off, as large as one DUT's leakage (measured on a 2x2 array of we_inv_1)

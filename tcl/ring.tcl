@@ -44,24 +44,6 @@ namespace eval we {
 
 # ---------------------------------------------------------------- the plan (plain Tcl)
 
-# Where CELL's layout and schematic are: first of the search dirs holding each.
-proc we::ring_locate {cell magdirs schdirs} {
-    set mag ""; set sch ""
-    foreach d $magdirs { if {[file exists $d/$cell.mag]} { set mag [file normalize $d/$cell.mag]; break } }
-    foreach d $schdirs { if {[file exists $d/$cell.spice]} { set sch [file normalize $d/$cell.spice]; break } }
-    if {$mag eq "" || $sch eq ""} { return {} }
-    return [list $mag $sch]
-}
-
-# Ports of subckt CELL in FILE, in order.
-proc we::ring_ports {file cell} {
-    foreach line [split [string map [list "\n+" " "] [readfile $file]] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} { return [lrange $w 2 end] }
-    }
-    error "$file has no .subckt $cell"
-}
-
 # Side inputs that make GATE's output follow PIN: the characteriser's own choice
 # (tcl/char/lib.tcl), so the ring runs the arc the Liberty tables describe.
 proc we::ring_side {gate pin} {
@@ -118,7 +100,7 @@ proc we::ring_plan {gate args} {
     }
     if {$k > 0} {
         foreach c $ffs {
-            if {[ring_locate $c [dict get $opts -magdir] [dict get $opts -schdir]] ne ""} { set ff $c; break }
+            if {[locate_cell $c [dict get $opts -magdir] [dict get $opts -schdir]] ne ""} { set ff $c; break }
         }
         if {$ff eq ""} {
             error "no flip-flop cell ([join $ffs { or }]) is present for the divide-by-2^$k: give -divide 0 (make ro K=0) to build the ring without the divider"
@@ -127,7 +109,7 @@ proc we::ring_plan {gate args} {
     }
     set where [dict create]
     foreach c [lsort -unique $need] {
-        set loc [ring_locate $c [dict get $opts -magdir] [dict get $opts -schdir]]
+        set loc [locate_cell $c [dict get $opts -magdir] [dict get $opts -schdir]]
         if {$loc eq ""} { error "the ring needs $c, which is not present (no $c.mag in [dict get $opts -magdir] or no $c.spice in [dict get $opts -schdir])" }
         dict set where $c $loc
     }
@@ -324,79 +306,23 @@ proc we::ring_verilog {plan file} {
 # The LVS reference: the ring's instances over the cells' hand-written schematics
 # (the layout plays no part in it).  Tap and fill cells hold no devices: left out.
 proc we::ring_schematic {plan file} {
-    set top [dict get $plan top]
-    set s "* [dict get $plan gate] ring, [dict get $plan n] stages: LVS reference written by we::ring\n"
-    append s "* from the ring's logical description and schematics/*.spice, not from the layout\n"
-    set used {}
-    set body ""
-    set rails {VPWR VPWR VGND VGND VPB VPWR VNB VGND}
-    foreach it [dict get $plan insts] {
-        lassign $it name cell pins
-        if {![dict exists [dict get $plan where] $cell]} continue
-        set sch [lindex [dict get $plan where $cell] 1]
-        dict set used $cell $sch
-        set nets {}
-        foreach p [ring_ports $sch $cell] {
-            if {[dict exists $pins $p]} { lappend nets [dict get $pins $p] } \
-            elseif {[dict exists $rails $p]} { lappend nets [dict get $rails $p] } \
-            else { error "$cell: schematic port $p has no connection in the ring" }
-        }
-        append body "X$name [join $nets] $cell\n"
-    }
-    dict for {cell sch} $used {
-        append s "\n" [string trimright [readfile $sch]] "\n"
-    }
-    append s "\n.subckt $top EN OUT VPWR VGND\n" $body ".ends\n"
-    writefile $file $s
+    set head "* [dict get $plan gate] ring, [dict get $plan n] stages: LVS reference written by we::ring\n"
+    append head "* from the ring's logical description and schematics/*.spice, not from the layout\n"
+    plan_schematic $plan $file $head ".subckt [dict get $plan top] EN OUT VPWR VGND" \
+        [list apply {name { return {VPWR VPWR VGND VGND VPB VPWR VNB VGND} }}]
 }
 
 # OpenROAD: the cells at their fixed places, IO pins, global and detailed route, DEF.
 proc we::ring_route {plan tmp lefs} {
-    set kit [kitdir]/libs.ref/sky130_fd_sc_hd
     set um 0.005
     set s "# written by we::ring: route a fixed placement\n"
-    append s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\n"
-    foreach l $lefs { append s "read_lef $l\n" }
-    append s "read_verilog $tmp/ring.v\nlink_design [dict get $plan top]\n"
-    set w [expr {[dict get $plan width] * $um}]
-    set h [expr {[dict get $plan height] * $um}]
-    append s "initialize_floorplan -die_area {0 0 $w $h} -core_area {0 0 $w $h} -site unithd\n"
-    # the hd platform's routing tracks
-    append s "make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46\n"
-    append s "make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68\n"
-    append s "make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92\n"
-    append s "make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40\n"
-    dict for {inst p} [dict get $plan place] {
-        lassign $p x y o
-        append s "place_inst -name $inst -location {[expr {$x * $um}] [expr {$y * $um}]} -orientation $o -status FIRM\n"
-    }
-    # met1 followpin rails as special nets, so the router keeps off the cells' rails
-    append s "add_global_connection -net VPWR -pin_pattern {^VPWR$} -power\n"
-    append s "add_global_connection -net VGND -pin_pattern {^VGND$} -ground\n"
-    append s "add_global_connection -net VPWR -pin_pattern {^VPB$}\n"
-    append s "add_global_connection -net VGND -pin_pattern {^VNB$}\n"
-    append s "global_connect\nset_voltage_domain -power VPWR -ground VGND\n"
-    append s "define_pdn_grid -name rails\nadd_pdn_stripe -layer met1 -width 0.48 -followpins\npdngen\n"
+    append s [or_head [kitdir]/libs.ref/sky130_fd_sc_hd [dict get $plan top] $tmp/ring.v $lefs \
+                  [expr {[dict get $plan width] * $um}] [expr {[dict get $plan height] * $um}]]
+    append s [or_place [dict get $plan place]] [or_rails]
     append s "place_pins -hor_layers met3 -ver_layers met2\n"
     append s "set_routing_layers -signal met1-met3\n"
     append s "global_route\n"
-    append s "detailed_route -output_drc $tmp/route_drc.rpt -verbose 0\n"
-    append s "write_def $tmp/ring.def\n"
-    writefile $tmp/route.tcl $s
-    if {[catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl} msg]} {
-        # name the router's first error (a pin it cannot reach is a cell finding)
-        set first [lindex [regexp -all -line -inline {^\[ERROR [^\]]*\].*$} [readfile $tmp/route.log]] 0]
-        error "OpenROAD: [expr {$first ne "" ? $first : $msg}] (route.log)"
-    }
-    if {![file exists $tmp/ring.def]} { error "OpenROAD wrote no DEF; see $tmp/route.log" }
-    # violations left by the router: one "violation type" line each
-    set nv 0
-    if {[file exists $tmp/route_drc.rpt]} {
-        set nv [regexp -all -line {^\s*violation type} [readfile $tmp/route_drc.rpt]]
-    }
-    return $nv
+    return [or_route $tmp $s ring.def "-verbose 0"]
 }
 
 # ---------------------------------------------------------------- Magic side
@@ -405,31 +331,15 @@ proc we::ring {gate args} {
     require_env
     set plan [ring_plan $gate {*}$args]
     require_tools openroad klayout netgen
-    set out [dict get $plan out]
-    set tmp $out.tmp
-    file delete -force $tmp $out.failed
-    file mkdir $tmp
-    set here [pwd]
     # an interactive session gets its search path and snap back
     set oldpath [path search]
     set oldsnap [snap]
-    set failed [catch {ring_build $plan $tmp} rep opts]
-    path search $oldpath
-    snap $oldsnap
-    if {$failed} {
-        cd $here
-        file delete -force $out
-        file rename $tmp $out.failed
-        return -options $opts "$rep (partial outputs in $out.failed)"
+    try {
+        return [build_into [dict get $plan out] "ring $gate N=[dict get $plan n]" [list ring_build $plan]]
+    } finally {
+        path search $oldpath
+        snap $oldsnap
     }
-    cd $here
-    file delete -force $out
-    if {[dict get $rep result] eq "PASS"} {
-        file rename $tmp $out
-        return $rep
-    }
-    file rename $tmp $out.failed
-    error "ring $gate N=[dict get $plan n] failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
 }
 
 proc we::ring_build {plan tmp} {
@@ -492,22 +402,8 @@ proc we::ring_build {plan tmp} {
     save $top
     gds write $tmp/$top.gds
 
-    # extraction, in the build folder (extresist writes .res.ext to the working dir)
-    file mkdir $tmp/pex $tmp/lvs
-    cd $tmp/pex
-    load $top
-    select top cell
-    extract path $tmp/pex
-    extract all
-    extract do resistance
-    extract all
-    # resistance extraction reports nwell/pwell overlaps where abutted rows share a
-    # rail (the same on the cell harness with kit cells only): counted, reported
-    set extract_warnings [feedback count]
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice extresist on
-    ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    # extraction with parasitics, in the build folder
+    set extract_warnings [extract_structure $top $tmp]
     # Magic drc(full) on the flattened ring
     lassign [magic_drc_count $top] drc_magic why_magic
     # LVS extraction of the flattened ring (loaded by magic_drc_count): hierarchical

@@ -189,3 +189,139 @@ proc we::canonical_spice {path} {
     if {[llength $rs] || [llength $cs]} { error "canonical_spice $path: R/C lines outside a subcircuit" }
     set h [open $path w]; puts -nonewline $h [join $out \n]; close $h
 }
+
+# ---------------------------------------------------------------- OpenROAD on a fixed placement
+# Shared by the ring (tcl/ring.tcl), the DUT array (tcl/array.tcl) and tests/pin_access.tcl:
+# the script's head (KIT is libs.ref/sky130_fd_sc_hd: its tech LEF and cell LEF, then LEFS,
+# the netlist, a die of w x h um, the hd platform's routing tracks), the met1 follow-pin rails, and the run that names what failed.
+proc we::or_head {kit top verilog lefs w h} {
+    set s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\n"
+    foreach l $lefs { append s "read_lef $l\n" }
+    append s "read_verilog $verilog\nlink_design $top\n"
+    append s "initialize_floorplan -die_area {0 0 $w $h} -core_area {0 0 $w $h} -site unithd\n"
+    foreach {layer off pitch} {li1 0.23 0.46 met1 0.17 0.34 met2 0.23 0.46 met3 0.34 0.68 met4 0.46 0.92 met5 1.70 3.40} {
+        # li1's y tracks follow met1's
+        set yo [expr {$layer eq "li1" ? 0.17 : $off}]
+        set yp [expr {$layer eq "li1" ? 0.34 : $pitch}]
+        append s "make_tracks $layer -x_offset $off -x_pitch $pitch -y_offset $yo -y_pitch $yp\n"
+    }
+    return $s
+}
+
+# place_inst lines for a plan's {inst {x y orient}} dict (x, y in Magic units of 0.005 um)
+proc we::or_place {place} {
+    set s ""
+    dict for {inst p} $place {
+        lassign $p x y o
+        append s "place_inst -name $inst -location {[expr {$x * 0.005}] [expr {$y * 0.005}]} -orientation $o -status FIRM\n"
+    }
+    return $s
+}
+
+# one VPWR/VGND domain whose met1 follow-pin rails are special nets, so the router keeps
+# off the cells' rails
+proc we::or_rails {} {
+    set s "add_global_connection -net VPWR -pin_pattern {^VPWR\$} -power\n"
+    append s "add_global_connection -net VGND -pin_pattern {^VGND\$} -ground\n"
+    append s "add_global_connection -net VPWR -pin_pattern {^VPB\$}\n"
+    append s "add_global_connection -net VGND -pin_pattern {^VNB\$}\n"
+    append s "global_connect\nset_voltage_domain -power VPWR -ground VGND\n"
+    append s "define_pdn_grid -name rails\nadd_pdn_stripe -layer met1 -width 0.48 -followpins\npdngen\n"
+    return $s
+}
+
+# Write tmp/route.tcl (script + detailed route + DEF), run it; return the router's
+# violation count.  No DEF: the error names the pins the router could not reach (a cell
+# layout finding: make pin-access) or its first ERROR line.
+proc we::or_route {tmp script def droute_opts} {
+    append script "detailed_route -output_drc $tmp/route_drc.rpt $droute_opts\nwrite_def $tmp/$def\n"
+    writefile $tmp/route.tcl $script
+    file delete -force $tmp/$def
+    catch {run $tmp/route.log openroad -no_init -exit $tmp/route.tcl}
+    if {![file exists $tmp/$def]} {
+        set log [readfile $tmp/route.log]
+        set cps {}
+        foreach {- p c} [regexp -all -inline {No access point for \S+/(\S+) \((\S+)\)} $log] { lappend cps $c/$p }
+        foreach {- c} [regexp -all -inline {No valid pattern for unique instance \S+, master is (\S+)\.} $log] { lappend cps "$c (no joint access pattern)" }
+        if {[llength $cps]} { error "the router found no access to [join [lsort -unique $cps] {, }] (cell layout: see make pin-access); see $tmp/route.log" }
+        set first [lindex [regexp -all -line -inline {^\[ERROR [^\]]*\].*$} $log] 0]
+        error "OpenROAD wrote no DEF[expr {$first ne "" ? ": $first" : ""}]; see $tmp/route.log"
+    }
+    set nv 0
+    if {[file exists $tmp/route_drc.rpt]} {
+        set nv [regexp -all -line {^\s*violation type} [readfile $tmp/route_drc.rpt]]
+    }
+    return $nv
+}
+
+# ---------------------------------------------------------------- build into a folder
+# Run BUILD (a command prefix; the work folder OUT.tmp is appended) and leave its outputs in
+# OUT when its report dict says result PASS, else in OUT.failed, never half in OUT.  An
+# error in BUILD comes back naming the partial outputs.  WHAT names the product in errors.
+proc we::build_into {out what build} {
+    set tmp $out.tmp
+    file delete -force $tmp $out.failed
+    file mkdir $tmp
+    set here [pwd]
+    set failed [catch {uplevel 1 [list {*}$build $tmp]} rep opts]
+    cd $here
+    file delete -force $out
+    if {$failed} {
+        file rename $tmp $out.failed
+        return -options $opts "$rep (partial outputs in $out.failed)"
+    }
+    if {[dict get $rep result] eq "PASS"} {
+        file rename $tmp $out
+        return $rep
+    }
+    file rename $tmp $out.failed
+    error "$what failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
+}
+
+# ---------------------------------------------------------------- LVS references of structures
+# The port list of .subckt CELL in a SPICE file (continuation lines joined).
+proc we::subckt_ports {file cell} {
+    foreach line [split [string map [list "\n+" " "] [readfile $file]] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} { return [lrange $w 2 end] }
+    }
+    error "$file has no .subckt $cell"
+}
+
+# A structure's LVS reference from its plan (insts: {name cell pins}; where: cell ->
+# {mag schematic}) over the cells' hand-written schematics, never from the layout.
+# HEAD: comment lines; SUBCKT: the top's .subckt line; RAILS: a command prefix that,
+# given an instance name, returns its supply pins as a dict pin -> net.  Instances of
+# cells without a schematic (kit tap and fill cells: no devices) are left out.
+proc we::plan_schematic {plan file head subckt rails} {
+    set s $head
+    set used {}
+    set body ""
+    foreach it [dict get $plan insts] {
+        lassign $it name cell pins
+        if {![dict exists [dict get $plan where] $cell]} continue
+        set sch [lindex [dict get $plan where $cell] 1]
+        dict set used $cell $sch
+        set r [{*}$rails $name]
+        set nets {}
+        foreach p [subckt_ports $sch $cell] {
+            if {[dict exists $pins $p]} { lappend nets [dict get $pins $p] } \
+            elseif {[dict exists $r $p]} { lappend nets [dict get $r $p] } \
+            else { error "$cell: schematic port $p of $name has no connection" }
+        }
+        append body "X$name [join $nets] $cell\n"
+    }
+    dict for {cell sch} $used { append s "\n" [string trimright [readfile $sch]] "\n" }
+    append s "\n$subckt\n" $body ".ends\n"
+    writefile $file $s
+}
+
+# Where CELL's layout and schematic are: first of the search dirs holding each; {} when
+# either is missing.
+proc we::locate_cell {cell magdirs schdirs} {
+    set mag ""; set sch ""
+    foreach d $magdirs { if {[file exists $d/$cell.mag]} { set mag [file normalize $d/$cell.mag]; break } }
+    foreach d $schdirs { if {[file exists $d/$cell.spice]} { set sch [file normalize $d/$cell.spice]; break } }
+    if {$mag eq "" || $sch eq ""} { return {} }
+    return [list $mag $sch]
+}

@@ -43,27 +43,10 @@ proc we::views {cell args} {
     if {![file exists $magdir/$cell.mag]} { error "no layout $magdir/$cell.mag" }
     if {![file exists $schem]} { error "no schematic $schem" }
     require_tools klayout netgen
-    set tmp $out.tmp
-    file delete -force $tmp $out.failed
-    file mkdir $tmp
-    set here [pwd]
-    if {[catch {views_build $cell $magdir $schem $tmp [dict get $opts -quick]} rep opts2]} {
-        cd $here
-        file delete -force $out
-        file rename $tmp $out.failed
-        return -options $opts2 "$rep (partial outputs in $out.failed)"
-    }
-    cd $here
-    file delete -force $out
-    if {[dict get $rep result] eq "PASS"} {
-        file rename $tmp $out
-        return $rep
-    }
-    file rename $tmp $out.failed
-    error "$cell failed: [join [dict get $rep failed] {, }] (see $out.failed/report.txt)"
+    return [build_into $out $cell [list views_build $cell $magdir $schem [dict get $opts -quick]]]
 }
 
-proc we::views_build {cell magdir schem tmp {quick 0}} {
+proc we::views_build {cell magdir schem quick tmp} {
     variable root
     set kit [kitdir]
     set kitmag $kit/libs.ref/sky130_fd_sc_hd/mag
@@ -185,4 +168,25 @@ proc we::views_build {cell magdir schem tmp {quick 0}} {
 proc we::time_ms {} {
     if {[info commands ::tcl::clock::milliseconds] ne ""} { return [::tcl::clock::milliseconds] }
     return [expr {[exec date +%s%N] / 1000000}]
+}
+
+# Hierarchical extraction of TOP with parasitics into TMP/TOP.pex.spice, from TMP/pex
+# (extresist writes .res.ext to the working dir; the caller cds back).  Returns the
+# extractor's feedback count: abutted rows that share a rail make it report nwell/pwell
+# overlaps (the same on the cell harness with kit cells only): counted, reported.
+proc we::extract_structure {top tmp} {
+    file mkdir $tmp/pex $tmp/lvs
+    cd $tmp/pex
+    load $top
+    select top cell
+    extract path $tmp/pex
+    extract all
+    extract do resistance
+    extract all
+    set warnings [feedback count]
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -p $tmp/pex -o $tmp/$top.pex.spice
+    return $warnings
 }

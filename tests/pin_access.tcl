@@ -83,23 +83,8 @@ proc run_case {cell lef out} {
 
     set dh [expr {2 * $rowh}]
     set s "# written by tests/pin_access.tcl\n"
-    append s "read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef\nread_lef $kit/lef/sky130_fd_sc_hd.lef\nread_lef $lef\n"
-    append s "read_verilog $out/pa_top.v\nlink_design pa_top\n"
-    append s "initialize_floorplan -die_area {0 0 $dw $dh} -core_area {0 0 $dw $dh} -site unithd\n"
-    # the hd platform's routing tracks (as tcl/ring.tcl)
-    append s "make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34\n"
-    append s "make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46\n"
-    append s "make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68\n"
-    append s "make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92\n"
-    append s "make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40\n"
-    append s $place
-    append s "add_global_connection -net VPWR -pin_pattern {^VPWR$} -power\n"
-    append s "add_global_connection -net VGND -pin_pattern {^VGND$} -ground\n"
-    append s "add_global_connection -net VPWR -pin_pattern {^VPB$}\n"
-    append s "add_global_connection -net VGND -pin_pattern {^VNB$}\n"
-    append s "global_connect\nset_voltage_domain -power VPWR -ground VGND\n"
-    append s "define_pdn_grid -name rails\nadd_pdn_stripe -layer met1 -width 0.48 -followpins\npdngen\n"
+    append s [we::or_head $kit pa_top $out/pa_top.v [list $lef] $dw $dh]
+    append s $place [we::or_rails]
     append s "set_routing_layers -signal met1-met3\n"
     append s "pin_access\n"
     append s "global_route\n"
