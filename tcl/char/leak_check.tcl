@@ -3,12 +3,14 @@
 # or the state is equal by physics: every pfet that holds a drain-source voltage is on).
 # One line per cell: states checked, states equal by physics, verdict.  Exit 1 when a
 # cell fails or has no result.
-#   tclsh tcl/char/leak_check.tcl CELL...
+#   tclsh tcl/char/leak_check.tcl ?-dir DIR? CELL...      (DIR default build/leak)
 source [file join [file dirname [info script]] lib.tcl]
-if {![llength $argv]} { ch::die "usage: tclsh tcl/char/leak_check.tcl CELL..." 2 }
+set dir $we::root/build/leak
+if {[lindex $argv 0] eq "-dir"} { set dir [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end] }
+if {![llength $argv]} { ch::die "usage: tclsh tcl/char/leak_check.tcl ?-dir DIR? CELL..." 2 }
 set bad 0
 foreach cell $argv {
-    set f $we::root/build/leak/$cell.txt
+    set f $dir/$cell.txt
     if {![file exists $f]} { puts "leak-check $cell: FAIL: no $f (make leak C=$cell failed to run)"; incr bad; continue }
     set t [ch::readfile $f]
     set verdicts [regexp -all -inline -line {^    -> .*$} $t]

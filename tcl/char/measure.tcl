@@ -108,20 +108,80 @@ proc ch::input_point {cell corner pin side slew load {extra {}}} {
 # ---------------------------------------------------------------- leakage
 # Supply currents (A, positive = delivered by the supply) of one static input state,
 # and the pfet terminal voltages for the "equal by physics" decision.
+#
+# Numerics (why each current is read in its own frame).  A supply current is the current
+# of its source, and the source feeds the cell through the extracted rail resistors; on
+# some cells the first one is tiny (we_oai211_1: R23, 0.084 ohm from VPWR to VPWR.n1, 11.9 S).
+# At DC the solution carries that current as G*(V1 - V2) with V1, V2 near 1.8 V, so in
+# double precision it is known only to about 2^-52 * 11.9 S * 1.8 V = 4.8 fA: with VGND at
+# 0 V and VPWR at 1.8 V every I_VPWR of that cell came out as a multiple of 2^-48 A
+# (3.5527 fA), whatever the true current (5.2 fA at tt in !A1&!A2&B1&!C1 came out as 7.1
+# for the hvt cell and 3.6 for its pfet_01v8 variant: the old "2x" leak-check failure).
+# Only voltage differences enter the devices, so the same circuit is solved twice with
+# the ground reference moved: once with VPWR = VPB = 0 V (VGND = VNB = -Vdd, inputs at 0
+# or -Vdd) and once with VGND = VNB = 0 V (VPWR = VPB = Vdd).  Each terminal's current is
+# read in the solution where that terminal sits at 0 V, where its rail network carries
+# small numbers and no cancellation: VPWR, VPB and high inputs from the first, VGND, VNB
+# and low inputs from the second.  Tighter reltol/vntol do not cure it: with VPWR at 1.8 V,
+# reltol 1e-6 vntol 1e-12 made gmin and source stepping fail on we_oai211_1 and the
+# transient op then returned a wrong point (supply currents of 10 nA); with VPWR at 0 V,
+# reltol 1e-4 already fails to converge there.  The op does not depend on the session's
+# history: every state of we_oai211_1 solved in forward order, reverse order and after a
+# transient gave bit-identical currents.
+# Checks on every state (ch::die when one fails, the measurement is not taken):
+#  - no convergence aid failed in either op (ngspice's output is read);
+#  - the first solution solved again after the second gives bit-identical currents (the
+#    op does not depend on what was solved before in the session);
+#  - KCL: the terminal currents, read from two different solutions, sum to zero within
+#    ch::leak_kcl_tol (kcl in the result).  I_VPWR read directly and I_VPWR from the
+#    other terminals by KCL differ by exactly this residual, so it bounds the error of the
+#    reading; measured over every cell and state: at most 1.8e-17 A where the currents
+#    are fA, and at most 2.2e-5 of the largest terminal current where they are nA.
+# gmin 1e-18: the default 1e-12 adds about 1.8 pA per junction.
 proc ch::leak_options {} { sp_cmd "option gmin=1e-18\noption abstol=1e-18" }
+# KCL residual allowed: half the leak check's 1e-16 A floor, or a tenth of its 0.1%
+# tolerance of the largest terminal current
+proc ch::leak_kcl_tol {imax} { return [expr {max(5e-17, 1e-4 * $imax)}] }
+
+# One op of static input state VALS with the ground reference at REF (vpwr or vgnd);
+# returns dict name -> value for NAMES (voltages as read, i.e. shifted by -Vdd for vpwr).
+proc ch::leak_op {cell vdd vals ref names} {
+    if {$ref eq "vpwr"} { set hi 0; set lo [expr {-$vdd}] } else { set hi $vdd; set lo 0 }
+    set c [list "alter vpwr dc = $hi" "alter vpb dc = $hi" "alter vgnd dc = $lo" "alter vnb dc = $lo"]
+    dict for {s v} $vals { lappend c [set_const $s [expr {$v ? $hi : $lo}]] }
+    lappend c op
+    set out [sp_cmd [join $c \n]]
+    set bad [lsearch -all -inline -regexp -nocase $out {failed|could not|singular|timestep too small}]
+    if {[llength $bad]} { die "$cell leakage state [whenstr $vals] (reference $ref): the operating point did not converge:\n[join $out \n]" }
+    set v [sp_values $names]
+    sp_cmd "destroy all"
+    return $v
+}
 
 proc ch::leak_comb {cell corner vals pfets} {
     set vdd [dict get [corner $corner] vdd]
-    set c {}
-    dict for {s v} $vals { lappend c [set_const $s [expr {$v * $vdd}]] }
-    lappend c op
-    sp_cmd [join $c \n]
-    set names {i(vpwr) i(vpb) i(vgnd) i(vnb)}
+    sp_cmd "set numdgt=15"
     set nodes [pfet_nodes $cell $pfets]
+    set names {i(vpwr) i(vpb) i(vgnd) i(vnb)}
+    foreach p [dict keys $vals] { lappend names i(vin_[string tolower $p]) }
     foreach n $nodes { lappend names v($n) }
-    set v [sp_values $names]
-    sp_cmd "destroy all"
-    return [leak_result $v $nodes $pfets $cell $vdd]
+    set hi [leak_op $cell $vdd $vals vpwr $names]
+    set lo [leak_op $cell $vdd $vals vgnd $names]
+    set again [leak_op $cell $vdd $vals vpwr $names]
+    if {$again ne $hi} { die "$cell leakage state [whenstr $vals]: the same operating point solved again differs:\n$hi\n$again" }
+    # back to the harness's own supplies (VPWR = VPB = Vdd, VGND = VNB = 0)
+    sp_cmd "alter vpwr dc = $vdd\nalter vpb dc = $vdd\nalter vgnd dc = 0\nalter vnb dc = 0\nset numdgt=10"
+    # each terminal from the solution where it is at 0 V; voltages from the VGND = 0 one
+    set v [dict create]
+    foreach s {vpwr vpb} { dict set v i($s) [dict get $hi i($s)] }
+    foreach s {vgnd vnb} { dict set v i($s) [dict get $lo i($s)] }
+    set iin [dict create]
+    dict for {p x} $vals { dict set iin $p [expr {-[dict get [expr {$x ? $hi : $lo}] i(vin_[string tolower $p])]}] }
+    foreach n $nodes { dict set v v($n) [dict get $lo v($n)] }
+    # largest difference of a pfet node voltage between the two solutions (shifted back)
+    set dv 0.0
+    foreach n $nodes { set dv [expr {max($dv, abs([dict get $hi v($n)] + $vdd - [dict get $lo v($n)]))}] }
+    return [leak_result $v $nodes $pfets $cell $vdd $iin $dv]
 }
 
 # Sequential cells: a DC solution of a latch is not unique, so each stored state is first
@@ -196,6 +256,11 @@ proc ch::internal_nodes {file sub ports} {
 }
 
 # All 8 D/CLK/Q states of a flip-flop.  Returns dict when -> leak_result.
+# As for gates (ch::leak_comb), every state is solved in two frames, VPWR = VPB = 0 V
+# (VGND = VNB = -Vdd) and VGND = VNB = 0 V, each a copy of the cell with its own supplies
+# and its own .nodeset (the stored state's node voltages, shifted with the frame), so the
+# deck holds 16 independent copies; each terminal's current is read from the copy where
+# it sits at 0 V.  The deck solves the operating point twice: the two must be identical.
 proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     set c [corner $corner]
     set vdd [dict get $c vdd]
@@ -204,45 +269,52 @@ proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     set tab [ff_state_table $cell $corner $netlist $sub]
     set states {}
     foreach s [states [list $D $CLK]] { foreach q {0 1} { lappend states [list $s $q] } }
-    set deck "* Weldry leakage states of $sub ($cell) at $corner\n"
+    set pnodes [pfet_nodes $cell $pfets]
+    set deck "* Weldry leakage states of $sub ($cell) at $corner, two ground references\n"
     append deck ".include $we::root/build/models/[dict get $c model].spice\n.include $netlist\n"
     append deck ".temp [dict get $c temp]\n.option gmin=1e-18 abstol=1e-18\n"
     set k 0
-    foreach st $states {
-        lassign $st vals q
-        set nv [dict get $tab [list [dict get $vals $D] [dict get $vals $CLK] $q]]
-        set conn {}
-        foreach p $ports {
-            set lp [string tolower $p]
-            if {$p in $we::rails} {
-                append deck "V${k}_$lp ${lp}_$k 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]\n"
-            } elseif {[dict exists $vals $p]} {
-                append deck "V${k}_$lp ${lp}_$k 0 [expr {[dict get $vals $p] * $vdd}]\n"
+    set copies {}
+    foreach ref {vpwr vgnd} {
+        set sh [expr {$ref eq "vpwr" ? -$vdd : 0.0}]
+        foreach st $states {
+            lassign $st vals q
+            set nv [dict get $tab [list [dict get $vals $D] [dict get $vals $CLK] $q]]
+            set conn {}
+            foreach p $ports {
+                set lp [string tolower $p]
+                if {$p in $we::rails} {
+                    append deck "V${k}_$lp ${lp}_$k 0 [expr {($p in {VPWR VPB} ? $vdd : 0) + $sh}]\n"
+                } elseif {[dict exists $vals $p]} {
+                    append deck "V${k}_$lp ${lp}_$k 0 [expr {[dict get $vals $p] * $vdd + $sh}]\n"
+                }
+                lappend conn ${lp}_$k
             }
-            lappend conn ${lp}_$k
+            append deck "Xs$k [join $conn] $sub\n"
+            set ns {}
+            dict for {n v} $nv {
+                set nn [expr {[string match xdut.* $n] ? "xs$k.[string range $n 5 end]" : "${n}_$k"}]
+                lappend ns "v($nn)=[expr {$v + $sh}]"
+            }
+            append deck ".nodeset [join $ns]\n"
+            lappend copies [list $ref $st $k]
+            incr k
         }
-        append deck "Xs$k [join $conn] $sub\n"
-        set ns {}
-        dict for {n v} $nv {
-            set nn [expr {[string match xdut.* $n] ? "xs$k.[string range $n 5 end]" : "${n}_$k"}]
-            lappend ns "v($nn)=$v"
-        }
-        append deck ".nodeset [join $ns]\n"
-        incr k
     }
-    append deck ".control\nset numdgt=10\nop\n"
-    set k 0
-    foreach st $states {
+    set prints {}
+    foreach cp $copies {
+        lassign $cp ref st k
+        lassign $st vals q
         set names {}
         foreach s {vpwr vpb vgnd vnb} { lappend names "i(v${k}_$s)" }
+        foreach p [list $D $CLK] { lappend names "i(v${k}_[string tolower $p])" }
         lappend names "v([string tolower $Q]_$k)"
-        foreach n [pfet_nodes $cell $pfets] {
+        foreach n $pnodes {
             lappend names [expr {[string match xdut.* $n] ? "v(xs$k.[string range $n 5 end])" : "v(${n}_$k)"}]
         }
-        append deck "print [join $names]\n"
-        incr k
+        lappend prints "print [join $names]"
     }
-    append deck "quit\n.endc\n.end\n"
+    append deck ".control\nset numdgt=15\nop\necho @@SOLVE1@@\n[join $prints \n]\nop\necho @@SOLVE2@@\n[join $prints \n]\nquit\n.endc\n.end\n"
     file mkdir $rundir
     set f $rundir/leak_[string tolower $sub]_$corner.sp
     writefile $f $deck
@@ -251,27 +323,45 @@ proc ch::leak_seq_all {cell corner netlist sub pfets rundir} {
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b [file tail $f] 2>@1} log]} { set log $log }
     cd $here
-    set vals [dict create]
+    set bad [lsearch -all -inline -regexp -nocase [split $log \n] {failed|could not|singular|timestep too small}]
+    if {[llength $bad]} { die "leakage deck $f: the operating point did not converge:\n[join $bad \n]" }
+    set vals1 [dict create]; set vals2 [dict create]; set which 0
     foreach line [split $log \n] {
-        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> n v]} { dict set vals $n $v }
+        if {$line eq "@@SOLVE1@@"} { set which 1 } elseif {$line eq "@@SOLVE2@@"} { set which 2 }
+        if {$which && [regexp {^(\S+)\s+=\s+(\S+)$} $line -> n v]} { dict set vals$which $n $v }
     }
+    if {$vals1 ne $vals2} { die "leakage deck $f: the same operating point solved again differs" }
+    set vals $vals1
+    set get {{k name} {
+        upvar vals vals f f log log
+        if {![dict exists $vals $name]} { die "leakage deck $f gave no $name:\n[string range $log end-2000 end]" }
+        return [dict get $vals $name]
+    }}
     set res [dict create]
-    set k 0
-    foreach st $states {
-        lassign $st sv q
+    set n [llength $states]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $states $i] sv q
+        set kh $i; set kl [expr {$i + $n}]
         set v [dict create]
-        foreach s {vpwr vpb vgnd vnb} {
-            if {![dict exists $vals "i(v${k}_$s)"]} { die "leakage deck $f gave no i(v${k}_$s):\n[string range $log end-2000 end]" }
-            dict set v "i($s)" [dict get $vals "i(v${k}_$s)"]
+        foreach s {vpwr vpb} { dict set v "i($s)" [apply $get $kh "i(v${kh}_$s)"] }
+        foreach s {vgnd vnb} { dict set v "i($s)" [apply $get $kl "i(v${kl}_$s)"] }
+        set iin [dict create]
+        foreach p [list $D $CLK] {
+            set kk [expr {[dict get $sv $p] ? $kh : $kl}]
+            dict set iin $p [expr {-[apply $get $kk "i(v${kk}_[string tolower $p])"]}]
         }
-        foreach n [pfet_nodes $cell $pfets] {
-            set nn [expr {[string match xdut.* $n] ? "v(xs$k.[string range $n 5 end])" : "v(${n}_$k)"}]
-            dict set v "v($n)" [dict get $vals $nn]
+        set dv 0.0
+        foreach nd $pnodes {
+            set nh [expr {[string match xdut.* $nd] ? "v(xs$kh.[string range $nd 5 end])" : "v(${nd}_$kh)"}]
+            set nl [expr {[string match xdut.* $nd] ? "v(xs$kl.[string range $nd 5 end])" : "v(${nd}_$kl)"}]
+            dict set v "v($nd)" [apply $get $kl $nl]
+            set dv [expr {max($dv, abs([apply $get $kh $nh] + $vdd - [apply $get $kl $nl]))}]
         }
-        set qv [dict get $vals "v([string tolower $Q]_$k)"]
-        if {![settled $qv $q $vdd]} { die "$cell state [whenstr $sv] $Q=$q: stored state lost in the leakage deck (Q at $qv V)" }
-        dict set res "[whenstr $sv]&[expr {$q ? $Q : "!$Q"}]" [leak_result $v [pfet_nodes $cell $pfets] $pfets $cell $vdd]
-        incr k
+        foreach kk [list $kh $kl] sh [list $vdd 0] {
+            set qv [expr {[apply $get $kk "v([string tolower $Q]_$kk)"] + $sh}]
+            if {![settled $qv $q $vdd]} { die "$cell state [whenstr $sv] $Q=$q: stored state lost in the leakage deck (Q at $qv V)" }
+        }
+        dict set res "[whenstr $sv]&[expr {$q ? $Q : "!$Q"}]" [leak_result $v $pnodes $pfets $cell $vdd $iin $dv]
     }
     return $res
 }
@@ -289,13 +379,25 @@ proc ch::pfet_nodes {cell pfets} {
     return $nodes
 }
 
-proc ch::leak_result {v nodes pfets cell vdd} {
+proc ch::leak_result {v nodes pfets cell vdd iin dv} {
     set v [dict map {k x} $v { set x }]
     set r [dict create]
+    set sum 0.0; set imax 0.0
     foreach s {vpwr vpb vgnd vnb} {
         set i [dict get $v [string tolower "i($s)"]]
         # ngspice: current into the + terminal; a supply delivers a negative current
         dict set r I_[string toupper $s] [expr {-$i}]
+        set sum [expr {$sum - $i}]; set imax [expr {max($imax, abs($i))}]
+    }
+    # current delivered into the cell by each input source (gate current), and the KCL
+    # residual: the sum of every terminal's delivered current (zero for a converged point)
+    dict for {p i} $iin { set sum [expr {$sum + $i}]; set imax [expr {max($imax, abs($i))}] }
+    dict set r I_in $iin
+    dict set r kcl $sum
+    dict set r dv_frames $dv
+    dict set r imax $imax
+    if {abs($sum) > [leak_kcl_tol $imax]} {
+        die "$cell leakage: KCL residual [format %.3e $sum] A over the terminals exceeds [format %.1e [leak_kcl_tol $imax]] A (largest terminal current [format %.3e $imax] A): the operating point is not converged"
     }
     dict set r power [expr {$vdd * ([dict get $r I_VPWR] + [dict get $r I_VPB])}]
     # every pfet that sees a drain-source voltage must be on for hvt and std to agree
