@@ -111,12 +111,14 @@ proc ch::input_point {cell corner pin side slew load {extra {}}} {
 #
 # Numerics (why each current is read in its own frame).  A supply current is the current
 # of its source, and the source feeds the cell through the extracted rail resistors; on
-# some cells the first one is tiny (we_oai211_1: R23, 0.084 ohm from VPWR to VPWR.n1, 11.9 S).
+# many cells the first one is tiny (we_oai211_1: R23, 0.084 ohm from VPWR to VPWR.n1,
+# 11.9 S; 0.022 ohm on VPWR or VGND of we_oai22_1, oai211_2, aoi21_2, the flip-flops...).
 # At DC the solution carries that current as G*(V1 - V2) with V1, V2 near 1.8 V, so in
 # double precision it is known only to about 2^-52 * 11.9 S * 1.8 V = 4.8 fA: with VGND at
 # 0 V and VPWR at 1.8 V every I_VPWR of that cell came out as a multiple of 2^-48 A
 # (3.5527 fA), whatever the true current (5.2 fA at tt in !A1&!A2&B1&!C1 came out as 7.1
-# for the hvt cell and 3.6 for its pfet_01v8 variant: the old "2x" leak-check failure).
+# for the hvt cell and 3.6 for its pfet_01v8 variant: the old "2x" leak-check failure;
+# 0.022 ohm gives steps of 2^-46 A = 14 fA).
 # Only voltage differences enter the devices, so the same circuit is solved twice with
 # the ground reference moved: once with VPWR = VPB = 0 V (VGND = VNB = -Vdd, inputs at 0
 # or -Vdd) and once with VGND = VNB = 0 V (VPWR = VPB = Vdd).  Each terminal's current is
