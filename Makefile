@@ -190,6 +190,10 @@ build/leak/%.txt: build/%/report.txt build/models/tt.spice build/models/ss.spice
 	@tclsh tcl/char/leak.tcl $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
 leak-check:
 	@$(MAKE) --no-print-directory -k $(CELLS:%=build/leak/%.txt); tclsh tcl/char/leak_check.tcl $(CELLS)
+# damaged copies the leak check must catch (tests/damage_leak.tcl): we_inv_1 and we_nand2_1
+# with every pull-up made pfet_01v8, and a result file with one verdict edited to a failure
+damage-leak: build/we_inv_1/report.txt build/we_nand2_1/report.txt build/models/tt.spice build/models/ss.spice
+	@tclsh tests/damage_leak.tcl
 # the nearest kit cells through the same harness (kit netlists, no parasitics)
 KIT_PAIRS  := we_nand2_1:nand2_1 we_aoi21_1:a21oi_1 we_oai22_1:o22ai_1 we_tspcff_1:dfxtp_1
 build/kit_compare/sky130_fd_sc_hd__%.lib: build/models/tt.spice $(CHAR_SRC)
@@ -201,13 +205,22 @@ KIT_FRAGS  := $(filter $(KIT_CMP:%=build/char/tt_025C_1v80/%.lib),$(CHAR_TT)) \
               $(foreach p,$(KIT_PAIRS),build/kit_compare/sky130_fd_sc_hd__$(lastword $(subst :, ,$(p))).lib)
 kit-compare: tcl/char/kit_compare.tcl
 	@$(MAKE) --no-print-directory -k $(KIT_FRAGS) || true; tclsh tcl/char/kit_compare.tcl reports/kit_compare.md build/kit_compare/leakage.png
-# a Liberty copy with one delay table halved must fail check-arcs
-damage-liberty: $(LIBS) build/models/tt.spice
-	@tclsh tests/damage_liberty.tcl
+# Liberty copies, one per corner and cell, with one delay table of the checked arc halved
+# (cell_rise at tt, cell_fall at ss; tests/damage_liberty.tcl): check-arcs on the copy, that
+# cell alone, must fail naming the table; the clean result is build/check_arcs/CORNER.txt.
+# reports/damage_liberty.md
+LIB_DAMAGE := $(foreach c,$(CORNERS),$(CELLS:%=build/damage/liberty/$(c)/%/verdict.txt))
+LIB_DAMAGE_SRC := tests/damage_liberty.tcl tcl/char/check_arcs.tcl
+build/damage/liberty/tt_025C_1v80/%/verdict.txt: lib/weldry__tt_025C_1v80.lib build/check_arcs/tt_025C_1v80.txt $(LIB_DAMAGE_SRC)
+	@tclsh tests/damage_liberty.tcl tt_025C_1v80 $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+build/damage/liberty/ss_100C_1v60/%/verdict.txt: lib/weldry__ss_100C_1v60.lib build/check_arcs/ss_100C_1v60.txt $(LIB_DAMAGE_SRC)
+	@tclsh tests/damage_liberty.tcl ss_100C_1v60 $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+damage-liberty:
+	@$(MAKE) --no-print-directory -k $(LIB_DAMAGE); tclsh tests/report.tcl damage-liberty $(CELLS)
 # wall time of the whole characterisation, both corners, at -j2 and -j8 (a report, not a test)
 char-timing: build/models/tt.spice build/models/ss.spice
 	@$(MAKE) --no-print-directory -k $(CELLS:%=build/%/report.txt) || true; tclsh tcl/char/timing.tcl reports/char_timing.md 2 8
-.PHONY: lib check-lib check-arcs sta-check leak leak-check kit-compare damage-liberty char-timing char-fragments
+.PHONY: lib check-lib check-arcs sta-check leak leak-check damage-leak kit-compare damage-liberty char-timing char-fragments
 
 # ---- ring oscillators (tcl/ring.tcl builds, tcl/ring_check.tcl proves)
 # make ro G=GATE N=N [ENABLE=PIN] [INPUT=PIN] [K=K] [FLOP=CELL]: we::ring in batch Magic ->

@@ -57,7 +57,7 @@ proc cellfunc {cell vals} {
 # Deck header: models, the array, supplies; the address and data pins as PWL sources.
 proc deck_head {plan pex mdeck title} {
     set top [dict get $plan top]
-    set d "* $title\n.include $mdeck\n.include $pex\n.temp 25\n.option method=gear\n"
+    set d "* $title\n.include $mdeck\n.include $pex\n.temp 25\n.option method=gear klu\n"
     append d "Vvpwr vpwr 0 $::VDD\nVvdut vpwr_dut 0 $::VDD\nVvgnd vgnd 0 0\n"
     set nodes {}
     foreach p [top_ports $pex $top] { lappend nodes [string tolower $p] }

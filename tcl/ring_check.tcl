@@ -227,6 +227,9 @@ proc simulate {plan dir corner pex guess divider} {
     set s "* ring $top at $model: written by tcl/ring_check.tcl\n"
     append s ".include $::root/build/models/$model.spice\n.include $pex\n"
     append s ".temp [dict get $corner temp]\n"
+    # the sparse KLU solver: on we_oai22_1 N=31 tt (2665 R, 6584 C) the same period and
+    # slews to 7 digits in 50 s instead of 126 s
+    append s ".options klu\n"
     append s "vdd vdd 0 $vdd\nven en 0 pwl(0 0 0.2n 0 0.25n $vdd)\n"
     append s "xr [join $conns] $top\ncout out 0 5f\n"
     # the ring's static state with EN low (NAND output high), so the operating point

@@ -3,15 +3,18 @@
 # cells (build/char/weldry__CORNER.lib, made by its own prerequisites) and compares them
 # with lib/; check-arcs, sta-check and damage-liberty read the committed lib/; check-verilog
 # compares verilog/weldry.v with a generation from the committed tt Liberty.
-# Not CI stages, run by hand: leak-check (it fails: we_oai211_1/_2 differ from their
-# pfet_01v8 variant by 0.2% in states equal by physics, where the check allows 0.1%: a finding,
-# not loosened) and sizing (a design report, reports/sizing.md, 3.5 min on 8 cores).
+# leak-check: every state of every cell leaks less than the cell's pfet_01v8 variant, or is
+# equal by physics within 0.1% (each state solved twice with the rails moved so no supply
+# current is read off a sub-ohm rail resistor; tcl/char/measure.tcl); damage-leak: copies it
+# must catch.  Not a CI stage, run by hand: sizing (a design report, reports/sizing.md).
 # Not here yet, each with the reason (README "What CI checks"): ro-check (reads the
 # Liberty; not yet shown to pass end to end within the budget), array-check and sr.
 lappend stages \
     check-lib      {check-lib}      "lib/weldry__tt_025C_1v80.lib and ss_100C_1v60.lib equal a fresh characterisation of every present cell" \
     check-arcs     {check-arcs}     "one arc per cell re-simulated in its own deck within 10% of the interpolated Liberty table, tt and ss" \
     sta-check      {sta-check}      "OpenSTA reads both Liberty files with no warning" \
+    leak-check     {leak-check}     "every cell leaks less than its pfet_01v8 variant in every state, tt and ss, or equal by physics (said so)" \
+    damage-leak    {damage-leak}    "pull-ups made pfet_01v8 in we_inv_1 and we_nand2_1, and a failing verdict in a result file: caught by make leak / leak-check" \
     damage-liberty {damage-liberty} "a Liberty copy with one delay table halved is caught by check-arcs" \
     check-verilog  {check-verilog}  "verilog/weldry.v compiles in Icarus and equals its regeneration" \
     verify         {verify}         "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
