@@ -228,7 +228,7 @@ proc blk::signoff {cfg files} {
         set deck $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
         we::run $so/klayout_drc.log klayout -b -r $deck -rd input=$res/6_final.gds -rd top_cell=$name \
             -rd report=$so/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=[dict get $cfg cores]
-        we::run $so/rdb_count.log klayout -b -r $we::root/klayout/rdb_count.py -rd rdb=$so/klayout_drc.lyrdb
+        we::klayout_py $so/rdb_count.log rdb_count.py rdb=$so/klayout_drc.lyrdb
     }
     set kl [split [string trim [we::readfile $so/rdb_count.log]] \n]
     dict set r drc_klayout [lindex $kl 0]

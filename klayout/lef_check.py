@@ -1,7 +1,13 @@
 # Checks that every PIN rectangle of a LEF abstract sits on layout geometry of the
 # same layer that carries that pin's label.  Prints "pins_off N" and one line per fault.
-# Run: klayout -b -r lef_check.py -rd gds=CELL.gds -rd cell=CELL -rd lef=CELL.lef
-import pya, re
+# Run: python3 lef_check.py gds=CELL.gds cell=CELL lef=CELL.lef
+#  or: klayout -b -r lef_check.py -rd gds=CELL.gds -rd cell=CELL -rd lef=CELL.lef
+import sys
+# python3 SCRIPT NAME=VALUE ...: the klayout module, without the application's 4 s start-up;
+# klayout -b -r SCRIPT -rd NAME=VALUE ... sets the same names itself
+globals().update(a.split("=", 1) for a in sys.argv[1:] if "=" in a)
+import pya
+import re
 LAYER = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 ly = pya.Layout(); ly.read(gds)

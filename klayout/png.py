@@ -1,5 +1,10 @@
 # A PNG picture of a cell's layout for review without a layout tool.
-# Run: klayout -b -r png.py -rd gds=CELL.gds -rd cell=CELL -rd out=CELL.png
+# Run: python3 png.py gds=CELL.gds cell=CELL out=CELL.png
+#  or: klayout -b -r png.py -rd gds=CELL.gds -rd cell=CELL -rd out=CELL.png
+import sys
+# python3 SCRIPT NAME=VALUE ...: the klayout module, without the application's 4 s start-up;
+# klayout -b -r SCRIPT -rd NAME=VALUE ... sets the same names itself
+globals().update(a.split("=", 1) for a in sys.argv[1:] if "=" in a)
 import pya
 view = pya.LayoutView()
 view.load_layout(gds, True)

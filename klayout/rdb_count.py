@@ -1,5 +1,10 @@
 # Counts the items of a KLayout report database: prints "N" then one line per rule with items.
-# Run: klayout -b -r rdb_count.py -rd rdb=FILE.lyrdb
+# Run: python3 rdb_count.py rdb=FILE.lyrdb
+#  or: klayout -b -r rdb_count.py -rd rdb=FILE.lyrdb
+import sys
+# python3 SCRIPT NAME=VALUE ...: the klayout module, without the application's 4 s start-up;
+# klayout -b -r SCRIPT -rd NAME=VALUE ... sets the same names itself
+globals().update(a.split("=", 1) for a in sys.argv[1:] if "=" in a)
 import pya
 db = pya.ReportDatabase("drc")
 db.load(rdb)

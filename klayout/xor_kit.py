@@ -1,7 +1,12 @@
 # XOR of the front layers (diff, tap, poly, licon, li1, mcon, met1) of one Weldry cell
 # against every sky130_fd_sc_hd cell of the same width, lined up on the areaid.sc (81/4)
 # boxes.  Prints "equal N compared M": N kit cells whose layers all XOR to nothing.
-# Run: klayout -b -r xor_kit.py -rd gds=CELL.gds -rd cell=CELL -rd kitgds=KIT.gds
+# Run: python3 xor_kit.py gds=CELL.gds cell=CELL kitgds=KIT.gds
+#  or: klayout -b -r xor_kit.py -rd gds=CELL.gds -rd cell=CELL -rd kitgds=KIT.gds
+import sys
+# python3 SCRIPT NAME=VALUE ...: the klayout module, without the application's 4 s start-up;
+# klayout -b -r SCRIPT -rd NAME=VALUE ... sets the same names itself
+globals().update(a.split("=", 1) for a in sys.argv[1:] if "=" in a)
 import pya
 LAYERS = [(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20)]
 

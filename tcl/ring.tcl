@@ -424,14 +424,14 @@ proc we::ring_build {plan tmp} {
     set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
     run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/$top.gds -rd top_cell=$top \
         -rd report=$tmp/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
-    run $tmp/rdb_count.log klayout -b -r $root/klayout/rdb_count.py -rd rdb=$tmp/klayout_drc.lyrdb
+    klayout_py $tmp/rdb_count.log rdb_count.py rdb=$tmp/klayout_drc.lyrdb
     set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
     # LVS against the generator's netlist
     cd $tmp
     run $tmp/netgen.log netgen -batch lvs "$tmp/$top.spice ${top}_flat" "$tmp/$top.schematic.spice $top" \
         $kit/libs.tech/netgen/sky130A_setup.tcl $tmp/lvs.report -json
     set lvs [lvs_verdict $tmp/lvs.json $tmp/lvs.report ${top}_flat]
-    run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$top.gds -rd cell=$top -rd out=$tmp/$top.png
+    klayout_py $tmp/png.log png.py gds=$tmp/$top.gds cell=$top out=$tmp/$top.png
 
     # the plan for the simulation check (tcl/ring_check.tcl)
     set keep {}

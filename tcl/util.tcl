@@ -325,3 +325,12 @@ proc we::locate_cell {cell magdirs schdirs} {
     if {$mag eq "" || $sch eq ""} { return {} }
     return [list $mag $sch]
 }
+
+# Run one of klayout/*.py (reading layouts, report databases, drawing PNGs) under python3 with
+# the klayout module: NAME=VALUE arguments, output to LOG.  The klayout application costs 4 s
+# of start-up per call (measured: an empty script 4.4 s, the same work in python3 0.6 s); the
+# DRC deck itself still runs in the application.
+proc we::klayout_py {log script args} {
+    variable root
+    run $log python3 $root/klayout/$script {*}$args
+}

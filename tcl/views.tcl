@@ -100,7 +100,7 @@ proc we::views_build {cell magdir schem quick tmp} {
     set drcdeck $kit/libs.tech/klayout/drc/sky130A_mr.drc
     run $tmp/klayout_drc.log klayout -b -r $drcdeck -rd input=$tmp/harness.gds -rd top_cell=$htop \
         -rd report=$tmp/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
-    run $tmp/rdb_count.log klayout -b -r $root/klayout/rdb_count.py -rd rdb=$tmp/klayout_drc.lyrdb
+    klayout_py $tmp/rdb_count.log rdb_count.py rdb=$tmp/klayout_drc.lyrdb
     set drc_kl [lindex [readfile $tmp/rdb_count.log] 0]
 
     # --- LVS against the hand-written schematic
@@ -115,17 +115,17 @@ proc we::views_build {cell magdir schem quick tmp} {
     # --- XOR of the front layers against every kit cell of the same width
     set kit_equal 0; set kit_compared 0
     if {!$quick} {
-    run $tmp/xor.log klayout -b -r $root/klayout/xor_kit.py -rd gds=$tmp/$cell.gds -rd cell=$cell \
-        -rd kitgds=$kit/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+    klayout_py $tmp/xor.log xor_kit.py gds=$tmp/$cell.gds cell=$cell \
+        kitgds=$kit/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
     lassign [readfile $tmp/xor.log] - kit_equal - kit_compared
     }
 
     # --- LEF pins on their shapes
-    run $tmp/lef_check.log klayout -b -r $root/klayout/lef_check.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd lef=$tmp/$cell.lef
+    klayout_py $tmp/lef_check.log lef_check.py gds=$tmp/$cell.gds cell=$cell lef=$tmp/$cell.lef
     set lef_bad [lindex [readfile $tmp/lef_check.log] 1]
 
     # --- picture
-    if {!$quick} { run $tmp/png.log klayout -b -r $root/klayout/png.py -rd gds=$tmp/$cell.gds -rd cell=$cell -rd out=$tmp/$cell.png }
+    if {!$quick} { klayout_py $tmp/png.log png.py gds=$tmp/$cell.gds cell=$cell out=$tmp/$cell.png }
 
     # --- figures
     lassign [magbbox $magdir/$cell.mag] x0 y0 x1 y1

@@ -129,8 +129,7 @@ switch -- $kind {
         set moved [format "%s%.3f %.3f %.3f %.3f%s" $pre $a [expr {$b + $dy}] $c [expr {$d + $dy}] $post]
         set lef [string map [list $all $moved] $lef]
         we::writefile $dir/$cell.lef $lef
-        catch {exec klayout -b -r $we::root/klayout/lef_check.py -rd gds=$built/$cell.gds -rd cell=$cell \
-            -rd lef=$dir/$cell.lef >& $dir/lef_check.log}
+        catch {we::klayout_py $dir/lef_check.log lef_check.py gds=$built/$cell.gds cell=$cell lef=$dir/$cell.lef}
         set n [lindex [we::readfile $dir/lef_check.log] 1]
         if {[string is integer -strict $n] && $n > 0} { verdict 1 "pin $pin moved by [format %.3f $dy] um: $n pin(s) off" }
         verdict 0 "pin $pin moved by [format %.3f $dy] um: lef_check says [we::readfile $dir/lef_check.log]"

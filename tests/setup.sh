@@ -13,4 +13,11 @@ if [ ${#need[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${need[@]}" >/dev/null
 fi
 have_tcl_pkg json || { echo "setup: Tcl package json still missing after install" >&2; exit 1; }
+# klayout/*.py run under python3 with the klayout module (the application's start-up is 4 s a call)
+have_py_klayout() { python3 -c "import klayout.db, klayout.lay, klayout.rdb" >/dev/null 2>&1; }
+if ! have_py_klayout; then
+    echo "setup: installing the klayout Python module (pip)"
+    python3 -m pip install --quiet klayout >/dev/null || true
+fi
+have_py_klayout || { echo "setup: python3 cannot import the klayout module (pip install klayout)" >&2; exit 1; }
 echo "setup: ok"
