@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 1765854000
 << nwell >>
-rect -38 261 498 582
+rect -38 261 590 582
 << pwell >>
-rect 0 0 460 200
+rect 0 0 552 200
 << scnmos >>
 rect 83 47 113 131
 rect 171 47 201 131
@@ -65,7 +65,7 @@ rect 165 215 199 249
 rect 261 215 295 249
 rect 357 215 391 249
 << locali >>
-rect 0 -17 460 17
+rect 0 -17 552 17
 rect 109 0 175 89
 rect 37 51 71 157
 rect 213 51 247 157
@@ -75,31 +75,30 @@ rect 69 199 103 265
 rect 165 199 199 265
 rect 261 199 295 265
 rect 333 199 391 265
-rect 213 299 443 333
+rect 213 299 464 333
+rect 389 123 464 157
+rect 430 123 464 333
 rect 213 299 247 433
 rect 389 299 423 433
 rect 37 367 71 561
 rect 301 367 335 561
-rect 0 527 460 561
+rect 0 527 552 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
-rect 389 82 423 116
-rect 406 299 440 333
+rect 489 -17 523 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
+rect 489 527 523 561
 << metal1 >>
-rect 0 -48 460 48
-rect 377 76 446 122
-rect 418 76 446 345
-rect 400 287 446 345
-rect 0 496 460 592
+rect 0 -48 552 48
+rect 0 496 552 592
 << labels >>
 flabel locali s 165 215 199 249 0 FreeSans 100 0 0 0 A1
 port 1 nsew signal input
@@ -120,12 +119,12 @@ port 8 nsew power bidirectional
 flabel pwell s 213 170 247 190 0 FreeSans 100 0 0 0 VNB
 port 9 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 460 544
+string FIXED_BBOX 0 0 552 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
-string MASKHINTS_NSDM 0 -38 460 203
-string MASKHINTS_PSDM 0 271 460 582
-string MASKHINTS_HVTP 0 250 460 544
-string MASKHINTS_NPC 0 195 460 269
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
+string MASKHINTS_HVTP 0 250 552 544
+string MASKHINTS_NPC 0 195 552 269
 << end >>

@@ -311,14 +311,15 @@ proc we::array_place {plan} {
 # One row: ITEMS {name cell pins wantx} in order (wantx "" = next free place, else the
 # centre wanted), a tap first and whenever the run since the last tap would pass
 # tap_every, fill in gaps.  Returns {name cell pins x} ... (no closing tap yet).
+# Every tap gets a site of fill on each side (array_tap), so the run left for cells
+# keeps one site in hand for the fill before the next tap.
 proc we::array_pack {g items dirs} {
-    variable tapcell; variable tap_every; variable array_gap
+    variable tap_every; variable array_gap
     set gapsites $array_gap
     set site 92
     set nt 0; set nf 0
-    set out [list [list ${g}_tap[incr nt] $tapcell {} 0]]
-    set x [cellwidth $tapcell $dirs]
-    set run 0
+    set out {}; set x 0; set run 0
+    array_tap out $g nt nf x run $dirs
     foreach it $items {
         lassign $it name cell pins want
         set w [cellwidth $cell $dirs]
@@ -328,29 +329,30 @@ proc we::array_pack {g items dirs} {
             # leave the router no access to a pin near that cell's edge
             set gap [expr {($target - $x) / $site}]
             while {$gap > 0} {
-                if {$run + $gap * $site + $w <= $tap_every} {
+                if {$run + $gap * $site + $w + $site <= $tap_every} {
                     array_fill out $g nf x $gap
                     incr run [expr {$gap * $site}]
                     break
                 }
-                set before [expr {max(0, min(($gap - 1) / 2, ($tap_every - $run) / $site))}]
+                # fill, the tap with its two fill sites, the rest of the gap (a gap too
+                # short for all three moves the cell right)
+                set before [expr {max(0, min(($gap - 3) / 2, ($tap_every - $run) / $site))}]
                 array_fill out $g nf x $before
-                lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
-                incr x [cellwidth $tapcell $dirs]; set run 0
-                incr gap [expr {-$before - 1}]
+                incr run [expr {$before * $site}]
+                set x0 $x
+                array_tap out $g nt nf x run $dirs
+                incr gap [expr {-($x - $x0) / $site}]
             }
         }
-        if {$run + $w > $tap_every} {
-            lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
-            incr x [cellwidth $tapcell $dirs]; set run 0
+        if {$run + $w + $site > $tap_every} {
+            array_tap out $g nt nf x run $dirs
         }
         lappend out [list $name $cell $pins $x]
         incr x $w; incr run $w
-        # packed rows: a site of fill after each cell leaves the router room for pin access
+        # packed rows: sites of fill after each cell leave the router room for pin access
         if {$want eq "" && $gapsites > 0} {
             if {$run + $gapsites * $site > $tap_every} {
-                lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
-                incr x [cellwidth $tapcell $dirs]; set run 0
+                array_tap out $g nt nf x run $dirs
             } else {
                 array_fill out $g nf x $gapsites
                 incr run [expr {$gapsites * $site}]
@@ -358,6 +360,30 @@ proc we::array_pack {g items dirs} {
         }
     }
     return $out
+}
+# A tap with a site of kit fill on each side, appended to the caller's OUT (no fill
+# before it when OUT is empty or already ends in fill); X advances, RUN (the length since
+# the tap) becomes the one site after it.
+# Why never a cell beside a tap: Magic writes the GDS hierarchically and, where cells
+# interact, puts the difference between the flattened implant (the cifoutput rule
+# baseNSDM, bridge 380, grow/shrink 185 of sky130A.tech) and what each cell writes itself
+# into the top cell.  Magic derives the tap's p+ implant from its psubdiff (from 0.195 um
+# above the VGND rail), while the tap's own GDS (the kit's) has it from 0.19 um; so when a
+# cell beside the tap and a cell diagonally across the rail bridge their nsdm under the
+# tap's corner, a 0.005 um nsdm sliver lands in the top cell at the tap's foot: nsdm.1 in
+# the kit's KLayout deck (the 8x8 array of 2026-12-16: we_inv_1 | tap over we_nor2_2).
+# Kit cells do it too (kit o211ai_1 | tap over kit inv_1, measured in a harness of every
+# pair); with one site of fill between the tap and any cell no pair of Weldry cells did.
+proc we::array_tap {outv g ntv nfv xv runv dirs} {
+    variable tapcell
+    upvar $outv out $ntv nt $nfv nf $xv x $runv run
+    if {[llength $out] && ![string match *__fill_* [lindex $out end 1]]} {
+        array_fill out $g nf x 1
+    }
+    lappend out [list ${g}_tap[incr nt] $tapcell {} $x]
+    incr x [cellwidth $tapcell $dirs]
+    array_fill out $g nf x 1
+    set run 92
 }
 # Fill of N sites at X in kit fill pieces, appended to the caller's OUT; X advances.
 proc we::array_fill {outv g nfv xv n} {
@@ -388,7 +414,7 @@ proc we::array_pad {g row width dirs} {
         if {$c eq $tapcell} { set run [expr {$x - $px - $tapw}] }
     }
     set nf 1000; set nt 1000
-    # a site of fill after the last cell, so no tap abuts it (see array_pack)
+    # a site of fill after the last cell, so no tap abuts it (see array_tap)
     if {![string match *fill* $cell] && $cell ne $tapcell && $x < $width - $tapw} {
         array_fill row $g nf x 1
         incr run $site
