@@ -122,12 +122,22 @@ build/verify/%.txt: build/%/report.txt verilog/weldry.v build/models/tt.spice bu
 	@tclsh tcl/verify/verify.tcl $* > /dev/null || { touch -d @0 $@; exit 1; }
 verify:
 	@$(MAKE) --no-print-directory -k $(CELLS:%=build/verify/%.txt); tclsh tcl/verify/summary.tcl $(CELLS)
-# fault tests: swapped A1/B1 of we_aoi21_1, cut nfet stack node of we_nand3_1 (LVS and proof must fail)
-build/damage/swap/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_swap.tcl tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice
-	@tclsh tests/damage_swap.tcl $* || { rm -f $@; exit 1; }
-build/damage/cut/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_cut.tcl tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice
-	@tclsh tests/damage_cut.tcl $* || { rm -f $@; exit 1; }
-damage-logic: build/damage/swap/we_aoi21_1/verdict.txt build/damage/cut/we_nand3_1/verdict.txt build/damage/cut/we_tspcff_1/verdict.txt
+# logic fault tests on every present cell (each writes NOTAPPLICABLE where it does not fit):
+# two inputs whose swap changes the function swapped (tests/damage_swap.tcl), an inner
+# series node cut (tests/damage_cut.tcl); LVS and the proof must both fail.  A missed
+# damage keeps its verdict, dated back so the next run repeats it; reports/damage_logic.md
+LOGIC_SRC  := $(CELL_FLOW) tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice tests/cases/ff_sequence.txt
+# flip-flops first (their proof is the long one), so make -j does not end on them
+SEQ_CELLS   = $(shell echo 'namespace eval we {variable root .}; source tcl/cells.tcl; foreach c {$(CELLS)} {if {[we::cellinfo $$c kind] eq "seq"} {puts $$c}}' | tclsh)
+COMB_CELLS  = $(filter-out $(SEQ_CELLS),$(CELLS))
+LOGIC_DAMAGE = $(foreach k,swap cut,$(SEQ_CELLS:%=build/damage/$(k)/%/verdict.txt)) \
+               $(foreach k,swap cut,$(COMB_CELLS:%=build/damage/$(k)/%/verdict.txt))
+build/damage/swap/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_swap.tcl $(LOGIC_SRC)
+	@tclsh tests/damage_swap.tcl $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+build/damage/cut/%/verdict.txt: cells/%.mag schematics/%.spice build/%/report.txt tests/damage_cut.tcl $(LOGIC_SRC)
+	@tclsh tests/damage_cut.tcl $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+damage-logic:
+	@$(MAKE) --no-print-directory -k $(LOGIC_DAMAGE); tclsh tests/report.tcl damage-logic $(CELLS)
 .PHONY: verilog check-verilog verify damage-logic
 
 # ---- sizing rule (bench/sizing.tcl): FO4 balance of x1 cells, x2/x1 drive
@@ -209,7 +219,8 @@ kit-compare: tcl/char/kit_compare.tcl
 # (cell_rise at tt, cell_fall at ss; tests/damage_liberty.tcl): check-arcs on the copy, that
 # cell alone, must fail naming the table; the clean result is build/check_arcs/CORNER.txt.
 # reports/damage_liberty.md
-LIB_DAMAGE := $(foreach c,$(CORNERS),$(CELLS:%=build/damage/liberty/$(c)/%/verdict.txt))
+# (corners interleaved: tests/damage_liberty.tcl runs one check-arcs per corner at a time)
+LIB_DAMAGE := $(foreach x,$(CELLS),$(CORNERS:%=build/damage/liberty/%/$(x)/verdict.txt))
 LIB_DAMAGE_SRC := tests/damage_liberty.tcl tcl/char/check_arcs.tcl
 build/damage/liberty/tt_025C_1v80/%/verdict.txt: lib/weldry__tt_025C_1v80.lib build/check_arcs/tt_025C_1v80.txt $(LIB_DAMAGE_SRC)
 	@tclsh tests/damage_liberty.tcl tt_025C_1v80 $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }

@@ -1,10 +1,16 @@
-# Fault test: two input pin labels swapped in a copy of a clean cell (default A1 and
-# B1 of we_aoi21_1, an asymmetric pair).  The copy goes through the cell flow
-# (we::views via tcl/batch.tcl) and the functional proof (tcl/verify/verify.tcl on
-# the copy's extracted netlist with parasitics).  CAUGHT needs both: LVS reports a
-# mismatch AND the proof finds mismatching vectors.
+# Fault test: two input pin labels swapped in a copy of a clean cell.  Without PIN1
+# PIN2 the pair is the first pair of inputs (in the order of tcl/cells.tcl) whose swap
+# changes the cell's function, decided on its truth table (the func of tcl/cells.tcl,
+# every input combination): A1/B1 of the aoi and oai cells, D/CLK of a flip-flop.  A
+# cell with no such pair (one input, or symmetric inputs only: inv, buf, nand, nor,
+# tie) gets a NOTAPPLICABLE verdict naming the reason.  The copy goes through the cell
+# flow (we::views -quick 1 via tcl/batch.tcl: tap harness, no abutment array, XOR or
+# PNG) and the functional proof (tcl/verify/verify.tcl on the copy's extracted netlist
+# with parasitics).  CAUGHT needs both: LVS reports a mismatch AND the proof finds
+# mismatching vectors.
 #   tclsh tests/damage_swap.tcl ?CELL? ?PIN1 PIN2? ?-src DIR? ?-schematic FILE?
-# Writes build/damage/swap/CELL/verdict.txt; exits 0 only when the damage was caught.
+# Writes build/damage/swap/CELL/verdict.txt; exits 0 when the damage was caught or the
+# test does not fit the cell, 1 when a damage was missed.
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval we [list variable root $root]
 source $root/tcl/cells.tcl
@@ -18,7 +24,6 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 lassign $pos cell p1 p2
 if {$cell eq ""} { set cell we_aoi21_1 }
-if {$p1 eq ""} { set p1 A1; set p2 B1 }
 if {![we::known $cell]} { puts stderr "damage_swap: unknown cell $cell"; exit 2 }
 set src [file normalize [dict get $opts -src]]/$cell.mag
 set schem [dict get $opts -schematic]
@@ -30,14 +35,13 @@ file mkdir $dir/mag
 
 proc verdict {caught why} {
     global dir cell p1 p2
-    set line "[expr {$caught ? {CAUGHT} : {MISSED}}] swap $cell $p1<->$p2 $why"
+    set line "[expr {$caught eq "na" ? {NOTAPPLICABLE} : $caught ? {CAUGHT} : {MISSED}}] swap $cell [expr {$p1 ne "" ? "$p1<->$p2 " : ""}]$why"
     we::writefile $dir/verdict.txt "$line\n"
     puts $line
-    exit [expr {$caught ? 0 : 1}]
+    exit [expr {$caught eq "na" || $caught ? 0 : 1}]
 }
 foreach f [list $src $schem] { if {![file exists $f]} { verdict 0 "missing $f (the cell has not landed)" } }
 set ins [we::cellinfo $cell in]
-if {$p1 ni $ins || $p2 ni $ins} { verdict 0 "$p1 and $p2 must both be inputs of $cell ($ins)" }
 
 # The swap must change the function, or no check could (or should) see it.
 proc evalf {func assign} {
@@ -45,14 +49,32 @@ proc evalf {func assign} {
     dict for {p v} $assign { regsub -all "\\m$p\\M" $e $v e }
     expr $e
 }
-set func [we::cellinfo $cell func]
-set differs 0
-for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
-    set a {}; set b 0
-    foreach i $ins { dict set a $i [expr {($k >> $b) & 1}]; incr b }
-    set s [dict merge $a [list $p1 [dict get $a $p2] $p2 [dict get $a $p1]]]
-    if {[evalf $func $a] != [evalf $func $s]} { incr differs }
+# number of input combinations whose output changes when a and b are swapped
+proc swap_differs {a b} {
+    global ins func
+    set differs 0
+    for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
+        set v {}; set bit 0
+        foreach i $ins { dict set v $i [expr {($k >> $bit) & 1}]; incr bit }
+        set s [dict merge $v [list $a [dict get $v $b] $b [dict get $v $a]]]
+        if {[evalf $func $v] != [evalf $func $s]} { incr differs }
+    }
+    return $differs
 }
+set func [we::cellinfo $cell func]
+# a flip-flop's func is D (Q follows D at the clock edge): swapping D with the clock changes it
+if {$p1 eq ""} {
+    foreach a $ins {
+        foreach b [lrange $ins [expr {[lsearch -exact $ins $a] + 1}] end] {
+            if {$p1 eq "" && [swap_differs $a $b]} { set p1 $a; set p2 $b }
+        }
+    }
+    if {$p1 eq ""} {
+        verdict na "no pair of inputs ([expr {[llength $ins] ? [join $ins {, }] : {none}}]) whose swap changes $func: symmetric or single input"
+    }
+}
+if {$p1 ni $ins || $p2 ni $ins} { verdict 0 "$p1 and $p2 must both be inputs of $cell ($ins)" }
+set differs [swap_differs $p1 $p2]
 if {!$differs} { verdict 0 "swapping $p1 and $p2 does not change $func: not a fault this test can show" }
 
 # swap the label texts: every label (flabel/rlabel) named p1 becomes p2 and back;
@@ -72,7 +94,7 @@ if {$n1 == 0 || $n2 == 0} { verdict 0 "labels not found in $src: $p1 x$n1, $p2 x
 we::writefile $dir/mag/$cell.mag [join $out \n]
 
 # the cell flow on the copy
-set env(WE_CMD) "views $cell -magdir $dir/mag -schematic $schem -out $dir/out"
+set env(WE_CMD) "views $cell -magdir $dir/mag -schematic $schem -out $dir/out -quick 1"
 set rc [catch {exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
                    $root/tcl/batch.tcl >& $dir/flow.log}]
 set built [expr {[file exists $dir/out.failed] ? "$dir/out.failed" : "$dir/out"}]
@@ -93,5 +115,5 @@ if {[file exists $pex]} {
     set sim_caught [expr {$vrc != 0 && $nmis > 0}]
     append sim " ($nmis mismatching samples)"
 }
-set why "labels $p1 x$n1 $p2 x$n2 swapped; flow rc $rc, lvs $lvs [expr {$lvswhy ne "" ? "($lvswhy)" : ""}]; $sim"
+set why "function differs in $differs of [expr {1 << [llength $ins]}] input combinations; labels $p1 x$n1 $p2 x$n2 swapped; flow rc $rc, lvs $lvs [expr {$lvswhy ne "" ? "($lvswhy)" : ""}]; $sim"
 verdict [expr {$lvs_caught && $sim_caught}] $why

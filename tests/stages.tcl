@@ -15,10 +15,10 @@ lappend stages \
     sta-check      {sta-check}      "OpenSTA reads both Liberty files with no warning" \
     leak-check     {leak-check}     "every cell leaks less than its pfet_01v8 variant in every state, tt and ss, or equal by physics (said so)" \
     damage-leak    {damage-leak}    "pull-ups made pfet_01v8 in we_inv_1 and we_nand2_1, and a failing verdict in a result file: caught by make leak / leak-check" \
-    damage-liberty {damage-liberty} "a Liberty copy with one delay table halved is caught by check-arcs" \
+    damage-liberty {damage-liberty} "per corner and cell with an arc, a Liberty copy with one delay table of the checked arc halved (cell_rise tt, cell_fall ss) is caught by check-arcs naming that table; reports/damage_liberty.md" \
     check-verilog  {check-verilog}  "verilog/weldry.v compiles in Icarus and equals its regeneration" \
     verify         {verify}         "ngspice on every extracted netlist (with parasitics) matches the Verilog model at tt and ss" \
-    damage-logic   {damage-logic}   "aoi21 A1/B1 swapped, a nand3 stack node and the tspcff slave-to-master node cut: caught by LVS and by simulation"
+    damage-logic   {damage-logic}   "on every cell it fits: two inputs whose swap changes the function swapped, an inner series node cut (the tspcff slave-to-master node); each caught by LVS and by simulation; reports/damage_logic.md"
 # block: the every-cell block (blocks/every/): each present row cell at least once, placed
 # and routed by ORFS (sky130hd), Magic drc(full) and the KLayout deck (feol, beol, offgrid)
 # on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)
