@@ -76,11 +76,36 @@ foreach p [concat $ins $out $we::rails] {
 set vectors {}
 switch -- $kind {
     comb {
+        # Every input combination, each one applied right after a combination whose output
+        # is the opposite (one of those repeated where needed): an open in a pull-up or
+        # pull-down path leaves the output floating at its previous value, which counting
+        # order often hides (the inner-node cuts of aoi211, oai21 and oai22 passed that way).
+        # The output here is only for the order; Icarus still gives the expected values.
         set n [llength $ins]
+        set func [string map {~ !} [we::cellinfo $cell func]]
+        set byout {0 {} 1 {}}
+        set all {}
         for {set k 0} {$k < (1 << $n)} {incr k} {
             set v {}
             for {set b 0} {$b < $n} {incr b} { lappend v [expr {($k >> ($n - 1 - $b)) & 1}] }
+            set e $func
+            foreach i $ins b $v { set e [regsub -all "\\m$i\\M" $e $b] }
+            set y [expr $e]
+            lappend all [list $v $y]
+            dict lappend byout $y $v
+        }
+        set next {0 0 1 0}
+        set last ""
+        foreach vy $all {
+            lassign $vy v y
+            set o [expr {!$y}]
+            set others [dict get $byout $o]
+            if {$last ne $o && [llength $others]} {
+                lappend vectors [lindex $others [expr {[dict get $next $o] % [llength $others]}]]
+                dict incr next $o
+            }
             lappend vectors $v
+            set last $y
         }
     }
     seq {
