@@ -4,8 +4,10 @@
 #   combinational  every input combination, held HOLD ns; the output is read at 3/4
 #                  and at the end of the hold and must be within 10% of the rail
 #                  that Icarus's value names, both times
-#   flip-flop      the D sequence of tests/cases/ff_sequence.txt at 50 MHz; Q read
-#                  0.5 ns before each next rising edge, same 10% rule
+#   flip-flop      the D sequence of tests/cases/ff_sequence.txt at 50 MHz, with two pairs
+#                  of clocks stretched to 2 us phases (D against the stored value while the
+#                  master holds): static hold; Q read 0.5 ns before each next rising edge,
+#                  same 10% rule
 #   tie            DC: output within 5% of its rail with a 10 uA load (the rail is
 #                  again Icarus's value)
 # Writes OUT (default build/verify/CELL.txt), prints one summary line, exits 0 only
@@ -35,6 +37,7 @@ dict for {name c} $we::corners {
 set HOLD 4.0
 set EDGE 0.1
 set PERIOD 20.0
+set STATIC 2000.0
 set CLOAD 5f
 set TIELOAD 10u
 set MARGIN(comb) 0.10
@@ -116,6 +119,20 @@ switch -- $kind {
         }
         if {[llength $vectors] < 64} { fail_early "${-sequence} holds [llength $vectors] bits, fewer than 64" }
         set d [lindex [lsearch -all -inline -not -exact $ins $clk] 0]
+        # Static hold: two pairs of clocks (the first 0->1 and 1->0 steps of D after bit 32)
+        # get clock-low and clock-high phases of STATIC ns, and D flips to its opposite 1 ns
+        # into each long high phase: the master then holds against D and the slave holds in
+        # the long low phase, so a state kept only on charge (a cut keeper) decays and shows.
+        set lowph {}; set highph {}; set flip {}
+        foreach - $vectors { lappend lowph [expr {$PERIOD / 2}]; lappend highph [expr {$PERIOD / 2}]; lappend flip 0 }
+        foreach pat {{0 1} {1 0}} {
+            for {set k 32} {$k < [llength $vectors] - 1} {incr k} {
+                if {[lrange $vectors $k [expr {$k + 1}]] eq $pat} {
+                    foreach j [list $k [expr {$k + 1}]] { lset lowph $j $STATIC; lset highph $j $STATIC; lset flip $j 1 }
+                    break
+                }
+            }
+        }
     }
     tie { set vectors {{}} }
 }
@@ -123,6 +140,23 @@ set nvec [llength $vectors]
 
 file delete -force $work
 file mkdir $work
+
+# Start of each clock (D applied, CLK low), one more than the vectors; and the times Q is
+# read: 0.5 ns before the rising edge that follows each bit's own.
+proc ff_starts {} {
+    global lowph highph PERIOD
+    set s [list 0.0]
+    foreach lo $lowph hi $highph { lappend s [expr {[lindex $s end] + $lo + $hi}] }
+    return $s
+}
+proc ff_sample_times {} {
+    global lowph PERIOD
+    set st [ff_starts]
+    set lows [concat [lrange $lowph 1 end] [expr {$PERIOD / 2}]]
+    set out {}
+    foreach s [lrange $st 1 end] lo $lows { lappend out [expr {$s + $lo - 0.5}] }
+    return $out
+}
 
 # --- expected values from Icarus on the same vectors
 set tb "`timescale 1ns/1ps\nmodule tb;\n"
@@ -144,10 +178,19 @@ switch -- $kind {
         set half [expr {$PERIOD / 2}]
         append tb "        fork\n"
         append tb "            begin\n"
-        foreach b $vectors { append tb "                $d = 1'b$b; #$half $clk = 1'b1; #$half $clk = 1'b0;\n" }
+        foreach b $vectors lo $lowph hi $highph f $flip {
+            append tb "                $d = 1'b$b; #$lo $clk = 1'b1;"
+            if {$f} { append tb " #1 $d = 1'b[expr {!$b}]; #[expr {$hi - 1}]" } else { append tb " #$hi" }
+            append tb " $clk = 1'b0;\n"
+        }
         append tb "                #$half $clk = 1'b1; #$half $clk = 1'b0;\n"
-        append tb "            end\n            begin\n                #[expr {$PERIOD + $half - 0.5}];\n"
-        foreach b $vectors { append tb "                \$display(\"E %b\", $out); #$PERIOD;\n" }
+        append tb "            end\n            begin\n"
+        # Q of bit k read 0.5 ns before the rising edge after it
+        set tprev 0.0
+        foreach t [ff_sample_times] {
+            append tb "                #[expr {$t - $tprev}] \$display(\"E %b\", $out);\n"
+            set tprev $t
+        }
         append tb "            end\n        join\n"
     }
     tie { append tb "        #1; \$display(\"E %b\", $out);\n" }
@@ -215,22 +258,31 @@ foreach c ${-corners} {
             set tv [list 0 0]
             set prev 0
             set ck [list 0 0]
+            set st [ff_starts]
             for {set k 0} {$k <= $nvec} {incr k} {
-                set t0 [expr {$k * $PERIOD}]
+                set t0 [lindex $st $k]
+                set lo [expr {$k < $nvec ? [lindex $lowph $k] : $half}]
+                set hi [expr {$k < $nvec ? [lindex $highph $k] : $half}]
                 if {$k < $nvec} {
                     set b [lindex $vectors $k]
                     lappend tv ${t0}n [expr {$prev * $vdd}] [expr {$t0 + $EDGE}]n [expr {$b * $vdd}]
                     set prev $b
+                    if {[lindex $flip $k]} {
+                        # D against the stored value 1 ns into the long high phase
+                        set tf [expr {$t0 + $lo + 1.0}]
+                        set prev [expr {!$b}]
+                        lappend tv ${tf}n [expr {$b * $vdd}] [expr {$tf + $EDGE}]n [expr {$prev * $vdd}]
+                    }
                 }
-                lappend ck [expr {$t0 + $half}]n 0 [expr {$t0 + $half + $EDGE}]n $vdd \
-                    [expr {$t0 + $PERIOD}]n $vdd [expr {$t0 + $PERIOD + $EDGE}]n 0
+                lappend ck [expr {$t0 + $lo}]n 0 [expr {$t0 + $lo + $EDGE}]n $vdd \
+                    [expr {$t0 + $lo + $hi}]n $vdd [expr {$t0 + $lo + $hi + $EDGE}]n 0
             }
             append sp "V$d $d 0 [pwl $tv]\nV$clk $clk 0 [pwl $ck]\nCL $out 0 $CLOAD\n"
-            for {set k 0} {$k < $nvec} {incr k} {
-                lappend samples [list [expr {($k + 1) * $PERIOD + $half - 0.5}]]
-            }
-            set tstop [expr {($nvec + 1) * $PERIOD + $half}]
-            set an ".tran 10p ${tstop}n"
+            foreach t [ff_sample_times] { lappend samples [list $t] }
+            set tstop [expr {[lindex $st end] + $half}]
+            # at most 1 ns steps (the 2 us hold phases at the default tenth of the print step
+            # ran for minutes and stopped on "timestep too small")
+            set an ".tran 10p ${tstop}n 0 1n"
         }
         tie {
             if {[lindex $expect 0] eq "1"} { append sp "IL $out 0 $TIELOAD\n" } else { append sp "IL VPWR $out $TIELOAD\n" }
