@@ -15,12 +15,12 @@
 # mismatching vectors.
 #   tclsh tests/damage_cut.tcl ?CELL? ?-type auto|n|p? ?-node K? ?-src DIR? ?-schematic FILE?
 #                              ?-net PIN?
-# With -net PIN (the default for we_tspcff_1, PIN=Q there) the node cut is instead the
+# With -net PIN (the default for we_tspcff_1, PIN=ns there) the node cut is instead the
 # piece of diffusion that touches exactly two channels and holds one contact whose li1
 # connects to the label PIN; the slit separates the left channel's terminal from the
-# contact.  In we_tspcff_1 that piece is the n diffusion of Q between XN8 (CLK, m-Q) and
-# XN7 (gate qb): the node through which the slave discharges the master while CLK is
-# high (m -> XN8 -> Q -> XN7 -> VGND).
+# contact.  In we_tspcff_1 that piece is the n diffusion of ns between XN8 (CLK) and
+# XN6 (gate Q): the node through which the slave discharges the master while CLK is
+# high (m -> XN9 -> ns -> XN8 -> VGND; qb's pull-down XN5 ends on ns too).
 # Writes build/damage/cut/CELL/verdict.txt; exits 0 when the damage was caught or the
 # test does not fit the cell, 1 when a damage was missed.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -38,7 +38,7 @@ set cell [lindex $pos 0]
 if {$cell eq ""} { set cell we_nand3_1 }
 if {![we::known $cell]} { puts stderr "damage_cut: unknown cell $cell"; exit 2 }
 # the slave-discharge node of the 17-device flip-flop (see the header)
-if {$cell eq "we_tspcff_1" && [dict get $opts -net] eq ""} { dict set opts -net Q }
+if {$cell eq "we_tspcff_1" && [dict get $opts -net] eq ""} { dict set opts -net ns }
 set type [dict get $opts -type]
 if {$type ni {auto n p}} { puts stderr "damage_cut: -type auto, n or p"; exit 2 }
 set src [file normalize [dict get $opts -src]]/$cell.mag

@@ -1,10 +1,141 @@
 # we_tspcff_1 sizing
 
-Made by: `tclsh bench/ff/tspc_sweep.tcl` (bench: bench/ff/tspc_bench.tcl; 0 min).
+## Current design (2026-12-16): a static TSPC with Q on a real inverter, still held
 
-Bench: 1.8 V, 50 MHz, one clock buffer driving 8 flip-flops, D through a 2-inverter buffer, each Q into a minimum inverter + 1 fF. Power per flip-flop = (flip-flop supply + clock-buffer supply) / 8 (so the CLK pin's load is paid for; D buffer and Q loads not counted). Data: 64 generated bits after 2 warm-up bits, 12.5% = 8 toggles. Capture: Q of flip-flops 1 and 8 within 10% of the right rail 9 ns after each edge (CLK high) and 19 ns after (CLK low, master following the next bit). Hold: CLK stopped 1 us in each phase with each state, D at the other value; m, mb, q, qb within 50 mV of the rails. tcq: CLK 50% to Q 50%, mean over all Q toggles. PDP = power x mean tcq. Sweep step 100 ps; chosen point and 24T re-run at 50 ps.
+The previous design (candidate P below) took Q from the slave's storage node, which an nMOS pass
+device (XN8, m-Q on CLK) tied to the master: a loaded Q dumped its charge into m, and on a slow
+clock edge XN8 conducted before XN9 had written qb. It lost a written 1 at 5 fF and stuck on
+clock edges slower than about 120 ps. Sizing could not fix that, because the fault is the topology.
 
-Every candidate: 17 devices, 8 pfet_01v8_hvt + 9 nfet_01v8, 5 gates on CLK, L = 0.15 um.
+The redesign (schematics/we_tspcff_1.spice, cells/we_tspcff_1.mag, 14 sites, 6.44 um) keeps the
+counts: 17 devices, 8 pfet_01v8_hvt, 9 nfet_01v8, 5 gates on CLK (XP2, XP4, XP9, XN2, XN8;
+`make cell`: devices 17 / p 8 / n 9 / clocked 5).
+
+- input stage r = ~D while CLK=0: p stack XP1 (D), XP2 (CLK); n stack XN1 (D) over XN3 (m).
+  XN3 means that once m has fallen after the edge, D rising can no longer pull r low.
+- master m: XP4 (CLK) precharges m while CLK=0. At the rising edge XN4 (r) over XN2 (CLK)
+  evaluates it, so after the edge m = D. While CLK=1, m is held by XP5 (gate qb, 0.42/0.35, weak)
+  and by XN9 (gate qb, 0.42/0.50, weak) into ns, the slave's discharge node. So the slave
+  discharges the master.
+- slave qb: while CLK=1, qb = ~m (XP6; XN5 over ns, with ns taken to VGND by XN8 on CLK). While
+  CLK=0, Q holds qb:
+  - the pull-up XP7 (Q) sits over XP9 (CLK). It is off while CLK=1, so writing qb=0 has no fight.
+  - the pull-down XN5 (m, which is precharged to 1) sits over XN6 (Q). When qb is written 1, m=0
+    cuts this keeper, so that write has no fight either.
+- output: Q = ~qb through XP8 1.0 / XN7 0.64. Nothing else touches Q except the keeper gates
+  XP7 and XN6.
+
+Sizes (um): XP1 XP2 XP4 XP7 XP9 0.42; XP5 0.42/L0.35; XP6 0.64; XP8 1.0; XN1 XN2 XN3 XN4 XN6
+0.42; XN9 0.42/L0.5; XN5 XN8 XN7 0.64; every other L is 0.15.
+
+### Robustness over the kit's dfxtp_1 index (measured)
+
+Bench: `bench/ff/tspc_robust.tcl`. Each deck runs 16 bits. D changes 1.5 ns after the rising clock
+ramp (inside CLK high, so every falling clock edge sees D != Q) and again inside CLK low. Q is read
+before every falling and every rising clock ramp and must be within 10% of the rail. The grid is
+the kit's clock transitions (20-80%) at 0.01, 0.28 and 1.5 ns (tt) and 0.01, 0.63 and 5.0 ns
+(ss 100 C 1.6 V), crossed with the loads 0.5 fF, 9.0 fF and 162 fF (tt) and 0.5 fF, 13.2 fF and
+346 fF (ss). That gives 18 decks per corner.
+
+- Extracted netlist with parasitics (build/we_tspcff_1/we_tspcff_1.pex.spice): 36 of 36 pass at
+  tt and ss. The worst Q error was 0.160 V, at ss with 346 fF and the 0.63 ns clock.
+- Schematic: 35 of 36 pass. One deck did not run to the end: at tt with the 1.5 ns clock, 0.5 fF
+  and D in the low phase, ngspice stopped on "timestep too small" at a clock ramp, again when
+  repeated, and gave no Q values. Earlier sizes had the same deck pass.
+- `tclsh tcl/verify/verify.tcl we_tspcff_1` (the functional proof on the extraction): PASS, 96/96
+  at tt and 96/96 at ss.
+
+### What kept it held: a slowly floating r, and characterisation
+
+The state is D=0, CLK=1, with a stored 1 (m=1, Q=1). r then has no driver: its pull-up is off
+(CLK), and its pull-down XN1 is off (D=0). Over about 100 us r leaks up, and the DC operating point
+puts it at 0.51 V (schematic, tt) or 0.61 V (extraction, tt). XN4 then conducts a little against
+the keeper XP5.
+
+| | tt | ss 100 C |
+|---|---|---|
+| current, schematic DC | 25 nA | 149 nA |
+| current, extraction DC (char's leakage deck) | 0.29 uA | not measured |
+| r, schematic DC | 0.51 V | 0.59 V |
+| m, schematic DC | 1.7997 V | 1.5977 V |
+
+The stored state survives at DC (the m values above). The static current does not belong in a
+low-leakage cell, though. ffbench measures leakage after 50 us, before r has drifted, and reads
+2.9-11.4 pW there.
+
+The currents are femtoamperes: XN1 6.3 fA against XP2 1.7 fA and the gate and junction leakage on
+r. None of these sizes held r down at tt:
+
+| change | r at tt |
+|---|---|
+| XN1 0.84 | 0.44 V |
+| XP2 L 0.3 | 0.46 V |
+| both | 0.40 V |
+
+With XN1 0.84, ss fell to 0.07 V.
+
+Holding r through the CLK footer (XN3 from r to XN2's node, XN1 straight to VGND) races the
+master's evaluation:
+
+| r-hold device | outcome |
+|---|---|
+| L 0.5 or 1.0 | fails at the 1.5 ns clock |
+| L 2.0, with XN4/XN2 at 0.64 | passes tt and ss at 1.5 ns, fails at 5 ns (ss) |
+
+No count-neutral r keeper was found.
+
+Characterisation (`make build/char/CORNER/we_tspcff_1.lib`, with the sizes above):
+- ss_100C_1v60: succeeds. All 8 leakage states are 18.6 to 24.7 pW (cell_leakage_power
+  0.021506 nW), and !D&CLK&Q reads 23.3 pW: at 100 C the extracted r stays low. Q is
+  characterised up to max_capacitance 0.34638 pF and clock slews up to 5 ns; cell_rise at
+  0.01 ns and 0.5 fF is 0.2127 ns.
+- tt_025C_1v80: fails in the leakage step, at the state above: "KCL residual -7.180e-11 A over
+  the terminals exceeds 2.9e-11 A (largest terminal current 2.917e-07 A): the operating point is
+  not converged". The timing tables were not reached.
+
+The earlier ss failure was at XP5 L 0.15: clock-to-Q at a 0.01 ns clock slew and 0.5 fF, from
+D,CLK,Q = 0,0,1, left Q at 0.345 V at the end of the window. m's evaluation against XP5 is slow,
+and qb and then Q follow it. XP5 at L 0.35 removed that failure. It also fixed a schematic capture
+failure at ss with the 0.63 ns clock (6 of 18 ss decks failed with XP5 at L 0.15).
+
+### Sizing trials (measured with tspc_robust.tcl; fast = 0.01 ns clock, slow = 1.5 ns tt / 5 ns ss)
+
+| change from the chosen sizes | result |
+|---|---|
+| XN9 L 0.15 (m keeper at minimum length) | fails at tt, fast clock: the keeper discharges m before qb falls; capture fails in the 8-flip-flop bench (1.079 uW, tcq 297 ps) |
+| XN9 L 0.3 | passes tt and ss at the fast clock and 0.5 fF |
+| XN9 L 0.5 (chosen) | passes every deck (table above) |
+| XN3 as an r-hold to the footer (first version) | r discharges before m evaluates: no 0 is ever captured at tt |
+| XP5 L 0.15 | 6 of 18 ss decks fail (0.63 ns clock: 0 not captured) |
+| XP5 L 0.35 (chosen) | 36/36 on the extraction |
+| XP5 L 0.35 with XN4, XN2 0.64 | passes everything except the aborted tt deck above |
+| XP5 L 0.5 | no model bin for pfet_01v8_hvt W 0.42 L 0.5 (ngspice stops on the BSIM4 parameter check) |
+
+8-flip-flop capture bench (tspc_bench.tcl, 12.5%, tt) with XP5 at L 0.15: capture ok, 1.163 uW
+per flip-flop, mean tcq 224 ps. The sweep `tclsh bench/ff/tspc_robust_sweep.tcl` (robust corners
+plus this bench, one row per point) was stopped after two points for lack of time. Its other
+points (XN5/XN8 0.42, XP6 0.42, output 0.64/0.42, XP4 0.64, XP5 0.64) have not been measured.
+
+### Power (ffbench, tt, 12.5% activity, reports/ff_compare.md)
+
+| | extracted | schematic |
+|---|---|---|
+| we_tspcff_1 | 1.68 uW | 0.92 uW |
+| we_tgff_1 | 2.93 uW | 1.23 uW |
+| dfxtp_1 (kit netlist, no parasitics) | 1.28 uW | |
+
+The goal, below we_tgff_1 on the same bench, is met on both. The clock power at 0% activity is
+1.46 uW extracted: m is precharged and evaluated on every clock while D=0, which costs more than
+the dfxtp_1's 1.09 uW.
+
+Timing on the extracted netlist:
+- clk-Q: 174 ps rise, 349 ps fall. A falling Q waits for m's evaluation, then qb, then Q.
+- setup 295 ps, hold 60 ps.
+
+## Previous design: candidate P and the earlier sweep (superseded)
+
+Everything below was written and measured in an earlier session with `tclsh bench/ff/tspc_sweep.tcl`.
+Its Q was the slave storage node, and it is kept as the record of the candidates tried.
 
 ## Candidates
 
