@@ -55,10 +55,12 @@ proc cellfunc {cell vals} {
 }
 
 # Deck header: models, the array, supplies; the address and data pins as PWL sources.
-proc deck_head {plan pex mdeck title} {
+# SHIFT (V) is added to every supply: the leakage reading solves with the supplies at 0 V
+# and VGND at -Vdd (SHIFT -Vdd); its address and data sources add SHIFT themselves.
+proc deck_head {plan pex mdeck title {shift 0}} {
     set top [dict get $plan top]
     set d "* $title\n.include $mdeck\n.include $pex\n.temp 25\n.option method=gear klu\n"
-    append d "Vvpwr vpwr 0 $::VDD\nVvdut vpwr_dut 0 $::VDD\nVvgnd vgnd 0 0\n"
+    append d "Vvpwr vpwr 0 [expr {$::VDD + $shift}]\nVvdut vpwr_dut 0 [expr {$::VDD + $shift}]\nVvgnd vgnd 0 [expr {0.0 + $shift}]\n"
     set nodes {}
     foreach p [top_ports $pex $top] { lappend nodes [string tolower $p] }
     append d "Xa [join $nodes] $top\n"
@@ -316,6 +318,34 @@ proc leak_ref {file} {
     return $ref
 }
 
+# The supply currents are read in solutions where VPWR_DUT (and VPWR) sit at 0 V and VGND,
+# the address and data inputs are shifted down by Vdd, as make leak does (ch::leak_comb):
+# read at 1.8 V, the current of VPWR_DUT into 16 DUTs and the whole array's devices is not
+# a stable number (4x4 we_aoi22_1, every DUT at rest: 120.1 fA with KLU, 108.3 fA with
+# ngspice's default sparse solver, both after dynamic gmin stepping, against 94.2 fA with
+# VPWR_DUT at 0 V with either solver, and 16 x 5.88 fA read on a source per DUT).
+# Each state is solved twice, as make leak does: VPWR_DUT = VPWR = 0 V (VGND and the inputs
+# down by Vdd), where VPWR_DUT, VPWR and the high inputs are read, and VGND = 0 V (the
+# array's own supplies), where VGND and the low inputs are read and the output checked.
+# Checks: every state converged, the rest state solved again is bit-identical, KCL over
+# all sources (from the two solutions) within max(5e-17 A, 1e-4 x the largest source
+# current; VGND carries the whole array's leakage), the output is the cell's function.
+# I0 as read with VPWR_DUT at Vdd is shown, not used.
+# 1 when the address or data source S is high at site (R,C) in state ST
+proc src_level {s r c st ins} {
+    if {[regexp {^vdin(\d+)$} $s -> i]} { return [dict get $st [lindex $ins $i]] }
+    return [dict get [addr_vals $r $c] [string toupper [string range $s 1 end]]]
+}
+proc leak_print {names} { return "print [join $names]\n" }
+proc leak_parse {log} {
+    set got {}
+    set key ""
+    foreach line [split [we::readfile $log] \n] {
+        if {[regexp {^@@ (\S+)} $line -> key]} { continue }
+        if {$key ne "" && [regexp {^(\S+) = (\S+)$} [string trim $line] -> nm v]} { dict set got $key $nm $v }
+    }
+    return $got
+}
 proc leak {dir leakfile} {
     lassign [load_dir $dir] plan pex mdeck
     # DC: the extraction without parasitic resistors (see we::array_build)
@@ -334,56 +364,99 @@ proc leak {dir leakfile} {
     set r [expr {$nr / 2}]; set c [expr {$nc / 2}]
     set k [dict get $plan ninputs]
     set ins [we::cellinfo $cell in]
-    set d [deck_head $plan $pex $mdeck "array leakage: $cell at ($r,$c)"]
-    dict for {p v} [addr_vals $r $c] { append d "V[string tolower $p] [string tolower $p] 0 [expr {$v * $::VDD}]\n" }
-    for {set i 0} {$i < $k} {incr i} { append d "Vdin$i din$i 0 0\n" }
-    append d ".control\noption gmin=1e-18\noption abstol=1e-18\n"
+    set vdd $::VDD
+    set sh [expr {-$vdd}]
+    set d [deck_head $plan $pex $mdeck "array leakage: $cell at ($r,$c)" $sh]
+    set srcs {vvdut vvpwr vvgnd}
+    dict for {p v} [addr_vals $r $c] {
+        set s v[string tolower $p]
+        append d "$s [string tolower $p] 0 [expr {$v * $vdd + $sh}]\n"
+        lappend srcs $s
+    }
+    for {set i 0} {$i < $k} {incr i} { append d "Vdin$i din$i 0 $sh\n"; lappend srcs vdin$i }
+    set names [concat [lmap s $srcs {string cat i( $s )}] [list v(xa.y_${r}_$c)]]
+    append d ".control\noption gmin=1e-18\noption abstol=1e-18\nset numdgt=12\n"
     set sts [states $ins]
-    # all-zero first (the rest state), then every state
     # the state goes by its index: ngspice's echo puts spaces round the & of a when-string
     set si 0
     foreach st $sts {
-        set i 0
-        foreach p $ins { append d "alter vdin$i dc=[expr {[dict get $st $p] * $::VDD}]\n"; incr i }
-        append d "op\necho @@ $si \$&i(vvdut) \$&i(vvpwr) \$&v(xa.y_${r}_$c)\n"
+        foreach {tag sv} [list h $sh l 0] {
+            append d "alter vvpwr dc=[expr {$vdd + $sv}]\nalter vvdut dc=[expr {$vdd + $sv}]\nalter vvgnd dc=[expr {0.0 + $sv}]\n"
+            dict for {p v} [addr_vals $r $c] { append d "alter v[string tolower $p] dc=[expr {$v * $vdd + $sv}]\n" }
+            set i 0
+            foreach p $ins { append d "alter vdin$i dc=[expr {[dict get $st $p] * $vdd + $sv}]\n"; incr i }
+            append d "op\necho @@ $tag$si\n[leak_print $names]destroy all\n"
+        }
         incr si
-        append d "destroy all\n"
     }
+    # the rest state again, VPWR_DUT at 0 V (must be bit-identical)
+    append d "alter vvpwr dc=0\nalter vvdut dc=0\nalter vvgnd dc=$sh\n"
+    dict for {p v} [addr_vals $r $c] { append d "alter v[string tolower $p] dc=[expr {$v * $vdd + $sh}]\n" }
+    for {set i 0} {$i < $k} {incr i} { append d "alter vdin$i dc=$sh\n" }
+    append d "op\necho @@ again\n[leak_print $names]destroy all\n"
     append d "quit\n.endc\n.end\n"
     we::writefile $dir/leak.sp $d
     set ms [run_ngspice $dir $dir/leak.sp $dir/leak.log]
-    set got {}
-    foreach line [split [we::readfile $dir/leak.log] \n] {
-        if {[regexp {^@@ (\d+) (\S+) (\S+) (\S+)} $line -> si idut ipwr y]} { dict set got [whenstr [lindex $sts $si]] [list $idut $ipwr $y] }
+    set got [leak_parse $dir/leak.log]
+    set nop 0
+    foreach key [concat [lmap x [lseq_n [llength $sts]] {string cat h $x}] [lmap x [lseq_n [llength $sts]] {string cat l $x}] again] {
+        if {![dict exists $got $key]} { continue }
+        set ok 1
+        foreach nm $names { if {![dict exists $got $key $nm]} { set ok 0 } }
+        if {$ok} { incr nop }
     }
-    if {[dict size $got] != [llength $sts]} { die "ngspice gave [dict size $got] of [llength $sts] operating points; see $dir/leak.log" 1 }
-    set z [whenstr [lindex $sts 0]]
+    if {$nop != 2 * [llength $sts] + 1} { die "ngspice gave $nop of [expr {2 * [llength $sts] + 1}] operating points; see $dir/leak.log" 1 }
+    set fails {}
+    if {[regexp -nocase {(fail|singular|timestep too small|no convergence)} [we::readfile $dir/leak.log] m]} {
+        lappend fails "ngspice log reports '$m' (see [file tail $dir]/leak.log)"
+    }
     # ngspice: a source's current flows into its + node: delivered current is -I
-    set i0 [expr {-[lindex [dict get $got $z] 0] * 1e12}]
-    set txt "# leakage of one $cell read on VPWR_DUT, site ($r,$c) of a ${nr}x$nc array of $cell (tt, 25 C, $::VDD V)\n"
+    set i0 [expr {-[dict get $got h0 i(vvdut)] * 1e12}]
+    if {[dict get $got again] ne [dict get $got h0]} { lappend fails "the rest state solved again differs: [dict get $got h0] / [dict get $got again]" }
+    set ivdd [expr {-[dict get $got l0 i(vvdut)] * 1e12}]
+    set txt "# leakage of one $cell read on VPWR_DUT, site ($r,$c) of a ${nr}x$nc array of $cell (tt, 25 C, $vdd V)\n"
     append txt "# ngspice op on [file tail $pex], gmin = abstol = 1e-18 (as make leak), [format %.1f [expr {$ms / 1000.0}]] s\n"
-    append txt "# I0 = VPWR_DUT current with every DUT at rest (all inputs 0) = $n x L(0) = [format %.4f $i0] pA\n"
+    append txt "# each state solved twice (as make leak): VPWR_DUT, VPWR and high inputs read with VPWR_DUT = VPWR = 0 V and\n#   VGND = -$vdd V, VGND and low inputs with VGND = 0 V (the output from this one)\n"
+    append txt "# I0 = VPWR_DUT current with every DUT at rest (all inputs 0) = $n x L(0) = [format %.4f $i0] pA ([format %.4f [expr {$i0 / $n * 1e3}]] fA per DUT)\n"
+    append txt "# (I0 read with VPWR_DUT at $vdd V instead, not used: [format %.4f $ivdd] pA; see the comment of leak in tcl/array_check.tcl)\n"
     append txt "# reading R(X) = I_VPWR_DUT(X) - ([expr {$n - 1}]/$n) x I0; reference: make leak ([file tail $leakfile]) tt I_VPWR + I_VPB\n"
-    append txt [format "%-22s %12s %12s %12s %9s %6s %10s\n" state I_VPWR_DUT R_pA make_leak_pA dev% check I_VPWR_pA]
+    append txt "# KCL: sum of all source currents (each from its solution), fA; limit max(0.05 fA, 1e-4 x the largest)\n"
+    append txt [format "%-22s %12s %12s %12s %9s %6s %10s %5s %9s\n" state I_VPWR_DUT R_pA make_leak_pA dev% check I_VPWR_pA Y KCL_fA]
     set bad 0
+    set si 0
     foreach st $sts {
         set w [whenstr $st]
-        lassign [dict get $got $w] idut ipwr y
-        set i [expr {-$idut * 1e12}]
+        set o [dict get $got h$si]
+        set lo [dict get $got l$si]
+        set i [expr {-[dict get $o i(vvdut)] * 1e12}]
+        set ipwr [expr {-[dict get $o i(vvpwr)] * 1e12}]
+        set y [dict get $lo v(xa.y_${r}_$c)]
+        # each source from the solution where it sits at 0 V
+        set sum 0.0; set imax 0.0
+        foreach s $srcs {
+            set hi [expr {$s in {vvdut vvpwr} || ([regexp {^v(ra|ca|din)} $s] && [src_level $s $r $c $st $ins])}]
+            set x [dict get [expr {$hi ? $o : $lo}] i($s)]
+            set sum [expr {$sum + $x}]; set imax [expr {max($imax, abs($x))}]
+        }
+        if {abs($sum) > max(5e-17, 1e-4 * $imax)} { lappend fails "state $w: KCL residual [format %.3g [expr {$sum * 1e15}]] fA" }
+        set want [cellfunc $cell $st]
+        if {abs($y - $want * $vdd) > 0.1 * $vdd} { lappend fails "state $w: DUT output [format %.3f $y] V, expected $want" }
         set rd [expr {$i - ($n - 1.0) / $n * $i0}]
         if {![dict exists $ref $w]} { die "$leakfile has no state $w" }
         set rf [dict get $ref $w]
         set dev [expr {$rf != 0 ? ($rd - $rf) / $rf : 0}]
         set ok [expr {abs($dev) <= $::TOL}]
         if {!$ok} { incr bad }
-        append txt [format "%-22s %12.4f %12.4f %12.4f %+8.2f%% %6s %10.2f\n" $w $i $rd $rf [expr {$dev * 100}] \
-                        [expr {$ok ? "ok" : "FAIL"}] [expr {-$ipwr * 1e12}]]
+        append txt [format "%-22s %12.4f %12.4f %12.4f %+8.2f%% %6s %10.2f %5.3f %+9.4f\n" $w $i $rd $rf [expr {$dev * 100}] \
+                        [expr {$ok ? "ok" : "FAIL"}] $ipwr $y [expr {$sum * 1e15}]]
+        incr si
     }
     append txt "states [llength $sts]\nstates_within_10pct [expr {[llength $sts] - $bad}]\nngspice_ms $ms\n"
-    append txt "result [expr {$bad ? "FAIL" : "PASS"}]\n"
+    foreach f $fails { append txt "failed $f\n" }
+    append txt "result [expr {$bad || [llength $fails] ? "FAIL" : "PASS"}]\n"
     we::writefile $dir/leak.txt $txt
     puts -nonewline $txt
-    return [expr {$bad > 0}]
+    return [expr {$bad > 0 || [llength $fails] > 0}]
 }
 
 # ------------------------------------------------------------------ report

@@ -3,7 +3,7 @@
 Written by `make array-check` (tcl/array_check.tcl report) from the files it names;
 the figures are this machine's (8 cores shared with other jobs), wall-clock.
 
-`make array-check` wall time: **707 s** (three builds with sign-off, walk probe, walk, leakage).
+`make array-check` wall time: **723 s** (three builds with sign-off, walk probe, walk, leakage).
 
 ## array: dut_array_8x8 (8x8)
 
@@ -21,11 +21,11 @@ the figures are this machine's (8 cores shared with other jobs), wall-clock.
 | drc_magic | 0 |
 | drc_klayout | 0 |
 | lvs | match |
-| route_ms | 96821 |
-| pex_ms | 278478 |
-| drc_magic_ms | 8937 |
-| drc_klayout_ms | 18850 |
-| build_ms | 425680 |
+| route_ms | 75303 |
+| pex_ms | 187745 |
+| drc_magic_ms | 8230 |
+| drc_klayout_ms | 15931 |
+| build_ms | 308314 |
 | result | PASS |
 
 ## array_walk: dut_array_4x4 (4x4)
@@ -44,11 +44,11 @@ the figures are this machine's (8 cores shared with other jobs), wall-clock.
 | drc_magic | 0 |
 | drc_klayout | 0 |
 | lvs | match |
-| route_ms | 12647 |
-| pex_ms | 27986 |
-| drc_magic_ms | 2524 |
-| drc_klayout_ms | 10970 |
-| build_ms | 59010 |
+| route_ms | 14770 |
+| pex_ms | 60300 |
+| drc_magic_ms | 5872 |
+| drc_klayout_ms | 20296 |
+| build_ms | 108500 |
 | result | PASS |
 
 ## array_leak: dut_array_4x4 (4x4)
@@ -67,11 +67,11 @@ the figures are this machine's (8 cores shared with other jobs), wall-clock.
 | drc_magic | 0 |
 | drc_klayout | 0 |
 | lvs | match |
-| route_ms | 15641 |
-| pex_ms | 42280 |
-| drc_magic_ms | 3564 |
-| drc_klayout_ms | 11637 |
-| build_ms | 78735 |
+| route_ms | 18700 |
+| pex_ms | 51829 |
+| drc_magic_ms | 3405 |
+| drc_klayout_ms | 12135 |
+| build_ms | 92067 |
 | result | PASS |
 
 ## Walk timing probe (array)
@@ -80,14 +80,14 @@ the figures are this machine's (8 cores shared with other jobs), wall-clock.
 # walk timing probe on dut_array_8x8.pex.spice: the first 2 of 34 steps (20.0 ns of 340.0 ns)
 probe_steps 2
 full_steps 34
-probe_ngspice_ms 46968
-full_walk_estimate_s 798
+probe_ngspice_ms 52142
+full_walk_estimate_s 886
 ```
 
 ## Address walk (array_walk)
 
 ```
-# array address walk on dut_array_4x4.pex.spice (tt, 25 C, 1.8 V), 29 steps of 10.0 ns, ngspice 59.4 s
+# array address walk on dut_array_4x4.pex.spice (tt, 25 C, 1.8 V), 29 steps of 10.0 ns, ngspice 104.4 s
 # step r c cell DIN... expected SENSE sel_out changed_others
 0   0 0 we_nand2_1   DIN=0000  addr 1      SENSE=1.800 out=1.800 others_changed=0 ok
 1   0 0 we_nand2_1   DIN=1100  step 0      SENSE=0.000 out=0.000 others_changed=0 ok
@@ -121,7 +121,7 @@ full_walk_estimate_s 798
 sites_walked 5
 checked_steps 25
 others_probed 15
-ngspice_ms 59435
+ngspice_ms 104371
 failed step 24 (3,0 we_tspcff_1): SENSE 0.000 V, expected 1
 failed step 24 (3,0 we_tspcff_1): output 0.000 V, expected 1
 failed step 25 (3,0 we_tspcff_1): SENSE 0.000 V, expected 1
@@ -135,28 +135,32 @@ result FAIL
 
 ```
 # leakage of one we_aoi22_1 read on VPWR_DUT, site (2,2) of a 4x4 array of we_aoi22_1 (tt, 25 C, 1.8 V)
-# ngspice op on dut_array_4x4.c.spice, gmin = abstol = 1e-18 (as make leak), 20.8 s
-# I0 = VPWR_DUT current with every DUT at rest (all inputs 0) = 16 x L(0) = 0.1201 pA
+# ngspice op on dut_array_4x4.c.spice, gmin = abstol = 1e-18 (as make leak), 43.6 s
+# each state solved twice (as make leak): VPWR_DUT, VPWR and high inputs read with VPWR_DUT = VPWR = 0 V and
+#   VGND = -1.8 V, VGND and low inputs with VGND = 0 V (the output from this one)
+# I0 = VPWR_DUT current with every DUT at rest (all inputs 0) = 16 x L(0) = 0.0942 pA (5.8850 fA per DUT)
+# (I0 read with VPWR_DUT at 1.8 V instead, not used: 0.1201 pA; see the comment of leak in tcl/array_check.tcl)
 # reading R(X) = I_VPWR_DUT(X) - (15/16) x I0; reference: make leak (we_aoi22_1.txt) tt I_VPWR + I_VPB
-state                    I_VPWR_DUT         R_pA make_leak_pA      dev%  check  I_VPWR_pA
-!A1&!A2&!B1&!B2              0.1201       0.0075       0.0059   +27.50%   FAIL     227.50
-!A1&!A2&!B1&B2               0.1478       0.0352       0.0336    +4.73%     ok     229.10
-!A1&!A2&B1&!B2               0.1408       0.0282       0.0264    +6.71%     ok     229.11
-!A1&!A2&B1&B2                3.1217       3.0090       3.0075    +0.05%     ok     235.03
-!A1&A2&!B1&!B2               0.1478       0.0352       0.0336    +4.76%     ok     229.10
-!A1&A2&!B1&B2                0.1758       0.0632       0.0614    +2.92%     ok     230.70
-!A1&A2&B1&!B2                0.1685       0.0559       0.0542    +3.23%     ok     230.71
-!A1&A2&B1&B2                 3.1219       3.0093       3.0075    +0.06%     ok     236.63
-A1&!A2&!B1&!B2               0.1408       0.0282       0.0264    +6.70%     ok     229.10
-A1&!A2&!B1&B2                0.1685       0.0559       0.0542    +3.21%     ok     230.71
-A1&!A2&B1&!B2                0.1613       0.0487       0.0470    +3.62%     ok     230.71
-A1&!A2&B1&B2                 3.1219       3.0093       3.0075    +0.06%     ok     236.64
-A1&A2&!B1&!B2                0.2537       0.1411       0.1394    +1.19%     ok     235.02
-A1&A2&!B1&B2                 1.7775       1.6649       1.6633    +0.10%     ok     236.63
-A1&A2&B1&!B2                 1.7773       1.6647       1.6633    +0.08%     ok     236.63
-A1&A2&B1&B2                  3.1144       3.0018       3.0004    +0.04%     ok     238.24
+# KCL: sum of all source currents (each from its solution), fA; limit max(0.05 fA, 1e-4 x the largest)
+state                    I_VPWR_DUT         R_pA make_leak_pA      dev%  check  I_VPWR_pA     Y    KCL_fA
+!A1&!A2&!B1&!B2              0.0942       0.0059       0.0059    -0.05%     ok     226.36 1.800   +0.0083
+!A1&!A2&!B1&B2               0.1219       0.0336       0.0336    +0.02%     ok     227.98 1.800   +0.0124
+!A1&!A2&B1&!B2               0.1147       0.0264       0.0264    +0.05%     ok     227.98 1.800   -0.0044
+!A1&!A2&B1&B2                3.0958       3.0076       3.0075    +0.00%     ok     233.92 0.000   +0.0004
+!A1&A2&!B1&!B2               0.1219       0.0336       0.0336    +0.04%     ok     227.98 1.800   +0.0126
+!A1&A2&!B1&B2                0.1497       0.0614       0.0614    +0.01%     ok     229.59 1.800   -0.0008
+!A1&A2&B1&!B2                0.1424       0.0542       0.0542    +0.00%     ok     229.59 1.800   +0.0181
+!A1&A2&B1&B2                 3.0958       3.0075       3.0075    -0.00%     ok     235.54 0.000   +0.0174
+A1&!A2&!B1&!B2               0.1147       0.0264       0.0264    +0.05%     ok     227.98 1.800   -0.0031
+A1&!A2&!B1&B2                0.1425       0.0542       0.0542    +0.02%     ok     229.59 1.800   -0.0091
+A1&!A2&B1&!B2                0.1352       0.0470       0.0470    +0.01%     ok     229.59 1.800   -0.0016
+A1&!A2&B1&B2                 3.0958       3.0075       3.0075    -0.00%     ok     235.54 0.000   +0.0103
+A1&A2&!B1&!B2                0.2277       0.1394       0.1394    +0.01%     ok     233.92 0.000   +0.0066
+A1&A2&!B1&B2                 1.7516       1.6634       1.6633    +0.00%     ok     235.54 0.000   +0.0031
+A1&A2&B1&!B2                 1.7516       1.6634       1.6633    +0.00%     ok     235.54 0.000   +0.0038
+A1&A2&B1&B2                  3.0887       3.0005       3.0004    +0.00%     ok     237.15 0.000   +0.0280
 states 16
-states_within_10pct 15
-ngspice_ms 20771
-result FAIL
+states_within_10pct 16
+ngspice_ms 43618
+result PASS
 ```
