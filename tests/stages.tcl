@@ -7,8 +7,8 @@
 # equal by physics within 0.1% (each state solved twice with the rails moved so no supply
 # current is read off a sub-ohm rail resistor; tcl/char/measure.tcl); damage-leak: copies it
 # must catch.  Not a CI stage, run by hand: sizing (a design report, reports/sizing.md).
-# Not here yet, each with the reason (README "What CI checks"): ro-check (reads the
-# Liberty; not yet shown to pass end to end within the budget), array-check and sr.
+# Not here, each with the reason (README "What CI checks"): array-check and sr (their builds
+# and simulations do not fit the budget beside the rest).
 lappend stages \
     check-lib      {check-lib}      "lib/weldry__tt_025C_1v80.lib and ss_100C_1v60.lib equal a fresh characterisation of every present cell" \
     check-arcs     {check-arcs}     "one arc per cell re-simulated in its own deck within 10% of the interpolated Liberty table, tt and ss" \
@@ -24,6 +24,7 @@ lappend stages \
 # on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)
 lappend stages \
     block          {block}          "every row cell routed by ORFS in one block: Magic drc(full) 0, KLayout deck 0, netgen LVS match, STA tt/ss without violations"
-# ro-check is not a CI stage yet: the we_oai22_1 ring does not route (stopped after 15 min);
-# the other eleven rings pass at tt and ss (reports/rings.md), about 19 min on 2 cores.
-# Run it by hand with `make ro-check` (README "Ring oscillators").
+# ro-check: the bad arguments of make ro, then every gate's ring (x1, N=31) built, routed,
+# DRC- and LVS-checked and simulated at tt and ss against the committed Liberty
+lappend stages \
+    ro-check       {ro-check}       "bad ring arguments refused; every gate's N=31 ring clean (router, Magic, KLayout, LVS) and within 10% of 2N Liberty stage delays at tt and ss; reports/rings.md"

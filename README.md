@@ -82,21 +82,20 @@ target.
 | check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
 | check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
 | sta-check | `make sta-check` | OpenSTA reads both Liberty files with no warning or error and finds every cell |
-| damage-liberty | `make damage-liberty` | a copy of the tt Liberty with one cell_rise table halved fails check-arcs |
+| leak-check | `make leak-check` | every state of every cell (flip-flops: input and stored state) leaks less than the cell's pfet_01v8 variant at tt and ss, or is equal by physics within 0.1% and said so (each terminal current read where it sits at 0 V; KCL and re-solve checked) |
+| damage-leak | `make damage-leak` | we_inv_1 and we_nand2_1 with their pull-ups made pfet_01v8, and a result file with a verdict edited to a failure: caught (5 of 5) |
+| damage-liberty | `make damage-liberty` | per corner and per cell with an arc, a Liberty copy with the checked arc's cell_rise (tt) or cell_fall (ss) halved fails check-arcs naming that table (50 of 50); reports/damage_liberty.md |
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
-| verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination; 96 random clocks for flip-flops; tie cells: DC, 10 uA load, within 5% of the rail) |
-| damage-logic | `make damage-logic` | aoi21 A1/B1 labels swapped, the inner node of the nand3 nfet stack cut, and the we_tspcff_1 node through which the slave discharges the master (Q's diffusion between XN8 and XN7) cut: each caught by LVS and by simulation |
+| verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination, each right after one with the opposite output so an open path shows; flip-flops: 96 random clocks at 50 MHz with two pairs of 2 us clock phases, D against the stored value, for static hold; tie cells: DC, 10 uA load, within 5% of the rail) |
+| damage-logic | `make damage-logic` | on every cell it fits: the first input pair whose swap changes the truth table swapped, and an inner series node cut in every finger (we_tspcff_1: the slave's discharge node ns): each must fail LVS and the functional proof; reports/damage_logic.md counts caught of made |
 | block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 225 s on 2 cores of a clean clone (reports/ci_timing.md); the every-cell block holds the 27 released cells (we_tspcff_1 is held, see below) |
+| ro-check | `make ro-check` | bad `make ro` arguments refused; every gate's ring (x1, N=31) built, routed without violations, Magic and KLayout DRC 0, LVS match, and its simulated period within 10% of the Liberty prediction at tt and ss; reports/rings.md |
 
-Not in CI, each with its reason (the issues stay open):
-- `make leak-check` fails, and is run by hand: in 3 states of we_oai211_1 and we_oai211_2
-  that are equal by physics (every pfet with a drain-source voltage is on) the VPWR current of
-  the hvt cell differs from its pfet_01v8 variant by 0.2% (1.002) or, where both are a few fA,
-  by 2x; the check allows 0.1% (or 0.1 fA). Not loosened: a finding (build/leak/CELL.txt).
+Not in CI, each with its reason:
 - `make sizing` is a design report (reports/sizing.md), not a sign-off check: 3.5 min on 8 cores.
-- `make ro-check`, which reads the Liberty;
-`array-check`; the shift register (`make sr`, `make sr-sim`, `make sr-power`), whose P&R and
-simulations take longer than CI's budget allows and are run by hand (see Blocks).
+- `make array-check` (reports/array.md) and the shift register (`make sr`, `make sr-sim`,
+  `make sr-power`): their P&R and simulations do not fit CI's budget beside the rest and are
+  run by hand (see DUT array and Blocks).
 
 Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a clean clone
 (`taskset -c 0,1`): 50.8 min for the whole run, cells 1219 s (inflated by another run on the
@@ -106,11 +105,13 @@ same cores; 177 s on 6 cores), check-lib 603 s, damage 489 s, block 225 s, verif
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
 passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
 `held` reason, `tclsh tcl/we.tcl held` prints it, and check-lib and block print it on every run.
-Now: `we_tspcff_1`, whose Q is the slave latch's storage node: on its schematic it loses a
-written 1 at 5 fF of load (tt, 50 MHz), and its characterisation fails at the kit's load
-points (9 fF tt, 13 fF ss). On the schematic (ngspice, 50 MHz, 10 bits) a 0.84 um mb-inverter
-nMOS (XN5) made it hold 9 fF at tt and ss 100 C, and with 1.0 um master pull-ups (XP3, XP5)
-as well 13 fF at ss, never 20 fF: sizes the 14-site layout does not yet fit (issue 9).
+Now: `we_tspcff_1` (redrawn 2026-12-16 as a static TSPC: Q is a real inverter output, the
+master held through the slave's discharge node; 17 devices, 14 sites). Its extracted netlist
+drives the dfxtp_1 load and clock-slew range at tt and ss (bench/ff/tspc_robust.tcl, 36 of 36
+decks) and passes the functional proof, but with D=0, CLK=1, Q=1 its input node r has no
+driver, leaks up to about 0.5 V and the master's evaluate stack draws 0.29 uA against its
+keeper (extracted, tt): not full-swing, so not released; the tt characterisation stops on it
+(the leakage KCL check), ss characterises (reports/tspcff_sizing.md, issue 9).
 
 **Canonical outputs.** Magic 8.3 writes a cell's LEF header only sometimes and orders the
 parasitic R and C lines of ext2spice differently from run to run (same elements and values);
@@ -195,18 +196,11 @@ the first state (in binary order, the one the characteriser uses for that arc) t
 output follow the ring input: for a NAND-like input the others at 1, for a NOR-like input at
 0, for aoi22 from A1: A2=1, B1=B2=0; for oai22 from A1: A2=0, B1=0, B2=1. Ties are Weldry
 `we_tiehi_1`/`we_tielo_1` cells, one per tied pin, beside its gate (`ring_tie_per_pin 1`).
-B1/C1 of the 4-input gates sit between a neighbouring pad and the Y met1 L-shape and their
-met1 access collides (a cell finding, measured in the route logs), so how the ties are shared
-sets the router's time. Measured on this loaded machine (2026-12-16): one pair amid every two
-gates, aoi22 8.8 min, oai211 over 45 min (stopped); one pair per gate, aoi211 135 s, aoi22
-309 s, oai211 over 20 min, oai22 over 25 min; one pair per gate plus a fill site between every
-two cells (`ring_gap 1`), oai211 28 min and its rows 34 um long, too long for the latch-up rules
-in the divider's row (Magic LU.2/LU.3, 4 errors), oai22 over 31 min (stopped); one tie per pin,
-OpenROAD (route.tcl to ring.def, file times) in the `make -j3 ro-check` run of 10:02: inv 6 s,
-buf 7, nand2 5, nand3 6, nor2 5, nor3 6, aoi21 7, oai21 8, aoi22 35, oai211 59, aoi211 94 s,
-and oai22 still routing after 15.5 min (stopped): the tie per pin cured oai211 (20+ min to
-59 s) and aoi22 (309 to 35 s), not oai22 (A2=0, B1=0, B2=1 tied: three tie cells per gate),
-and aoi211 is still over a minute. `we_buf_1` is not inverting: its
+Routing time is a property of the cells' pin access: while we_oai22_1, we_aoi22_1 and
+we_aoi211_1 carried Y on a met1 shape beside an input pin, the router spent minutes on them
+(aoi211 435 s, 300 met1 violations in its first pass; oai22 did not finish in 31 min). Redrawn
+at 6 sites with Y entirely in li1 (no met1 in the cell but the rails), their rings build in
+43-105 s (2026-12-16 12:20, loaded machine). `we_buf_1` is not inverting: its
 ring is N-1 buffers and the NAND, the NAND the only inversion; the loop still inverts once and
 the period is still the sum of every stage's rise and fall delay, so the same check applies.
 Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q -> `we_inv_1`
@@ -276,23 +270,10 @@ divider run at N=101 is long); the report lists every ring built so far.
 What ro-check proves: every gate's ring is generated, routed without violations, DRC clean
 (Magic full, KLayout deck), LVS-matched against a netlist not derived from the layout, and
 oscillates at tt and ss with a period within 10% of 2N x the mean Liberty stage delay at its
-actual load; the divider divides by 8; bad arguments are refused.  What it costs (measured 2026-12-16 with `make -j3 ro-check` on the shared 8-core machine,
-load average 22-27, so each job had well under one core; an upper bound): bad arguments 61 s
-wall (42 s CPU); ring builds inv/buf 38 s, nand2/nand3/nor2/nor3 41-50 s, aoi21/oai21 50 s,
-aoi211 135 s, aoi22 309 s, oai22 and oai211 over 20 min (the router, see above); simulation
-per ring and corner 35 s CPU at N=31 (we_nand2_1 tt, 77 s wall), the divider run 168 s wall.
-Without oai22/oai211 the rest is about 30 CPU-minutes, roughly 15 min on 2 cores (an estimate
-from these figures, not measured on a 2-core machine).
-Last run (2026-12-16 10:02, `make -j3 ro-check`, tie per pin, `we_tgff_1` divider, same loaded
-machine): 1133 s wall, 3131 s user + 45 s sys CPU, with oai22 killed after 15.5 min of routing.
-Eleven rings build clean (router 0, Magic 0, KLayout 0, LVS match) and pass at tt and ss
-(+1.7% to +8.9% tt, +3.6% to +9.7% ss; the divider 8.012 tt, 8.005 ss); oai22 was not built,
-and one bad-argument case (K=13) failed as "changed build/": the check snapshots every entry
-of build/, and other jobs on this shared tree write there meanwhile; rerun alone at 10:22,
-all 13 cases passed.
-About 53 CPU-minutes, up to 15 of them oai22's unfinished route, so roughly 19 min on 2 cores
-without oai22 (an estimate from CPU time): over the 12-minute share, and oai22 does not route.
-ro-check stays out of CI (tests/stages.tcl) until oai22 routes and the total fits.
+actual load; the divider divides by 8; bad arguments are refused. The figures are in
+reports/rings.md; the ring decks use ngspice's KLU solver (on we_oai22_1 N=31 tt the same
+period and slews to 7 digits in 50 s instead of 126 s). What it costs is measured with the
+whole CI run (reports/ci_timing.md).
 
 ## DUT array
 
@@ -325,7 +306,9 @@ stubs under it, via1-via3 up to the met4 strap.
 Layout and routing: the cells on mirrored hd rows (each site's logic over two rows, two sites
 of fill after each logic cell, each DUT centred under its logic, the column gates under their
 columns), kit `tapvpwrvgnd_1` at both ends
-and at most every 10 um (never abutting a cell where a gap allows), kit fill. One lean OpenROAD
+and at most every 10 um, each with a site of kit fill on each side (`array_tap`: a tap between a
+cell beside it and one diagonally across the rail can leave a 0.005 um nsdm sliver in Magic's
+hierarchical GDS, nsdm.1; kit-only layouts do it too, 63 of 3780 pairs), kit fill. One lean OpenROAD
 run as for the rings (fixed placement, the supplies as global connections so the router keeps
 off the rails, `global_route`, `detailed_route` on met1-met4, at most 20 iterations, 4
 threads), the DEF read back into Magic over the cells' `.mag`. Nothing is drawn over the
@@ -349,22 +332,13 @@ machine, route only, 4 threads):
 - The input gate `we_nor2_2` instead, whose A pin has an mcon point on a met1 track, and
   met2 adjusted 0.55 so the column nets take met4: 4x4 routes to 0 (15 passes) and an 8x8 of
   we_aoi22_1/we_oai21_1 to 0 (6 passes); the 8x8 default mix comes to 4 violations by the
-  15th pass and keeps them to the 20th. All four are met1 shorts between input A2 and output
-  Y of `we_oai22_1` DUTs (4 of its 5 sites): A2's 0.17 um li1 pin sits 0.135 um right of the
-  cell's Y met1 strip (x 0.07-0.21) with A1's pin 0.24 um to its right, off the met2 grid, so
-  the router's way out crosses Y. A cell finding (cells/we_oai22_1), not waived here; until it
-  is fixed `make array` (default mix) fails on route, LVS and (see below) one KLayout item.
+  15th pass and kept them to the 20th: met1 shorts at `we_oai22_1`'s A2 beside its Y met1
+  strip, then one at `we_oai211_1`'s C1. Both cells (and we_aoi22_1, we_aoi211_1) were
+  redrawn at 6 sites with Y entirely in li1; the default 8x8 then routes to 0.
 
-Measured (2026-12-16, 8 shared cores, load 20-30 from other jobs, OpenROAD 4 threads):
-8x8 default mix 922 s in all (route 710 s, extraction 172 s, Magic DRC 7 s, KLayout 21 s;
-a second run inside `make array-check`: 698 s, route 483 s), the same result both times:
-route 4, Magic drc(full) 0, KLayout 1 (nsdm.1: a 0.07 x 0.005 um nsdm notch at x 34.43-34.5,
-y 70.91 where a kit tap and fill_2 of a DUT row meet the `we_nor2_2` of the row below; not
-seen in the 4x4 arrays), LVS mismatch (the four shorts: 1258 nets against 1262).
-`we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8` inside Magic: PASS in 398 s (route
-146 s, extraction 187 s, Magic DRC 0 in 7 s, KLayout 0 in 23 s, LVS match). 4x4 default mix:
-PASS in 147-215 s. The whole `make array` is therefore about 7 min when the route converges and
-12-15 min on the default mix (20 passes) under this load, above the 10 min aimed at.
+Measured (2026-12-16 afternoon, shared 8 cores): `make array` on the 8x8 default mix PASS in
+432 s (Magic drc(full) 0, KLayout 0, LVS match, 0 route violations; 76.82 x 76.16 um, 273 taps,
+878 fills); `make array-check` 707-723 s in all (reports/array.md).
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -383,22 +357,25 @@ function while every other DUT's output stays at rest (a flip-flop: unchanged). 
 on a 4x4 sub-array of the default mix (`WALK_ROWS`/`WALK_COLS`, build/array_walk/; its 16
 sites hold all 14 default cells, both flip-flops in row 3): on the 8x8 array `probe` times the
 walk's first two steps in ngspice and extrapolates (build/array/walk_probe.txt, in
-reports/array.md): on the 8x8 we_aoi22_1/we_oai21_1 array two 10 ns steps took 461 s, about
-77 min for its 20-step walk; on the default-mix 8x8 (routed with the 4 shorts) 284 s for two
-of its 34 steps, about 80 min; the whole 29-step walk of the 4x4 took 199-296 s. `make
-array-check` took 1481 s in all (reports/array.md). `leak` reads
+reports/array.md): on the default-mix 8x8, 47 s for two steps, about 13 min for the whole
+walk. `leak` reads
 one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
 default we_aoi22_1, `LEAK_ROWS` x `LEAK_COLS`, default 4x4): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
 must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
 the extraction without parasitic resistors: on a 2x2 array of we_inv_1 the R network left the
 supply current 0.1-0.3 pA off (0.60 pA against 0.26 pA for four DUTs), as large as a DUT's
-leakage; without it the reading matched make leak to 0.03%. On the 4x4 we_aoi22_1 array
-(measured 2026-12-16) 15 of 16 states are within 10% (most within 3%); the rest state (all
-inputs 0, 5.9 fA in make leak) reads 6.8 fA, +14.8%, and fails. Every state with the output
-high reads 0.5-0.8 fA above make leak. The load the DUT drives (a `we_nand3_1` C input) is not
-the cause: in ngspice on the schematics an aoi22 at rest draws the same VPWR current, to five
-digits, with and without that load. The source of the extra fA is open; the check is not
-loosened (a finding for the reading, which matters only where the cell leaks a few fA).
+leakage. Each state is solved twice, as in `make leak`: VPWR_DUT, VPWR and the high inputs are
+read with VPWR_DUT = VPWR = 0 V (VGND and the inputs moved down by Vdd), VGND and the low
+inputs with VGND = 0 V; the rest state solved again must be bit-identical and KCL over all
+sources must close within max(0.05 fA, 1e-4 x the largest). Read at 1.8 V in one solve, the
+array's VPWR_DUT current is not a stable number: on the 4x4 we_aoi22_1 array with every DUT at
+rest, 120.1 fA with KLU and 108.3 fA with the sparse solver, against 94.2 fA at 0 V with
+either (16 x 5.885 fA; `make leak` 5.888 fA); that was the old +1.5 fA-per-DUT offset. Measured
+2026-12-16: 16 of 16 states within 0.05% of `make leak`, about 44 s of ngspice.
+
+Open (issue 7): the 4x4 walk fails at the `we_tspcff_1` site since that cell's redraw
+(commit 9883d5e): D=1 is not captured in steps 24-26; with the previous we_tspcff_1 the same
+array walked 29 of 29 steps. The cell is held (see Held cells).
 
 ## Blocks (every-cell block, shift register)
 
