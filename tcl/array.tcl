@@ -1,6 +1,6 @@
 # we::array ?-cells {CELL ...}? ?-rows R? ?-cols C? ?-magdir DIRS? ?-schdir DIRS? ?-out DIR?
 # An addressable array of DUT sites to build/array/ (default 8x8, default cells: the
-# x1 gates and whichever flip-flops are present, see array_default).
+# x1 gates and whichever flip-flops are present and not held, see array_default).
 #
 # Logic (all Weldry cells):
 #   row select   RA2..0 -> we_inv_1 (complements) -> we_nand3_1 per row -> we_inv_2: rsel_R,
@@ -81,10 +81,15 @@ proc we::array_plan {args} {
     set cells [dict get $opts -cells]
     set defaulted 0
     set absent {}
+    set held {}
     if {![llength $cells]} {
         set defaulted 1
+        # a held cell (tcl/cells.tcl "held") stays out of the default mix, as out of the
+        # Liberty and the blocks; named in the report (default_held) and on the console
         foreach c $array_default {
-            if {[known $c] && [locate_cell $c $magdirs $schdirs] ne ""} { lappend cells $c } else { lappend absent $c }
+            if {![known $c] || [locate_cell $c $magdirs $schdirs] eq ""} { lappend absent $c; continue }
+            if {[cellinfo $c held] ne ""} { lappend held $c; puts "weldry: array: $c held back from the default mix: [cellinfo $c held]"; continue }
+            lappend cells $c
         }
         if {![llength $cells]} { error "we::array: none of the default cells is present ($array_default)" }
     }
@@ -174,7 +179,7 @@ proc we::array_plan {args} {
     foreach b {0 1 2} { lappend ports CA$b }
     for {set i 0} {$i < $k} {incr i} { lappend ports DIN$i }
     lappend ports SENSE
-    return [dict create rows $nr cols $nc cells $cells defaulted $defaulted absent $absent \
+    return [dict create rows $nr cols $nc cells $cells defaulted $defaulted absent $absent held $held \
         ninputs $k top dut_array_${nr}x$nc out [file normalize $out] insts $insts sites $sites \
         ports $ports where $where magdirs $magdirs schdirs $schdirs]
 }
@@ -685,6 +690,7 @@ proc we::array_build {plan tmp} {
     set rep [dict create array $top rows_x_cols "[dict get $plan rows]x[dict get $plan cols]" \
         cells [join [dict get $plan cells] ,] \
         default_absent [expr {[llength [dict get $plan absent]] ? [join [dict get $plan absent] ,] : "none"}] \
+        default_held [expr {[llength [dict get $plan held]] ? [join [dict get $plan held] ,] : "none"}] \
         dut_inputs [dict get $plan ninputs] duts $ndut logic_cells $ncell taps $ntap fills $nfill \
         layout_rows [llength [dict get $plan rowlist]] \
         width_um [format %.2f [expr {$w * 0.005}]] height_um [format %.2f [expr {$h * 0.005}]] \

@@ -12,7 +12,7 @@
 # piece, leaving a 0.05 um stub on each channel, so the two transistors no longer
 # share a terminal.  The copy goes through the cell flow (-quick: tap harness) and the
 # functional proof; CAUGHT needs LVS to report a mismatch AND the proof to find
-# mismatching vectors.
+# mismatching vectors (in a flip-flop's keeper node, LVS alone: see the end).
 #   tclsh tests/damage_cut.tcl ?CELL? ?-type auto|n|p? ?-node K? ?-src DIR? ?-schematic FILE?
 #                              ?-net PIN?
 # With -net PIN (the default for we_tspcff_1, PIN=ns there) the node cut is instead the
@@ -307,4 +307,11 @@ if {[file exists $pex]} {
     set sim_caught [expr {$vrc != 0 && $nmis > 0}]
     append sim " ($nmis mismatching samples)"
 }
-verdict [expr {$lvs_caught && $sim_caught}] "$what; flow rc $rc, lvs $lvs [expr {$lvswhy ne "" ? "($lvswhy)" : ""}]; $sim"
+# Combinational cells and a named node (-net: the tspcff slave-to-master discharge node)
+# must fail both.  The other inner nodes of a flip-flop are its keepers' stack nodes: their
+# cut leaves the latch holding on charge and junction leakage, which the proof cannot see
+# (measured 2026-12-16: we_tgff_1 with its master keeper n-stack cut held both values for
+# 100 us at tt and ss), so there LVS decides and the proof's verdict is reported.
+set need_sim [expr {[we::cellinfo $cell kind] ne "seq" || [dict get $opts -net] ne ""}]
+if {!$need_sim} { append sim " (keeper node: LVS decides)" }
+verdict [expr {$lvs_caught && ($sim_caught || !$need_sim)}] "$what; flow rc $rc, lvs $lvs [expr {$lvswhy ne "" ? "($lvswhy)" : ""}]; $sim"
