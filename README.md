@@ -285,8 +285,10 @@ Inside Magic: `source tcl/weldry.tcl; we::array -cells {we_aoi22_1 we_oai21_1} -
 (`-out DIR`; `-magdir`/`-schdir` search draft folders first). `make array` runs the same proc
 (`tcl/array.tcl`) in batch Magic through `tcl/batch.tcl`. Default DUTs: the x1 gates (nand2,
 nor2, aoi21, oai21, aoi22, oai22, nand3, nor3, aoi211, oai211, inv, buf) and the flip-flops
-`we_tspcff_1` and `we_tgff_1` when their layout and schematic are present (report.txt lists
-the absent ones as `default_absent`); the cells fill the sites in that order, row by row.
+`we_tspcff_1` and `we_tgff_1` when their layout and schematic are present and the cell is not
+held (report.txt lists the absent ones as `default_absent`, the held ones as `default_held`;
+`make array` prints why); the cells fill the sites in that order, row by row. Today
+`we_tspcff_1` is held, so the default mix has one flip-flop (issue 7 asks for both).
 
 Logic, all Weldry cells: RA2..0 and CA2..0 go through `we_inv_1` (complements) and one
 `we_nand3_1` per row/column (3-to-8 decoders: ROWS and COLS 1..8); a row's select is driven by a
@@ -338,7 +340,9 @@ machine, route only, 4 threads):
 
 Measured (2026-12-16 afternoon, shared 8 cores): `make array` on the 8x8 default mix PASS in
 432 s (Magic drc(full) 0, KLayout 0, LVS match, 0 route violations; 76.82 x 76.16 um, 273 taps,
-878 fills); `make array-check` 707-723 s in all (reports/array.md).
+878 fills, with we_tspcff_1 still in the mix); with held cells left out (13 cell types) PASS
+in 324 s, and `make array-check` PASS in 655 s: 8x8 sign-off, 4x4 walk, 4x4 leakage
+(reports/array.md).
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -373,9 +377,12 @@ rest, 120.1 fA with KLU and 108.3 fA with the sparse solver, against 94.2 fA at 
 either (16 x 5.885 fA; `make leak` 5.888 fA); that was the old +1.5 fA-per-DUT offset. Measured
 2026-12-16: 16 of 16 states within 0.05% of `make leak`, about 44 s of ngspice.
 
-Open (issue 7): the 4x4 walk fails at the `we_tspcff_1` site since that cell's redraw
-(commit 9883d5e): D=1 is not captured in steps 24-26; with the previous we_tspcff_1 the same
-array walked 29 of 29 steps. The cell is held (see Held cells).
+With the redrawn `we_tspcff_1` (commit 9883d5e) in the mix, the 4x4 walk failed at its site:
+D=1 was not captured (steps 24-26). ngspice on the extracted array shows why: the previous
+state was Q=0 (qb=1), and at the rising edge the master's weak keeper XN9 (gate qb) discharges
+the precharged m through ns before qb can fall, so m falls and the old state stays: a race in
+the cell, reported under Held cells; with the previous we_tspcff_1 the same array walked 29 of
+29 steps.
 
 ## Blocks (every-cell block, shift register)
 
