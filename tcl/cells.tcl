@@ -35,7 +35,7 @@ namespace eval we {
         we_oai211_1 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_1}
         we_oai211_2 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_2}
         we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
-                     held {static TSPC redesign: Q now drives the dfxtp_1 load and slew range, but with D=0 CLK=1 Q=1 the input node r floats to about 0.5 V and the master's evaluate stack draws 0.29 uA (extracted, tt) against its keeper; the tt characterisation fails at that leakage operating point (ss characterises); see reports/tspcff_sizing.md}}
+                     held {static TSPC redesign: Q now drives the dfxtp_1 load and slew range, but with D=0 CLK=1 Q=1 the input node r floats to about 0.5 V and the master's evaluate stack draws 0.29 uA (extracted, tt) against its keeper; the tt characterisation fails at that leakage operating point (ss characterises); and in the extracted 4x4 DUT array it missed capturing D=1 after Q=0 (the keeper XN9, gate qb, discharges m through ns before qb falls); see reports/tspcff_sizing.md}}
         we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
     }
     variable kitlib sky130_fd_sc_hd

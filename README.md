@@ -111,7 +111,9 @@ drives the dfxtp_1 load and clock-slew range at tt and ss (bench/ff/tspc_robust.
 decks) and passes the functional proof, but with D=0, CLK=1, Q=1 its input node r has no
 driver, leaks up to about 0.5 V and the master's evaluate stack draws 0.29 uA against its
 keeper (extracted, tt): not full-swing, so not released; the tt characterisation stops on it
-(the leakage KCL check), ss characterises (reports/tspcff_sizing.md, issue 9).
+(the leakage KCL check), ss characterises (reports/tspcff_sizing.md, issue 9). In the
+extracted 4x4 DUT array it also missed capturing D=1 after Q=0: at the rising edge the weak
+keeper XN9 (gate qb) discharges the precharged m through ns before qb can fall (see DUT array).
 
 **Canonical outputs.** Magic 8.3 writes a cell's LEF header only sometimes and orders the
 parasitic R and C lines of ext2spice differently from run to run (same elements and values);
