@@ -198,8 +198,10 @@ leak:
 # any cell leaks more than the pfet_01v8 variant (states equal by physics are reported)
 build/leak/%.txt: build/%/report.txt build/models/tt.spice build/models/ss.spice tcl/char/leak.tcl tcl/char/lib.tcl tcl/char/measure.tcl
 	@tclsh tcl/char/leak.tcl $* > /dev/null || { [ -f $@ ] && touch -d @0 $@; exit 1; }
+# (released cells, as in the Liberty; a held cell is named with its reason on every run)
 leak-check:
-	@$(MAKE) --no-print-directory -k $(CELLS:%=build/leak/%.txt); tclsh tcl/char/leak_check.tcl $(CELLS)
+	@$(SAY_HELD)
+	@$(MAKE) --no-print-directory -k $(LIB_CELLS:%=build/leak/%.txt); tclsh tcl/char/leak_check.tcl $(LIB_CELLS)
 # damaged copies the leak check must catch (tests/damage_leak.tcl): we_inv_1 and we_nand2_1
 # with every pull-up made pfet_01v8, and a result file with one verdict edited to a failure
 damage-leak: build/we_inv_1/report.txt build/we_nand2_1/report.txt build/models/tt.spice build/models/ss.spice

@@ -82,7 +82,7 @@ target.
 | check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
 | check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
 | sta-check | `make sta-check` | OpenSTA reads both Liberty files with no warning or error and finds every cell |
-| leak-check | `make leak-check` | every state of every cell (flip-flops: input and stored state) leaks less than the cell's pfet_01v8 variant at tt and ss, or is equal by physics within 0.1% and said so (each terminal current read where it sits at 0 V; KCL and re-solve checked) |
+| leak-check | `make leak-check` | every state of every released cell (flip-flops: input and stored state; a held cell is named with its reason) leaks less than the cell's pfet_01v8 variant at tt and ss, or is equal by physics within 0.1% and said so (each terminal current read where it sits at 0 V; KCL and re-solve checked) |
 | damage-leak | `make damage-leak` | we_inv_1 and we_nand2_1 with their pull-ups made pfet_01v8, and a result file with a verdict edited to a failure: caught (5 of 5) |
 | damage-liberty | `make damage-liberty` | per corner and per cell with an arc, a Liberty copy with the checked arc's cell_rise (tt) or cell_fall (ss) halved fails check-arcs naming that table (50 of 50); reports/damage_liberty.md |
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
