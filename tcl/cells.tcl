@@ -6,6 +6,8 @@
 #   kit    nearest sky130_fd_sc_hd cell (area, XOR and characterisation comparisons)
 #   clock  the clock pin of sequential cells
 #   held   why a present cell is held back from the Liberty and the blocks (absent: released)
+#   nodes  inner nets a test names, each a li1 rectangle of its layout (.mag units); the
+#          layout carries no label for them: a label read back from GDS becomes a pin
 namespace eval we {
     variable celltable {
         we_inv_1    {kind comb in {A}               out Y  func {~A}                        kit inv_1}
@@ -35,7 +37,8 @@ namespace eval we {
         we_oai211_1 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_1}
         we_oai211_2 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_2}
         we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
-                     held {static TSPC redesign: Q now drives the dfxtp_1 load and slew range, but with D=0 CLK=1 Q=1 the input node r floats to about 0.5 V and the master's evaluate stack draws 0.29 uA (extracted, tt) against its keeper; the tt characterisation fails at that leakage operating point (ss characterises); and in the extracted 4x4 DUT array it missed capturing D=1 after Q=0 (the keeper XN9, gate qb, discharges m through ns before qb falls); see reports/tspcff_sizing.md}}
+                     nodes {ns {277 56 311 90}}
+                     held {second redraw (r and m hold each other on the footer nm): no floating node draws current any more (D=0 CLK=1 Q=1: 5.4 pA, was 0.29 uA) and both corners characterise, but check-arcs at ss finds CLK->Q rise 0.707 ns against the table's 0.599 (+18%): with 1.08 ns of clock low after a captured 0, XP4 (0.42/L0.35) has not finished precharging m through XN3's 0.84 um2 gate (m 1.35 V at the edge; 0.600 ns with 2 ns low), and the characterised min_pulse_width low does not show it. A wider XP4 loses the slow-clock race (ss 5 ns clock, 30 of 36 decks); see reports/tspcff_sizing.md}}
         we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
     }
     variable kitlib sky130_fd_sc_hd

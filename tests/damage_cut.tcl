@@ -17,7 +17,7 @@
 #                              ?-net PIN?
 # With -net PIN (the default for we_tspcff_1, PIN=ns there) the node cut is instead the
 # piece of diffusion that touches exactly two channels and holds one contact whose li1
-# connects to the label PIN; the slit separates the left channel's terminal from the
+# connects to the node PIN (its li1 rectangle in tcl/cells.tcl, or a label); the slit separates the left channel's terminal from the
 # contact.  In we_tspcff_1 that piece is the n diffusion of ns between XN8 (CLK) and
 # XN6 (gate Q): the node through which the slave discharges the master while CLK is
 # high (m -> XN9 -> ns -> XN8 -> VGND; qb's pull-down XN5 ends on ns too).
@@ -165,8 +165,13 @@ if {$kc ne ""} {
     if {$type eq "auto"} { set type n }
     set contacted [dict get $contactedof $type]
     set diff [dict get $DIFF $type]; set cont [dict get $CONT $type]
-    if {![dict exists $labels $kc]} { verdict 0 "no label $kc in $src" }
-    set lab [concat locali [lrange [dict get $labels $kc] 1 4]]
+    # the node's li1 rectangle: from tcl/cells.tcl (nodes), else a label in the layout
+    set nodes [we::cellinfo $cell nodes]
+    if {[dict exists $nodes $kc]} {
+        set lab [concat locali [dict get $nodes $kc]]
+    } elseif {[dict exists $labels $kc]} {
+        set lab [concat locali [lrange [dict get $labels $kc] 1 4]]
+    } else { verdict 0 "no node $kc in tcl/cells.tcl nor a label $kc in $src" }
     set found {}
     foreach pc $contacted {
         foreach i [lindex $pc 4] {

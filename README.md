@@ -105,15 +105,19 @@ same cores; 177 s on 6 cores), check-lib 603 s, damage 489 s, block 225 s, verif
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
 passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
 `held` reason, `tclsh tcl/we.tcl held` prints it, and check-lib and block print it on every run.
-Now: `we_tspcff_1` (redrawn 2026-12-16 as a static TSPC: Q is a real inverter output, the
-master held through the slave's discharge node; 17 devices, 14 sites). Its extracted netlist
-drives the dfxtp_1 load and clock-slew range at tt and ss (bench/ff/tspc_robust.tcl, 36 of 36
-decks) and passes the functional proof, but with D=0, CLK=1, Q=1 its input node r has no
-driver, leaks up to about 0.5 V and the master's evaluate stack draws 0.29 uA against its
-keeper (extracted, tt): not full-swing, so not released; the tt characterisation stops on it
-(the leakage KCL check), ss characterises (reports/tspcff_sizing.md, issue 9). In the
-extracted 4x4 DUT array it also missed capturing D=1 after Q=0: at the rising edge the weak
-keeper XN9 (gate qb) discharges the precharged m through ns before qb can fall (see DUT array).
+Now: `we_tspcff_1`, redrawn a second time on 2026-12-16 (18 sites; 17 devices, 8 p / 9 n, 5 on
+CLK). r and m now hold each other through the master's footer: XN3 (gate m, L 2.0 um) goes from r
+to the footer node nm, so the state D=0, CLK=1, Q=1 that left r floating and drew 0.29 uA
+(extracted, tt) now draws 5.4 pA, and both corners characterise. The extracted netlist passes
+bench/ff/tspc_robust.tcl over the dfxtp_1 load and clock-slew range at tt and ss (36 of 36
+decks) and at ff, sf and fs (54 of 54), the functional proof (96/96 at tt and ss), `make leak`
+(every state below the pfet_01v8 variant) and pin access. It is still held, because check-arcs
+at ss measures CLK->Q rise 18% above the table: after a captured 0, XP4 (0.42 um, L 0.35) has
+not finished precharging m through XN3's large gate within the 1.08 ns clock-low phase of that
+deck, and the characterised min_pulse_width low does not show it. A wider XP4 fixes that but
+loses the slow-clock race (30 of 36 decks). Figures and trials: reports/tspcff_sizing.md.
+Its inner node ns, which the damage-logic cut names, is given in tcl/cells.tcl (`nodes`), not
+as a label: a label read back from the routed GDS becomes a pin and breaks the block's LVS.
 
 **Canonical outputs.** Magic 8.3 writes a cell's LEF header only sometimes and orders the
 parasitic R and C lines of ext2spice differently from run to run (same elements and values);

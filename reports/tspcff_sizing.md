@@ -1,6 +1,122 @@
 # we_tspcff_1 sizing
 
-## Current design (2026-12-16): a static TSPC with Q on a real inverter, still held
+## Current design (2026-12-16, second redraw): r and m hold each other; still held (clock-low precharge)
+
+The first static TSPC (below, "Previous design") left the input node r without a driver in one
+state: D=0, CLK=1 with a stored 1. Its pull-down was XN1 (D) over XN3 (m) to VGND, so D=0 cut
+it, and CLK cut the pull-up. r then rose (to 0.51 V at tt, schematic DC) and the master's
+evaluate stack XN4/XN2 drew current against the keeper XP5: 25 nA at tt 25 C and 3.0 uA at
+tt 100 C (schematic), 0.29 uA on the extraction. The cause was not a leaky device to be
+sized away: with XP2's source moved to 0 V r still sat at 0.50 V, and with XP2 removed it
+went to 0 V; the current into r comes through XP2's gate and drain (CLK at the rail) and no
+legal width of XN1 outweighs it at every corner (XN1 4.2 um: still 0.23 V).
+
+The fix is a topology change at the same count, in the wiring only:
+
+- XN3 (gate m) now goes from r to the master's footer node nm (XN2, CLK), not to VGND through
+  XN1; XN1 (D) goes from r straight to VGND.
+- While CLK=1, r and m are a cross-coupled pair on the one footer. A captured 1 (m=1) keeps r
+  low through XN3 and XN2, a static path, so D falling after the edge no longer moves r.
+- A captured 0 (m=0) is held by XN9 (gate qb) into the slave's node ns, as before. r is then
+  undriven (XN3 off, XP2 off, and XN1 off with D=0), but nothing reads it: XN4 (gate r)
+  joins m=0 to nm=0, and XP5 is gated by qb. The schematic's DC solution has r at 0.39 V (tt), 0.54 V
+  (tt 100 C) or 0.08 V (ss 100 C, 1.8 V) there, with 4.0, 21 and 9.2 pA from VPWR.
+- At the rising edge with D=0, r=1 and m=1 both discharge into nm. m must win: XN3 is long
+  (L 2.0 um) and XN4 and XN2 are wide (0.64 um). XP1 and XP2 are 0.64 um so r's pull-up lasts
+  longer on a slow edge, and XP4 is L 0.35 um so m's precharge gives way sooner.
+
+Counts are unchanged: 17 devices, 8 pfet_01v8_hvt and 9 nfet_01v8, 5 gates on CLK (XP2,
+XP4, XP9, XN2, XN8). `make cell`: devices 17 / p 8 / n 9 / clocked 5; both DRCs 0, LVS match.
+The long XN3 widens the cell from 14 to 18 sites (8.28 um; dfxtp_1 is 20). N diffusion stays
+at 0.64 um or less so that Magic's nsdm stays inside the template's 1.015 um band (0.72 um
+gave 455 nsdm.1 errors in the KLayout deck).
+
+Sizes (um): XP1 XP2 0.64; XP4 0.42/L0.35; XP5 0.42/L0.35; XP6 0.64; XP7 XP9 0.42; XP8 1.0;
+XN1 0.42; XN3 0.42/L2.0; XN4 XN2 0.64; XN9 0.42/L0.5; XN5 XN8 XN7 0.64; XN6 0.42; every other L 0.15.
+
+### Static current in the state that was floating (D=0, CLK=1, Q=1)
+
+| | before | now |
+|---|---|---|
+| schematic DC, tt 25 C | 25 nA (r 0.51 V) | 5.5 pA (r 0 V) |
+| schematic DC, tt 100 C | 3.0 uA | 38 pA |
+| schematic DC, ss 100 C (1.8 V) | 0.93 uA | 17 pA |
+| extraction, `make leak` tt | 0.29 uA (characterisation stopped) | 5.4 pA, 9.8 pW |
+
+`make leak C=we_tspcff_1`: every one of the 8 states leaks less than the pfet_01v8 variant at
+tt and ss (hvt/01v8 from 0.006 to 0.033), KCL residuals below 0.002 fA.
+
+### The choice of sizes (schematic, tspc_robust.tcl: 18 decks at tt and 18 at ss)
+
+Each deck is a clock slew (the dfxtp_1 index: 0.01, 0.28, 1.5 ns at tt; 0.01, 0.63, 5.0 ns at ss)
+and a Q load (0.5, 9, 162 fF at tt; 0.5, 13.2, 346 fF at ss), with D changing in each clock
+phase. The table starts from the same wiring and the previous sizes.
+
+| trial | change | decks passed |
+|---|---|---|
+| b | XN1 also onto nm (r -> XN3 -> nm -> XN1 -> VGND), XN3 L 1.0-4.0 | 0-9 of 36: XP4's current through XN4 holds nm up, r never falls, 1 is not captured |
+| c1 | XN3 L 1.0 | 18 |
+| c2 | XN3 L 2.0, XN4/XN2 0.64 | 30 (ss 5 ns clock: 0 not captured) |
+| c3 | XN3 L 2.0, XN4/XN2 0.84 | 36 (not drawable: one 0.84 finger breaks the nsdm band) |
+| d1 | XN3 L 1.0, XN4/XN2 0.84 | 30 |
+| e1, e2 | XN3 L 1.0, XN4/XN2 0.84 or 0.64, XP4 L 0.35, XP1/XP2 0.64 | 30 each |
+| f1 | XN3 L 2.0, XN4/XN2 0.72, XP4 L 0.35, XP1/XP2 0.64 | 36 |
+| f2 | the same with XN3 L 1.5 | 30 |
+| h1 | XN3 L 2.0, XN4/XN2 0.72, XP1/XP2 0.64 | 36 |
+| **g1 (chosen)** | XN3 L 2.0, XN4/XN2 0.64, XP4 L 0.35, XP1/XP2 0.64 | 35, and 1 deck (tt, 1.5 ns, 9 fF) where ngspice stopped on "timestep too small" |
+
+The failures are all the same race. Take the ss 5 ns clock with a stored 1 and D=0 (extracted
+waveform of e2). With CLK at 0.87 V, XP2 and XP4 are almost off and XN2 is half on. r has
+already fallen to 0.62 V, but m is still at 1.46 V: XP5 holds it, and the long XN3's gate adds
+to its capacitance. r wins the race and the 0 is lost. A longer XN3 and wider XN4/XN2 turn the
+race round.
+
+### Robustness of the drawn cell (extraction with parasitics)
+
+`tclsh bench/ff/tspc_robust.tcl -netlist build/we_tspcff_1/we_tspcff_1.pex.spice`: ROBUST_TTSS.
+With `-corners "ff sf fs"` (the tt index, 25 C for sf/fs, ff at -40 C and 1.95 V): ROBUST_CORNERS.
+`tclsh tcl/verify/verify.tcl we_tspcff_1` (the functional proof): tt 96/96, ss 96/96.
+Characterisation now runs at both corners (tt 33 s, ss 43 s for the cell).
+
+### Why it is still held: the clock-low phase it needs at ss
+
+With the cell in the Liberty, `make check-arcs` failed at ss on one arc. CLK->Q rise measured
+0.707 ns against the table's 0.5986 ns (+18.1%). The other three figures of the arc were within
+3.7%. The check's deck captures a 0, then raises D 0.1 ns after the clock's falling ramp, then
+clocks again after 1.08 ns of clock low. Moving that edge later gave these rise delays
+(extracted, ss):
+
+| extra clock-low time | CLK->Q rise |
+|---|---|
+| 0 ns | 0.707 ns |
+| 1 ns | 0.603 ns |
+| 2 ns | 0.600 ns |
+| 10 ns | 0.600 ns |
+
+The waveform shows the cause. m was discharged by the captured 0, and XP4 (0.42 um, L 0.35) has
+brought it back only to 1.35 V at the edge (VDD 1.6 V). m carries XN3's gate (0.42 x 2.0 um), and
+while XN9 (gate qb) is on, XP4 also charges ns. On the schematic the same deck gives 0.466 ns
+against 0.458 ns: the extracted wiring makes the difference.
+
+The characteriser's min_pulse_width low (ss: 0.157 ns at a 0.01 ns clock slew) does not show
+this, because it only looks for a functional failure. So the Liberty would promise a delay that
+a short clock-low phase does not give. Both ways out were tried on the schematic, and both lose
+the slow-clock race at the ss 5 ns clock:
+
+| XP4 | decks passed (of 36) |
+|---|---|
+| 0.42 / L 0.35 (drawn) | 35 + 1 stopped on "timestep too small" |
+| 0.42 / L 0.15 | 30 |
+| 0.42 / L 0.25 | 29 + 1 stopped |
+| 0.64 / L 0.35 | 30 |
+
+What is left to try:
+- a shorter XN3 with a wider footer in two fingers (0.72 um passed 36 of 36 with XP4 at L 0.15, trial h1);
+- a min_pulse_width low that measures the push-out of the next clock-to-Q.
+
+## Previous design: static TSPC with r to VGND (superseded 2026-12-16)
+
+### Its description
 
 The previous design (candidate P below) took Q from the slave's storage node, which an nMOS pass
 device (XN8, m-Q on CLK) tied to the master: a loaded Q dumped its charge into m, and on a slow
