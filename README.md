@@ -98,8 +98,8 @@ Not in CI, each with its reason:
   run by hand (see DUT array and Blocks).
 
 Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a clean clone
-(`taskset -c 0,1`): 50.8 min for the whole run, cells 1219 s (inflated by another run on the
-same cores; 177 s on 6 cores), check-lib 603 s, damage 489 s, block 225 s, verify 177 s
+(`taskset -c 0,1`, main at 2f79a16): 33.9 min for the whole run, 16 stages passed; ro-check
+609 s, check-lib 458 s, damage-logic 215 s, damage 193 s, cells 183 s, block 72 s
 (reports/ci_timing.md).
 
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
