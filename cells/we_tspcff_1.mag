@@ -17,14 +17,14 @@ rect 322 47 352 131
 rect 512 47 542 175
 rect 632 47 732 131
 << scpmoshvt >>
-rect 931 413 1001 497
+rect 931 413 961 497
 rect 1301 369 1331 497
 rect 1397 369 1427 497
 rect 80 297 110 497
 rect 215 413 245 497
 rect 322 413 352 497
 rect 512 369 542 497
-rect 632 413 702 497
+rect 632 413 832 497
 << ndiff >>
 rect 732 47 835 131
 rect 785 47 835 175
@@ -43,8 +43,8 @@ rect 459 47 512 175
 rect 542 47 592 175
 rect 542 47 632 131
 << pdiff >>
-rect 702 413 931 497
-rect 1001 413 1070 497
+rect 832 413 931 497
+rect 961 413 1070 497
 rect 1180 369 1301 497
 rect 1331 369 1397 497
 rect 1427 369 1501 497
@@ -69,7 +69,7 @@ rect 467 72 501 106
 rect 575 72 609 106
 rect 277 72 311 106
 << pdiffc >>
-rect 749 441 783 475
+rect 850 441 884 475
 rect 1017 441 1051 475
 rect 1200 441 1234 475
 rect 1443 441 1477 475
@@ -79,9 +79,10 @@ rect 150 441 184 475
 rect 467 441 501 475
 rect 575 441 609 475
 << poly >>
+rect 632 387 832 523
 rect 835 21 865 333
 rect 823 267 877 333
-rect 931 267 1001 523
+rect 931 267 961 523
 rect 919 267 973 333
 rect 931 21 1331 157
 rect 1064 157 1130 265
@@ -115,6 +116,8 @@ rect 356 215 390 249
 rect 546 283 580 317
 rect 640 175 674 209
 << locali >>
+rect 850 425 884 491
+rect 749 457 884 491
 rect 0 -17 1656 17
 rect 0 527 1656 561
 rect 749 56 783 491

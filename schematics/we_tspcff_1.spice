@@ -24,10 +24,10 @@ XP2 r CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XN1 r D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 r m nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
 * master
-XP4 m CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XP4 m CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN4 m r nm VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XN2 nm CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XP5 m qb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XP5 m qb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 XN9 m qb ns VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * slave
 XP6 qb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15

@@ -37,8 +37,7 @@ namespace eval we {
         we_oai211_1 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_1}
         we_oai211_2 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_2}
         we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
-                     nodes {ns {277 56 311 90}}
-                     held {second redraw (r and m hold each other on the footer nm): no floating node draws current any more (D=0 CLK=1 Q=1: 5.4 pA, was 0.29 uA) and both corners characterise, but check-arcs at ss finds CLK->Q rise 0.707 ns against the table's 0.599 (+18%): with 1.08 ns of clock low after a captured 0, XP4 (0.42/L0.35) has not finished precharging m through XN3's 0.84 um2 gate (m 1.35 V at the edge; 0.600 ns with 2 ns low), and the characterised min_pulse_width low does not show it. A wider XP4 loses the slow-clock race (ss 5 ns clock, 30 of 36 decks); see reports/tspcff_sizing.md}}
+                     nodes {ns {277 56 311 90}}}
         we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
     }
     variable kitlib sky130_fd_sc_hd

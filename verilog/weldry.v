@@ -704,7 +704,6 @@ module we_tspcff_1 (
 `else
     wire   pg = 1'b1;
 `endif
-    // timing: placeholders, no Liberty data for we_tspcff_1
     reg    state;
     reg    notifier;
     always @(posedge CLK) state <= D;
@@ -712,11 +711,11 @@ module we_tspcff_1 (
     always @(notifier) state <= 1'bx;
     assign Q = pg ? state : 1'bx;
     specify
-        (posedge CLK => (Q +: D)) = (0, 0);
-        $setup(posedge D, posedge CLK, 0, notifier);
-        $setup(negedge D, posedge CLK, 0, notifier);
-        $hold(posedge CLK, posedge D, 0, notifier);
-        $hold(posedge CLK, negedge D, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.2631, 0.3831); // index_1[3]=0.12247 index_2[3]=0.0090016
+        $setup(posedge D, posedge CLK, 0.6711, notifier);
+        $setup(negedge D, posedge CLK, 0.8636, notifier);
+        $hold(posedge CLK, posedge D, 0.2097, notifier);
+        $hold(posedge CLK, negedge D, 0.0000, notifier);
     endspecify
 endmodule
 `endcelldefine
