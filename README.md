@@ -105,17 +105,22 @@ Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
 passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
 `held` reason, `tclsh tcl/we.tcl held` prints it, and check-lib and block print it on every run.
-Now: `we_tspcff_1`, redrawn a second time on 2026-12-16 (18 sites; 17 devices, 8 p / 9 n, 5 on
-CLK). r and m now hold each other through the master's footer: XN3 (gate m, L 2.0 um) goes from r
-to the footer node nm, so the state D=0, CLK=1, Q=1 that left r floating and drew 0.29 uA
-(extracted, tt) now draws 5.4 pA, and both corners characterise. The extracted netlist passes
-bench/ff/tspc_robust.tcl over the dfxtp_1 load and clock-slew range at tt and ss (36 of 36
-decks) and at ff, sf and fs (54 of 54), the functional proof (96/96 at tt and ss), `make leak`
-(every state below the pfet_01v8 variant) and pin access. It is still held, because check-arcs
-at ss measures CLK->Q rise 18% above the table: after a captured 0, XP4 (0.42 um, L 0.35) has
-not finished precharging m through XN3's large gate within the 1.08 ns clock-low phase of that
-deck, and the characterised min_pulse_width low does not show it. A wider XP4 fixes that but
-loses the slow-clock race (30 of 36 decks). Figures and trials: reports/tspcff_sizing.md.
+Now: none. `we_tspcff_1` was held until its second redraw on 2026-12-16 (18 sites; 17
+devices, 8 p / 9 n, 5 on CLK). In that redraw, r and m hold each other through the master's
+footer: XN3 (gate m, L 2.0 um) goes from r to the footer node nm. The state D=0, CLK=1, Q=1 used
+to leave r floating and drew 0.29 uA (extracted, tt); it now draws 5.4 pA. The m=1 keeper XP5 is
+weak (L 1.0 um) and the precharge XP4 fast (L 0.15 um), so m wins the footer race on a 5 ns
+clock. A short clock-low phase still gives the characterised clock-to-Q (check-arcs at ss:
++3.2%, where an L 0.35 XP4 gave +18%). Extracted, it passes:
+- bench/ff/tspc_robust.tcl at tt and ss, 34 of 36 decks. The other two are at ss with 346 fF,
+  where Q is 0.161 V from the rail against a 0.160 V limit at the half-period sample;
+- the same bench at ff, sf and fs, 54 of 54;
+- the functional proof, 96/96 at tt and at ss;
+- `make leak`, every state below the pfet_01v8 variant;
+- pin access.
+
+Figures and trials: reports/tspcff_sizing.md.
+
 Its inner node ns, which the damage-logic cut names, is given in tcl/cells.tcl (`nodes`), not
 as a label: a label read back from the routed GDS becomes a pin and breaks the block's LVS.
 

@@ -1,6 +1,6 @@
 # we_tspcff_1 sizing
 
-## Current design (2026-12-16, second redraw): r and m hold each other; still held (clock-low precharge)
+## Current design (2026-12-16, second redraw): r and m hold each other; released
 
 The first static TSPC (below, "Previous design") left the input node r without a driver in one
 state: D=0, CLK=1 with a stored 1. Its pull-down was XN1 (D) over XN3 (m) to VGND, so D=0 cut
@@ -23,7 +23,8 @@ The fix is a topology change at the same count, in the wiring only:
   (tt 100 C) or 0.08 V (ss 100 C, 1.8 V) there, with 4.0, 21 and 9.2 pA from VPWR.
 - At the rising edge with D=0, r=1 and m=1 both discharge into nm. m must win: XN3 is long
   (L 2.0 um) and XN4 and XN2 are wide (0.64 um). XP1 and XP2 are 0.64 um so r's pull-up lasts
-  longer on a slow edge, and XP4 is L 0.35 um so m's precharge gives way sooner.
+  longer on a slow edge, and the keeper XP5 (gate qb) is weak (L 1.0 um) so that it gives way
+  to the evaluation while XP4 (L 0.15 um) precharges m quickly.
 
 Counts are unchanged: 17 devices, 8 pfet_01v8_hvt and 9 nfet_01v8, 5 gates on CLK (XP2,
 XP4, XP9, XN2, XN8). `make cell`: devices 17 / p 8 / n 9 / clocked 5; both DRCs 0, LVS match.
@@ -31,7 +32,7 @@ The long XN3 widens the cell from 14 to 18 sites (8.28 um; dfxtp_1 is 20). N dif
 at 0.64 um or less so that Magic's nsdm stays inside the template's 1.015 um band (0.72 um
 gave 455 nsdm.1 errors in the KLayout deck).
 
-Sizes (um): XP1 XP2 0.64; XP4 0.42/L0.35; XP5 0.42/L0.35; XP6 0.64; XP7 XP9 0.42; XP8 1.0;
+Sizes (um): XP1 XP2 0.64; XP4 0.42; XP5 0.42/L1.0; XP6 0.64; XP7 XP9 0.42; XP8 1.0;
 XN1 0.42; XN3 0.42/L2.0; XN4 XN2 0.64; XN9 0.42/L0.5; XN5 XN8 XN7 0.64; XN6 0.42; every other L 0.15.
 
 ### Static current in the state that was floating (D=0, CLK=1, Q=1)
@@ -63,56 +64,55 @@ phase. The table starts from the same wiring and the previous sizes.
 | f1 | XN3 L 2.0, XN4/XN2 0.72, XP4 L 0.35, XP1/XP2 0.64 | 36 |
 | f2 | the same with XN3 L 1.5 | 30 |
 | h1 | XN3 L 2.0, XN4/XN2 0.72, XP1/XP2 0.64 | 36 |
-| **g1 (chosen)** | XN3 L 2.0, XN4/XN2 0.64, XP4 L 0.35, XP1/XP2 0.64 | 35, and 1 deck (tt, 1.5 ns, 9 fF) where ngspice stopped on "timestep too small" |
+| g1 (drawn first) | XN3 L 2.0, XN4/XN2 0.64, XP4 L 0.35, XP1/XP2 0.64 | 35, and 1 deck (tt, 1.5 ns, 9 fF) where ngspice stopped on "timestep too small" |
+| g1 with XP4 L 0.15 / L 0.25 / 0.64 wide | | 30 / 29 + 1 stopped / 30 |
+| **m1 (chosen)** | g1 with XP5 L 1.0 and XP4 L 0.15 | 36 |
+| m2 | g1 with XP5 L 1.0 | 36 |
+| m3 | m1 with XN3 L 1.5 | 36 (and 40 of 40 at ff, sf, fs) |
+| m1 with XN3 L 1.0 / L 0.5 | | 36 / 30 |
 
-The failures are all the same race. Take the ss 5 ns clock with a stored 1 and D=0 (extracted
+The failures are all the same race, and XP5 decides it. Take the ss 5 ns clock with a stored 1 and D=0 (extracted
 waveform of e2). With CLK at 0.87 V, XP2 and XP4 are almost off and XN2 is half on. r has
 already fallen to 0.62 V, but m is still at 1.46 V: XP5 holds it, and the long XN3's gate adds
 to its capacitance. r wins the race and the 0 is lost. A longer XN3 and wider XN4/XN2 turn the
-race round.
+race round. A weaker XP5 does it better: XP5 holds m=1 while CLK=1, but with r held low
+statically by XN3 it only has to outweigh leakage. At L 1.0 it gives way at the edge, so XP4 can
+be fast again (see the next section). XN3 stays at L 2.0 um in the layout: at L 1.5 or 1.0 (which
+also pass) the p row, not XN3, sets the width, and the cell would not get narrower than 17 sites
+without redrawing the p side.
 
 ### Robustness of the drawn cell (extraction with parasitics)
 
-`tclsh bench/ff/tspc_robust.tcl -netlist build/we_tspcff_1/we_tspcff_1.pex.spice`: ROBUST_TTSS.
-With `-corners "ff sf fs"` (the tt index, 25 C for sf/fs, ff at -40 C and 1.95 V): ROBUST_CORNERS.
+`tclsh bench/ff/tspc_robust.tcl -netlist build/we_tspcff_1/we_tspcff_1.pex.spice`: 34 of 36 decks
+at tt and ss. The two that fail are both at ss with the 0.63 ns clock and the largest load
+(346 fF), one for each D timing. In both, Q is still 0.161 V short of the rail at the sample
+half a period after each 0->1 capture, and the limit is 0.160 V (10%). Every bit is
+captured. The drawn g1 sizes passed those decks with a worst of 0.160 V. The likely cause is
+XP5's longer gate on qb, which slows qb and so Q's pull-up by a little. The delay at that load
+is in the Liberty (max_capacitance 0.346 pF at ss). With `-corners "ff sf fs"` (the tt index;
+sf and fs at 25 C, ff at -40 C and 1.95 V): 54 of 54.
 `tclsh tcl/verify/verify.tcl we_tspcff_1` (the functional proof): tt 96/96, ss 96/96.
 Characterisation now runs at both corners (tt 33 s, ss 43 s for the cell).
 
-### Why it is still held: the clock-low phase it needs at ss
+### The clock-low phase at ss, and why XP4 is fast
 
-With the cell in the Liberty, `make check-arcs` failed at ss on one arc. CLK->Q rise measured
-0.707 ns against the table's 0.5986 ns (+18.1%). The other three figures of the arc were within
-3.7%. The check's deck captures a 0, then raises D 0.1 ns after the clock's falling ramp, then
-clocks again after 1.08 ns of clock low. Moving that edge later gave these rise delays
-(extracted, ss):
+The first drawing of this wiring (g1 above, XP4 0.42/L0.35, XP5 L0.35) characterised, but
+`make check-arcs` failed at ss: CLK->Q rise was 0.707 ns against the table's 0.5986 ns (+18.1%).
+The check's deck captures a 0, raises D 0.1 ns after the falling clock ramp, and clocks again
+after 1.08 ns of clock low. Moving that edge later gave 0.603 ns (+1 ns low), 0.600 ns (+2 ns)
+and 0.600 ns (+10 ns), all on the extraction at ss. In the waveform, XP4 had brought the
+discharged m back only to 1.35 V at the edge (VDD 1.6 V); m carries XN3's gate (0.42 x 2.0 um).
+On the schematic the same deck gave 0.466 against 0.458 ns, so the extracted wiring makes the
+difference. The characterised min_pulse_width low (0.157 ns at a 0.01 ns clock slew) does not show
+this, because it only looks for a functional failure.
 
-| extra clock-low time | CLK->Q rise |
-|---|---|
-| 0 ns | 0.707 ns |
-| 1 ns | 0.603 ns |
-| 2 ns | 0.600 ns |
-| 10 ns | 0.600 ns |
+With XP4 at L 0.15 and XP5 at L 1.0 (drawn, extracted): 0.648 ns after 1.08 ns of low and
+0.629 ns with 4 ns more. `make check-arcs` gives, for we_tspcff_1 CLK->Q:
 
-The waveform shows the cause. m was discharged by the captured 0, and XP4 (0.42 um, L 0.35) has
-brought it back only to 1.35 V at the edge (VDD 1.6 V). m carries XN3's gate (0.42 x 2.0 um), and
-while XN9 (gate qb) is on, XP4 also charges ns. On the schematic the same deck gives 0.466 ns
-against 0.458 ns: the extracted wiring makes the difference.
-
-The characteriser's min_pulse_width low (ss: 0.157 ns at a 0.01 ns clock slew) does not show
-this, because it only looks for a functional failure. So the Liberty would promise a delay that
-a short clock-low phase does not give. Both ways out were tried on the schematic, and both lose
-the slow-clock race at the ss 5 ns clock:
-
-| XP4 | decks passed (of 36) |
-|---|---|
-| 0.42 / L 0.35 (drawn) | 35 + 1 stopped on "timestep too small" |
-| 0.42 / L 0.15 | 30 |
-| 0.42 / L 0.25 | 29 + 1 stopped |
-| 0.64 / L 0.35 | 30 |
-
-What is left to try:
-- a shorter XN3 with a wider footer in two fingers (0.72 um passed 36 of 36 with XP4 at L 0.15, trial h1);
-- a min_pulse_width low that measures the push-out of the next clock-to-Q.
+| corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| tt | 0.3267 table, 0.3279 sim (+0.4%) | 0.4265, 0.4303 (+0.9%) | -0.3% | -0.2% |
+| ss | 0.6282 table, 0.6481 sim (+3.2%) | 0.7571, 0.7781 (+2.8%) | -0.2% | -0.4% |
 
 ## Previous design: static TSPC with r to VGND (superseded 2026-12-16)
 
