@@ -8,8 +8,8 @@ rect -38 261 1694 582
 rect 0 0 1656 200
 << scnmos >>
 rect 835 47 865 175
-rect 931 47 1331 131
-rect 1397 47 1427 131
+rect 931 47 1131 131
+rect 1227 47 1427 131
 rect 1515 47 1545 175
 rect 80 47 110 175
 rect 215 47 245 175
@@ -30,7 +30,7 @@ rect 732 47 835 131
 rect 785 47 835 175
 rect 865 47 915 175
 rect 865 47 931 131
-rect 1331 47 1397 131
+rect 1131 47 1227 131
 rect 1427 47 1515 131
 rect 1465 47 1515 175
 rect 1545 47 1616 175
@@ -59,7 +59,7 @@ rect 542 413 632 497
 << ndiffc >>
 rect 749 72 783 106
 rect 881 72 915 106
-rect 1347 72 1381 106
+rect 1163 72 1197 106
 rect 1455 72 1489 106
 rect 1566 72 1600 106
 rect 35 72 69 106
@@ -79,12 +79,13 @@ rect 150 441 184 475
 rect 467 441 501 475
 rect 575 441 609 475
 << poly >>
+rect 1227 21 1427 157
 rect 632 387 832 523
 rect 835 21 865 333
 rect 823 267 877 333
 rect 931 267 961 523
 rect 919 267 973 333
-rect 931 21 1331 157
+rect 931 21 1131 157
 rect 1064 157 1130 265
 rect 1301 267 1331 523
 rect 1289 267 1343 333
@@ -129,7 +130,7 @@ rect 1291 267 1341 403
 rect 1513 267 1547 403
 rect 1072 148 1122 265
 rect 1200 56 1234 491
-rect 1200 56 1381 122
+rect 1163 56 1234 122
 rect 1387 267 1437 333
 rect 1455 -17 1489 122
 rect 1017 425 1051 561

@@ -21,8 +21,8 @@
 * input stage
 XP1 n1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XP2 r CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XN1 r D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN3 r m nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2.0
+XN1 r D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XN3 r m nm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 * master
 XP4 m CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN4 m r nm VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15

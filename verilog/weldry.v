@@ -711,10 +711,10 @@ module we_tspcff_1 (
     always @(notifier) state <= 1'bx;
     assign Q = pg ? state : 1'bx;
     specify
-        (posedge CLK => (Q +: D)) = (0.2631, 0.3831); // index_1[3]=0.12247 index_2[3]=0.0090016
-        $setup(posedge D, posedge CLK, 0.6711, notifier);
-        $setup(negedge D, posedge CLK, 0.8636, notifier);
-        $hold(posedge CLK, posedge D, 0.2097, notifier);
+        (posedge CLK => (Q +: D)) = (0.2658, 0.3736); // index_1[3]=0.12247 index_2[3]=0.0090016
+        $setup(posedge D, posedge CLK, 0.7640, notifier);
+        $setup(negedge D, posedge CLK, 0.7680, notifier);
+        $hold(posedge CLK, posedge D, 0.0977, notifier);
         $hold(posedge CLK, negedge D, 0.0000, notifier);
     endspecify
 endmodule
