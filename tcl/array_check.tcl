@@ -205,7 +205,10 @@ proc walk {dir {probe 0}} {
     set probes [list v(sense)]
     dict for {rc site} $sites { lappend probes "v(xa.[dict get $site out])" }
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
-    append d "tran 0.1n [format %.4g $tstop] 0 0.5n uic\n"
+    # time-step ceiling a quarter of the input edge: with 0.5 ns, ngspice stepped across a
+    # we_tspcff_1's clock edge (0.6 V to 1.5 V in one 0.28 ns step) and resolved the race
+    # between its nodes m and r the wrong way (a 0 not captured); 20 ps and 50 ps both capture
+    append d "tran 0.01n [format %.4g $tstop] 0 [format %.4g [expr {$edge / 4}]] uic\n"
     # sample at the end of every step
     set i 0
     set mt {}
