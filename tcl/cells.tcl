@@ -8,6 +8,8 @@
 #   held   why a present cell is held back from the Liberty and the blocks (absent: released)
 #   nodes  inner nets a test names, each a li1 rectangle of its layout (.mag units); the
 #          layout carries no label for them: a label read back from GDS becomes a pin
+#   count  the device count its extracted netlist must have (total, p, n, gated by the
+#          clock or by a local inverter of it): the request's 17/5 and 24/12
 namespace eval we {
     variable celltable {
         we_inv_1    {kind comb in {A}               out Y  func {~A}                        kit inv_1}
@@ -37,8 +39,9 @@ namespace eval we {
         we_oai211_1 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_1}
         we_oai211_2 {kind comb in {A1 A2 B1 C1}     out Y  func {~((A1|A2)&B1&C1)}          kit o211ai_2}
         we_tspcff_1 {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
-                     nodes {ns {277 56 311 90}}}
-        we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1}
+                     nodes {ns {277 56 311 90}} count {total 17 p 8 n 9 clocked 5}}
+        we_tgff_1   {kind seq  in {D CLK}           out Q  func {D} clock CLK               kit dfxtp_1
+                     count {total 24 p 12 n 12 clocked 12}}
     }
     variable kitlib sky130_fd_sc_hd
     variable rails {VPWR VGND VPB VNB}

@@ -69,6 +69,15 @@ proc we::spice_devices {file cell} {
     return $devs
 }
 
+# The faults of a count against the cell table's "count" (empty: none, or no count set)
+proc we::count_faults {cell cnt} {
+    set faults {}
+    dict for {k want} [cellinfo $cell count] {
+        set got [dict get $cnt $k]
+        if {$got != $want} { lappend faults "$k $got, expected $want" }
+    }
+    return $faults
+}
 # Device count of CELL: total, per model, and how many gates sit on the clock.
 # Clock nets are CLOCK and the outputs of inverters whose input is a clock net
 # (so a transmission-gate flip-flop's local clkb/clk count as clock).

@@ -138,6 +138,7 @@ proc we::views_build {cell magdir schem quick tmp} {
     if {![dict get $lvs ok]} { lappend failed "lvs: [join [dict get $lvs why] {; }]" }
     if {$kit_equal != 0} { lappend failed "equal to $kit_equal kit cell(s)" }
     if {$lef_bad != 0} { lappend failed "lef pins off their shapes: $lef_bad" }
+    foreach f [count_faults $cell $cnt] { lappend failed "device count: $f" }
     set tfaults [template_faults $magdir/$cell.mag]
     foreach f $tfaults { lappend failed "template: $f" }
 

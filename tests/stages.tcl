@@ -10,6 +10,7 @@
 # Not here, each with the reason (README "What CI checks"): array-check and sr (their builds
 # and simulations do not fit the budget beside the rest).
 lappend stages \
+    damage-count   {damage-count}   "the flip-flops' device counts (17: 8 p, 9 n, 5 clocked; 24: 12 clocked) checked on every build; a device removed or a clock gate moved to D is caught" \
     check-lib      {check-lib}      "lib/weldry__tt_025C_1v80.lib and ss_100C_1v60.lib equal a fresh characterisation of every present cell" \
     check-arcs     {check-arcs}     "one arc per cell re-simulated in its own deck within 10% of the interpolated Liberty table, tt and ss" \
     sta-check      {sta-check}      "OpenSTA reads both Liberty files with no warning" \
