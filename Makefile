@@ -101,7 +101,10 @@ bad-input:
 	@tests/bad_input.sh
 test:
 	@tclsh tests/run.tcl
-.PHONY: tools bad-input test
+# reports/ci_timing.md: .ci/run on a clean clone of HEAD on two cores (taskset -c 0,1)
+ci-timing:
+	@tests/ci_timing.sh
+.PHONY: tools bad-input test ci-timing
 
 # ---- Verilog models and the functional proof (tcl/verilog.tcl, tcl/verify/)
 # verilog/weldry.v is generated from tcl/cells.tcl and, once it exists, the tt Liberty
@@ -130,6 +133,11 @@ LOGIC_SRC  := $(CELL_FLOW) tcl/verify/verify.tcl verilog/weldry.v build/models/t
 # flip-flops first (their proof is the long one), so make -j does not end on them
 SEQ_CELLS   = $(shell echo 'namespace eval we {variable root .}; source tcl/cells.tcl; foreach c {$(CELLS)} {if {[we::cellinfo $$c kind] eq "seq"} {puts $$c}}' | tclsh)
 COMB_CELLS  = $(filter-out $(SEQ_CELLS),$(CELLS))
+# the device-count check (tcl/cells.tcl "count": 17 / 8 p / 9 n / 5 clocked; 24 / 12 clocked)
+# on damaged copies of the flip-flops' extracted netlists: a device removed, a clock gate on D
+damage-count: $(SEQ_CELLS:%=build/%/report.txt) tests/damage_count.tcl
+	@tclsh tests/damage_count.tcl
+.PHONY: damage-count
 LOGIC_DAMAGE = $(foreach k,swap cut,$(SEQ_CELLS:%=build/damage/$(k)/%/verdict.txt)) \
                $(foreach k,swap cut,$(COMB_CELLS:%=build/damage/$(k)/%/verdict.txt))
 build/damage/swap/%/verdict.txt: cells/%.mag schematics/%.spice tests/damage_swap.tcl $(LOGIC_SRC)
@@ -206,17 +214,20 @@ leak-check:
 # with every pull-up made pfet_01v8, and a result file with one verdict edited to a failure
 damage-leak: build/we_inv_1/report.txt build/we_nand2_1/report.txt build/models/tt.spice build/models/ss.spice
 	@tclsh tests/damage_leak.tcl
-# the nearest kit cells through the same harness (kit netlists, no parasitics)
-KIT_PAIRS  := we_nand2_1:nand2_1 we_aoi21_1:a21oi_1 we_oai22_1:o22ai_1 we_tspcff_1:dfxtp_1
+# the nearest kit cells through the same harness (kit netlists, no parasitics): every
+# released cell beside the kit cell named in tcl/cells.tcl (WELDRY:KIT; a kit cell shared by
+# two Weldry cells is measured once, with the first one's pins; the kit's buffers drive X)
+KIT_PAIRS  := $(shell tclsh tcl/we.tcl kitpairs 2>/dev/null)
+KIT_CELLS  := $(sort $(foreach p,$(KIT_PAIRS),$(lastword $(subst :, ,$(p)))))
 build/kit_compare/sky130_fd_sc_hd__%.lib: build/models/tt.spice $(CHAR_SRC)
-	@tclsh tcl/char/char.tcl $(firstword $(subst :, ,$(filter %:$*,$(KIT_PAIRS)))) tt_025C_1v80 $@ \
-	    -netlist $(KIT_SPICE) -subckt sky130_fd_sc_hd__$* -name sky130_fd_sc_hd__$* -kit 1
-KIT_CMP    := we_nand2_1 we_aoi21_1 we_oai22_1 we_tspcff_1 we_tgff_1
+	@tclsh tcl/char/char.tcl $(firstword $(subst :, ,$(firstword $(filter %:$*,$(KIT_PAIRS))))) tt_025C_1v80 $@ \
+	    -netlist $(KIT_SPICE) -subckt sky130_fd_sc_hd__$* -name sky130_fd_sc_hd__$* -kit 1 $(if $(filter buf_%,$*),-pinmap "X Y")
+KIT_CMP    := $(foreach p,$(KIT_PAIRS),$(firstword $(subst :, ,$(p))))
 # (-k: a Weldry cell whose characterisation fails is named in the report as such)
 KIT_FRAGS  := $(filter $(KIT_CMP:%=build/char/tt_025C_1v80/%.lib),$(CHAR_TT)) \
-              $(foreach p,$(KIT_PAIRS),build/kit_compare/sky130_fd_sc_hd__$(lastword $(subst :, ,$(p))).lib)
+              $(KIT_CELLS:%=build/kit_compare/sky130_fd_sc_hd__%.lib)
 kit-compare: tcl/char/kit_compare.tcl
-	@$(MAKE) --no-print-directory -k $(KIT_FRAGS) || true; tclsh tcl/char/kit_compare.tcl reports/kit_compare.md build/kit_compare/leakage.png
+	@$(MAKE) --no-print-directory -k $(KIT_FRAGS) || true; tclsh tcl/char/kit_compare.tcl reports/kit_compare.md reports/kit_leakage.png
 # Liberty copies, one per corner and cell, with one delay table of the checked arc halved
 # (cell_rise at tt, cell_fall at ss; tests/damage_liberty.tcl): check-arcs on the copy, that
 # cell alone, must fail naming the table; the clean result is build/check_arcs/CORNER.txt.
@@ -282,9 +293,14 @@ build/ro/%/sim_ss.txt: build/ro/%/report.txt build/models/ss.spice tcl/ring_chec
 .PRECIOUS: build/ro/%/report.txt
 # the report covers the rings asked for and any other of RO_RINGS already built
 ro_report = tclsh tcl/ring_check.tcl report $(sort $(1:%=build/ro/%) $(patsubst %/report.txt,%,$(wildcard $(RO_RINGS:%=build/ro/%/report.txt))))
+# then the period check on a damaged Liberty (the gate's delays halved) against each
+# ring's simulated period, which must fail (ring_check.tcl damage; no new simulation)
 ro-check: build/models/tt.spice build/models/ss.spice
 	@s=0; tclsh tcl/ring_check.tcl badinput || s=1; \
 	 $(MAKE) --no-print-directory -k $(foreach r,$(RO_CI),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt) || s=1; \
+	 n=0; c=0; for r in $(RO_CI); do for k in tt ss; do n=$$((n+1)); \
+	   WE_LIBDIR=$(RO_LIBDIR) tclsh tcl/ring_check.tcl damage build/ro/$$r $$k && c=$$((c+1)); done; done; \
+	 echo "ro-check damage: caught $$c of $$n (Liberty delays of the ring's gate halved)"; [ $$c = $$n ] || s=1; \
 	 $(call ro_report,$(RO_CI)) || s=1; exit $$s
 ro-sweep: build/models/tt.spice build/models/ss.spice
 	@s=0; $(MAKE) --no-print-directory -k $(foreach r,$(RO_SWEEP),build/ro/$(r)/sim_tt.txt build/ro/$(r)/sim_ss.txt) || s=1; \
@@ -296,14 +312,22 @@ ro-sweep: build/models/tt.spice build/models/ss.spice
 FF_CELLS := $(filter we_tspcff_1 we_tgff_1,$(CELLS))
 ffbench: $(FF_CELLS:%=build/%/report.txt) build/models/tt.spice build/models/ss.spice
 	@tclsh bench/ff/ffbench.tcl
-.PHONY: ffbench
+# the sizing sweep around the drawn we_tspcff_1 (schematic level, one make job per point):
+# robustness decks, capture and power at tt and ss, static hold; reports/tspcff_sweep.md
+TSPC_POINTS := $(shell tclsh bench/ff/tspc_robust_sweep.tcl names 2>/dev/null)
+TSPC_SWEEP_SRC := bench/ff/tspc_robust_sweep.tcl bench/ff/tspc_robust.tcl bench/ff/tspc_bench.tcl schematics/we_tspcff_1.spice
+build/tspc_robust/point_%.txt: $(TSPC_SWEEP_SRC) build/models/tt.spice build/models/ss.spice
+	@tclsh bench/ff/tspc_robust_sweep.tcl point $*
+tspc-sweep: $(TSPC_POINTS:%=build/tspc_robust/point_%.txt)
+	@tclsh bench/ff/tspc_robust_sweep.tcl report reports/tspcff_sweep.md > /dev/null && echo "reports/tspcff_sweep.md"
+.PHONY: ffbench tspc-sweep
 
 # ---- blocks placed and routed by OpenROAD-flow-scripts, signed off (blocks/, blocks/flow.tcl)
 # make sr MODE=1x32|4x8 [FF=tspc|tg|dfxtp]  build/sr/MODE[_FF]/: ORFS, Magic+KLayout DRC,
 #      netgen LVS, OpenSTA tt/ss, report.txt, PNG (a bad MODE/FF: the allowed ones, exit 2)
 # make sr-sim MODE=.. [CORNER=tt|ss] [ACT=0|12.5|100] [FF=..]  ngspice on the extracted
 #      register (default: both corners, all three activities)
-# make sr-power      reports/sr_power.md: tspc, tg and the kit's dfxtp_1, both modes, tt
+# make sr-power      reports/sr_power.md: tspc, tg and the kit's dfxtp_1, both modes, tt and ss
 # make block         build/every/: one of every present row cell, routed and signed off
 #      (CI runs it on every landing); make block-report writes reports/block_timing.md
 FF        ?= tspc
@@ -325,10 +349,10 @@ sr-sim: build/models/tt.spice build/models/ss.spice $(SR_ACTS:%=tests/cases/lfsr
 	@for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl check "$(MODE)" $$c $$a "$(FF)" || exit 2; done; done
 	@test -f $(call sr_work,$(MODE),$(FF))/report.txt || $(MAKE) --no-print-directory sr MODE=$(MODE) FF=$(FF)
 	@s=0; for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl $(MODE) $$c $$a $(FF) || s=1; done; done; exit $$s
-sr-power: build/models/tt.spice tests/cases/lfsr_0.txt tests/cases/lfsr_12.5.txt tests/cases/lfsr_100.txt
+sr-power: build/models/tt.spice build/models/ss.spice tests/cases/lfsr_0.txt tests/cases/lfsr_12.5.txt tests/cases/lfsr_100.txt
 	@for f in tspc tg dfxtp; do for m in 1x32 4x8; do \
 	   test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/report.txt || $(MAKE) --no-print-directory sr MODE=$$m FF=$$f || true; \
-	   for a in 0 12.5 100; do test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/sim/tt_$$a.txt || tclsh blocks/sr/sim.tcl $$m tt $$a $$f || true; done; \
+	   for c in tt ss; do for a in 0 12.5 100; do test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/sim/$${c}_$$a.txt || tclsh blocks/sr/sim.tcl $$m $$c $$a $$f || true; done; done; \
 	 done; done
 	@tclsh blocks/sr/power.tcl reports/sr_power.md
 block: $(LIB_CELLS:%=build/%/report.txt)

@@ -144,7 +144,7 @@ proc we::ring_plan {gate args} {
 #   pins, tie nets renamed per row), place {inst {x y orient}} in internal units.
 proc we::ring_place {plan} {
     variable ring_tie; variable ring_fills; variable ring_site; variable tapcell; variable rowh
-    variable tap_every; variable ring_ffs
+    variable tap_every
     set dirs {}
     dict for {c loc} [dict get $plan where] { lappend dirs [file dirname [lindex $loc 0]] }
     lappend dirs [kitdir]/libs.ref/sky130_fd_sc_hd/mag
@@ -226,18 +226,23 @@ proc we::ring_place {plan} {
             }
             set seq $spaced
         }
-        # taps: at both ends, and in a row of gates at most every tap_every.  A row that
-        # holds a divider flip-flop has its end taps only (it is at most 20 um long, so no
-        # point is more than 10 um from a tap; Magic drc(full) checks the latch-up rules):
-        # an interior tap there gave a psdm.1 sliver (0.02 um, Magic's hierarchical GDS
-        # fix-up at the tap's edge) in the KLayout deck, see README
+        # taps: at both ends and at most every tap_every, each interior tap with a site of
+        # fill on each side, as in the array (we::array_tap): a tap with a cell beside it and
+        # a cell diagonally across the rail leaves a psdm.1 or nsdm.1 sliver (Magic's
+        # hierarchical GDS fix-up at the tap's edge) in the KLayout deck.  (Rows holding the
+        # divider used to get end taps only for that reason; widened rows then broke LU.3.)
         set every $tap_every
-        foreach it $seq { if {[lindex $it 1] in $ring_ffs} { set every 1e9 } }
         set tapped [list [list tap${r}_0 $tapcell {}]]
-        set run 0; set t 1
+        set run 0; set t 1; set tf 0
+        set fill1 sky130_fd_sc_hd__fill_1
         foreach it $seq {
             set cw [cellwidth [lindex $it 1] $dirs]
-            if {$run + $cw > $every} { lappend tapped [list tap${r}_[incr t] $tapcell {}]; set run 0 }
+            if {$run + $cw > $every} {
+                if {![string match *__fill_* [lindex $tapped end 1]]} { lappend tapped [list tfill${r}_[incr tf] $fill1 {}] }
+                lappend tapped [list tap${r}_[incr t] $tapcell {}]
+                if {![string match *__fill_* [lindex $it 1]]} { lappend tapped [list tfill${r}_[incr tf] $fill1 {}] }
+                set run 0
+            }
             lappend tapped $it
             incr run $cw
         }
