@@ -45,5 +45,13 @@ switch -- $cmd {
     }
     kind { puts [we::cellinfo [lindex $args 0] kind] }
     kitcell { puts [we::kitcell [lindex $args 0]] }
+    kitpairs {
+        # CELL:KIT for every released cell with a kit counterpart measured by the harness
+        # (tie cells: the kit's conb_1 holds both outputs in one cell, so it is not a pair)
+        foreach c [we::released_cells] {
+            if {[we::cellinfo $c kind] ne "tie"} { lappend out $c:[we::cellinfo $c kit] }
+        }
+        puts [join $out " "]
+    }
     default { puts stderr "we.tcl: unknown command '$cmd'"; exit 2 }
 }

@@ -2,7 +2,7 @@
 # table point a transient in it; a flip-flop adds one session per starting state (see
 # "flip-flops" in measure.tcl).  Writes the cell's Liberty group to OUT and the figures
 # that reports use to OUT.dat (a Tcl dict; for a flip-flop also the time of each part).
-#   tclsh tcl/char/char.tcl CELL CORNER OUT ?-netlist F -subckt S -name LIBCELL -kit 1?
+#   tclsh tcl/char/char.tcl CELL CORNER OUT ?-netlist F -subckt S -name LIBCELL -kit 1 -pinmap {PORT PIN}?
 # Default netlist: build/CELL/CELL.pex.spice (extracted with parasitics).  -kit 1 takes
 # area from the kit's Liberty (for kit cells measured by the same harness).
 source [file join [file dirname [info script]] lib.tcl]
@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] measure.tcl]
 lassign $argv cell corner out
 if {$out eq ""} { ch::die "usage: tclsh tcl/char/char.tcl CELL CORNER OUT ?-netlist F -subckt S -name N -kit 1?" 2 }
 if {![we::known $cell]} { ch::die "unknown cell '$cell'; known cells: [we::cellnames]" 2 }
-set opts [dict merge [dict create -netlist $we::root/build/$cell/$cell.pex.spice -subckt $cell -name $cell -kit 0] [lrange $argv 3 end]]
+set opts [dict merge [dict create -netlist $we::root/build/$cell/$cell.pex.spice -subckt $cell -name $cell -kit 0 -pinmap {}] [lrange $argv 3 end]]
 set libname [dict get $opts -name]
 set c [ch::corner $corner]
 set vdd [dict get $c vdd]
@@ -31,7 +31,7 @@ if {[dict get $opts -kit]} {
 }
 
 set run [file normalize [file join [file dirname $out] run_[file rootname [file tail $out]]]]
-set deck [ch::deck $cell $corner $run -netlist [dict get $opts -netlist] -subckt [dict get $opts -subckt]]
+set deck [ch::deck $cell $corner $run -netlist [dict get $opts -netlist] -subckt [dict get $opts -subckt] -pinmap [dict get $opts -pinmap]]
 ch::sp_open $deck
 
 # ---------------------------------------------------------------- formatting
@@ -66,6 +66,8 @@ set dat [dict create cell $cell libname $libname corner $corner kind $kind area 
 
 # ---------------------------------------------------------------- leakage per state
 set pf [ch::pfets [dict get $opts -netlist] [dict get $opts -subckt]]
+# a port named otherwise than the Weldry pin is that pin's net in the harness
+set pf [lmap d $pf { lmap t $d { expr {[dict exists [dict get $opts -pinmap] $t] ? [dict get $opts -pinmap $t] : $t} } }]
 proc leakage {} {
     global cell corner kind ins pf dat
     set st {}

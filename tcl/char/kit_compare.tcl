@@ -9,7 +9,13 @@ source [file join [file dirname [info script]] lib.tcl]
 lassign $argv out png
 if {$png eq ""} { ch::die "usage: tclsh tcl/char/kit_compare.tcl OUT.md PNG" 2 }
 set corner tt_025C_1v80
+# the cells the request names, shown in full with leakage per state and in the chart
 set pairs {we_nand2_1 nand2_1 we_aoi21_1 a21oi_1 we_oai22_1 o22ai_1 we_tspcff_1 dfxtp_1 we_tgff_1 dfxtp_1}
+# every released cell with a kit counterpart (tie cells: the kit's conb_1 holds both outputs)
+set allpairs {}
+foreach c [we::released_cells] {
+    if {[we::cellinfo $c kind] ne "tie"} { lappend allpairs $c [we::cellinfo $c kit] }
+}
 
 proc dat {f} { if {[file exists $f]} { return [ch::readfile $f] } ; return "" }
 proc f3 {x} { format %.3f $x }
@@ -19,7 +25,7 @@ proc kitlib {kitcell pin} {
     global corner
     set b [ch::kit_cellblock $corner sky130_fd_sc_hd__$kitcell]
     set r [dict create]
-    regexp {\n        area : ([0-9.eE+-]+);} $b -> a
+    regexp {\n        area :\s*([0-9.eE+-]+);} $b -> a
     dict set r area $a
     foreach {- p c} [regexp -all -inline {pin \("(\w+)"\) \{\s*capacitance : ([0-9.eE+-]+);} $b] { dict set r cap,$p $c }
     foreach {- v w} [regexp -all -inline {leakage_power \(\) \{\s*value : ([0-9.eE+-]+);\s*when : "([^"]*)";} $b] { dict set r leak,$w $v }
@@ -47,6 +53,42 @@ append md "Kit, Liberty: the kit's own sky130_fd_sc_hd__$corner.lib, where compa
 append md "Delay: first input (or CLK to Q) at the table point slew 0.1225 ns, load at index 4 of the kit cell's table.\n"
 append md "Energy: internal energy (rise + fall) of that arc at that point; for flip-flops also one clock cycle with Q held.\n"
 append md "Leakage: V*I of VPWR and VPB, ngspice op, gmin 1e-18.  Chart of leakage per state: `$png`.\n\n"
+
+# ---- every cell: one row, Weldry / kit (same harness), and the ratio of the means
+proc ratio {a b} { if {$a eq "-" || $b eq "-" || $b == 0} { return "-" }; format %.2f [expr {double($a) / $b}] }
+proc pair {a b {fmt %.3f}} {
+    set fa [expr {$a eq "-" ? "-" : [format $fmt $a]}]; set fb [expr {$b eq "-" ? "-" : [format $fmt $b]}]
+    return "$fa / $fb"
+}
+# figures of one cell from its .lib.dat: area, mean delay (ns), first-pin cap (fF), energy (fJ), leakage (pW)
+proc figs {d pin} {
+    if {$d eq ""} { return {- - - - - -} }
+    set p [dict get $d pin $pin]
+    set capin [expr {$pin eq "CLK" ? "D" : $pin}]
+    list [dict get $d area] [expr {[dict get $p delay_rise] * 1e9}] [expr {[dict get $p delay_fall] * 1e9}] \
+         [expr {[dict get $d pin $capin cap] * 1e15}] [expr {([dict get $p e_rise] + [dict get $p e_fall]) * 1e15}] \
+         [expr {[dict get $d cell_leakage] * 1e12}]
+}
+append md "## Every cell beside its kit cell\n\n"
+append md "Weldry / kit (harness) for each figure; the last column is the ratio Weldry : kit of the mean of rise and fall delay, "
+append md "and the same for energy and leakage. Input cap: the first input (D for flip-flops). "
+append md "The Weldry figures include the cells' extracted wiring (R and C); the kit's netlists have none, "
+append md "so part of every delay and energy ratio above 1 is that wiring, not the circuit.\n\n"
+append md "| cell | kit cell | area um2 | delay rise ns | delay fall ns | input cap fF | energy fJ | leakage pW | delay / energy / leakage ratio |\n"
+append md "|---|---|---|---|---|---|---|---|---|\n"
+foreach {we kit} $allpairs {
+    set kc sky130_fd_sc_hd__$kit
+    set pin [expr {[we::cellinfo $we kind] eq "seq" ? [we::cellinfo $we clock] : [lindex [we::cellinfo $we in] 0]}]
+    lassign [figs [dat $we::root/build/char/$corner/$we.lib.dat] $pin] wa wr wf wc we_ wl
+    lassign [figs [dat $we::root/build/kit_compare/$kc.lib.dat] $pin] ka kr kf kc_ ke kl
+    if {$wa eq "-"} { lappend missing $we }
+    if {$ka eq "-"} { lappend missing "$kc (harness)" }
+    set dr -
+    if {$wr ne "-" && $kr ne "-"} { set dr [ratio [expr {$wr + $wf}] [expr {$kr + $kf}]] }
+    append md "| $we | $kit | [pair $wa $ka] | [pair $wr $kr %.4f] | [pair $wf $kf %.4f] | [pair $wc $kc_] | [pair $we_ $ke] | [pair $wl $kl %.4g] | $dr / [ratio $we_ $ke] / [ratio $wl $kl] |\n"
+}
+append md "\nTie cells (we_tiehi_1, we_tielo_1) have no pair: the kit's conb_1 drives HI and LO from one 3-site cell.\n\n"
+append md "## The cells the request names, in full\n\n"
 append md "| cell | area um2 | delay rise / fall ns | input cap fF | energy fJ | clock cycle fJ (Q held) | leakage mean pW |\n"
 append md "|---|---|---|---|---|---|---|\n"
 set leakrows {}
@@ -96,8 +138,9 @@ if {[llength $missing]} { append md "\nWithout figures (not present, or the char
 
 # chart: one cluster per cell and state, Weldry beside the kit cell (harness), log scale
 if {[auto_execok gnuplot] eq ""} { ch::die "gnuplot is not installed (Debian package gnuplot-nox)" 2 }
-set dir [file dirname [file normalize $png]]
-file mkdir $dir
+# the chart's data and script go to build/, the PNG where asked
+set dir $we::root/build/kit_compare
+file mkdir $dir [file dirname [file normalize $png]]
 set data ""
 foreach r $chart { lassign $r l a b; append data "\"$l\" $a $b\n" }
 ch::writefile $dir/leakage.dat $data

@@ -73,7 +73,7 @@ proc ch::kit_indices {corner kitcell} {
     if {[regexp {"constraint_3_0_1"\) \{\s*index_1\("([^"]*)"\)} $b -> i1]} {
         dict set r mpw [numlist $i1]
     }
-    if {[regexp {\n        area : ([0-9.eE+-]+);} $b -> a]} { dict set r area $a }
+    if {[regexp {\n        area :\s*([0-9.eE+-]+);} $b -> a]} { dict set r area $a }
     return $r
 }
 
@@ -167,8 +167,11 @@ proc ch::pfets {file name} {
 # The harness deck of one cell at one corner: the model deck loaded once, supplies,
 # one PWL source per input (vin_<pin>), a load capacitor cl on the output.
 # opts: -netlist F -subckt S (default build/CELL/CELL.pex.spice, CELL)
+# -pinmap {PORT PIN ...}: a port of the subcircuit named otherwise than the Weldry pin
+# (the kit's buffers drive X where Weldry's drive Y)
 proc ch::deck {cell corner dir args} {
-    set o [dict merge [dict create -netlist $we::root/build/$cell/$cell.pex.spice -subckt $cell] $args]
+    set o [dict merge [dict create -netlist $we::root/build/$cell/$cell.pex.spice -subckt $cell -pinmap {}] $args]
+    set pinmap [dict get $o -pinmap]
     set netlist [file normalize [dict get $o -netlist]]
     set sub [dict get $o -subckt]
     if {![file exists $netlist]} { die "no netlist $netlist (run: make cell C=$cell)" }
@@ -189,6 +192,7 @@ proc ch::deck {cell corner dir args} {
     foreach p $ins { append d "Vin_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n" }
     set nodes {}
     foreach p $ports {
+        if {[dict exists $pinmap $p]} { set p [dict get $pinmap $p] }
         set lp [string tolower $p]
         if {$p ni [concat $ins [list $out] $we::rails]} { die "port $p of $sub is not a pin of $cell" }
         lappend nodes $lp
