@@ -8,38 +8,36 @@ Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the flattene
 merged GDS, netgen LVS of Magic's extraction against the final netlist expanded with
 schematics/*.spice, OpenSTA with the routed SPEF, clock 20 ns (50 MHz).
 
-Cells (27): we_inv_1 we_inv_2 we_buf_1 we_buf_2 we_tiehi_1 we_tielo_1 we_nand2_1 we_nand2_2 we_nand3_1 we_nand3_2 we_nor2_1 we_nor2_2 we_nor3_1 we_nor3_2 we_aoi21_1 we_aoi21_2 we_aoi22_1 we_aoi22_2 we_aoi211_1 we_aoi211_2 we_oai21_1 we_oai21_2 we_oai22_1 we_oai22_2 we_oai211_1 we_oai211_2 we_tgff_1
-
-Present row cells NOT in this block (a run with a cell list): we_tspcff_1
+Cells (28): we_inv_1 we_inv_2 we_buf_1 we_buf_2 we_tiehi_1 we_tielo_1 we_nand2_1 we_nand2_2 we_nand3_1 we_nand3_2 we_nor2_1 we_nor2_2 we_nor3_1 we_nor3_2 we_aoi21_1 we_aoi21_2 we_aoi22_1 we_aoi22_2 we_aoi211_1 we_aoi211_2 we_oai21_1 we_oai21_2 we_oai22_1 we_oai22_2 we_oai211_1 we_oai211_2 we_tspcff_1 we_tgff_1
 
 | check | value |
 |---|---|
 | Magic drc(full) errors | 0 |
 | KLayout deck errors | 0 |
 | netgen LVS | match |
-| devices in the top-level comparison | 58 |
-| setup slack tt (ns) | 14.810 |
-| hold slack tt (ns) | 2.431 |
-| setup slack ss (ns) | 12.849 |
-| hold slack ss (ns) | 2.728 |
+| devices in the top-level comparison | 59 |
+| setup slack tt (ns) | 14.483 |
+| hold slack tt (ns) | 0.225 |
+| setup slack ss (ns) | 12.403 |
+| hold slack ss (ns) | 0.392 |
 | result | PASS |
 
 | step | wall time (s) |
 |---|---|
-| orfs | 628.2 |
-| magic | 5.6 |
-| klayout_drc | 27.1 |
-| lvs | 2.8 |
-| sta | 0.3 |
-| total | 664.6 |
+| orfs | 46.9 |
+| magic | 1.8 |
+| klayout_drc | 5.2 |
+| lvs | 0.8 |
+| sta | 0.2 |
+| total | 55.1 |
 
-cores: 2
-loadavg_start: 21.71
-loadavg_end: 13.61
+cores: 4
+loadavg_start: 5.27
+loadavg_end: 2.66
 
 ORFS stages (elapsed, from ORFS's logs):
 
-stages of 5 s or more, wall (CPU user+sys): 3_3_place_gp 8 s (CPU 3 s), 5_1_grt 20 s (CPU 13 s), 5_2_route 458 s (CPU 268 s), 6_1_merge 12 s (CPU 5 s), 6_report 9 s (CPU 3 s)
+stages of 5 s or more, wall (CPU user+sys): 5_2_route 7 s (CPU 14 s)
 
 Liberty: lib/ (tt_025C_1v80, ss_100C_1v60); worst paths in build/every/signoff/sta_*.txt.paths.
 
@@ -50,28 +48,48 @@ its simulations (sim/CORNER_ACT.txt: ngspice on the flattened Magic extraction w
 
 | block | result | cores | ORFS | Magic | KLayout | LVS | STA | total P&R + sign-off | extraction with parasitics |
 |---|---|---|---|---|---|---|---|---|---|
-| we_sr_1x32_dfxtp | PASS | 4 | 259.4 | 12.7 | 83.6 | 5.3 | 5.4 | 367.0 | 5.094 |
-| we_sr_1x32_tg | PASS | - | 195.6 | 2.7 | 14.5 | 1.2 | 0.3 | 214.9 | 4.061 |
-| we_sr_4x8_dfxtp | PASS | 4 | 247.9 | 11.1 | 56.2 | 1.7 | 6.5 | 324.0 | 3.583 |
-| we_sr_4x8_tg | PASS | 4 | 337.5 | 6.4 | 35.7 | 2.2 | 0.5 | 382.6 | 6.949 |
+| we_sr_1x32_tspc | PASS | 3 | 48.5 | 2.6 | 6.2 | 0.8 | 0.2 | 58.4 | 2.007 |
+| we_sr_1x32_dfxtp | PASS | 2 | 42.5 | 2.2 | 4.8 | 0.7 | 1.1 | 51.4 | 2.358 |
+| we_sr_1x32_tg | PASS | 2 | 120.0 | 2.4 | 5.2 | 0.7 | 0.2 | 128.7 | 1.939 |
+| we_sr_4x8_tspc | PASS | 2 | 73.3 | 3.4 | 10.8 | 1.5 | 0.4 | 89.5 | 1.472 |
+| we_sr_4x8_dfxtp | PASS | 2 | 42.1 | 2.4 | 4.9 | 0.6 | 1.1 | 51.2 | 2.103 |
+| we_sr_4x8_tg | PASS | 2 | 106.3 | 2.4 | 5.4 | 0.7 | 0.2 | 115.0 | 1.877 |
 
 | register | corner | activity (%) | result | bit errors | ngspice wall (s) |
 |---|---|---|---|---|---|
-| we_sr_1x32_dfxtp | tt | 0 | PASS | 0 of 48 | 554.872 |
-| we_sr_1x32_dfxtp | tt | 100 | PASS | 0 of 48 | 350.545 |
-| we_sr_1x32_dfxtp | tt | 12.5 | PASS | 0 of 48 | 374.473 |
-| we_sr_1x32_tg | ss | 0 | PASS | 0 of 48 | 322.624 |
-| we_sr_1x32_tg | ss | 100 | PASS | 0 of 48 | 697.099 |
-| we_sr_1x32_tg | ss | 12.5 | PASS | 0 of 48 | 559.338 |
-| we_sr_1x32_tg | tt | 0 | PASS | 0 of 48 | 311.592 |
-| we_sr_1x32_tg | tt | 100 | PASS | 0 of 48 | 739.83 |
-| we_sr_1x32_tg | tt | 12.5 | PASS | 0 of 48 | 389.052 |
-| we_sr_4x8_dfxtp | tt | 0 | PASS | 0 of 192 | 285.598 |
-| we_sr_4x8_dfxtp | tt | 100 | PASS | 0 of 192 | 259.378 |
-| we_sr_4x8_dfxtp | tt | 12.5 | PASS | 0 of 192 | 255.218 |
-| we_sr_4x8_tg | ss | 0 | PASS | 0 of 192 | 483.735 |
-| we_sr_4x8_tg | ss | 100 | PASS | 0 of 192 | 395.989 |
-| we_sr_4x8_tg | ss | 12.5 | PASS | 0 of 192 | 417.702 |
-| we_sr_4x8_tg | tt | 0 | PASS | 0 of 192 | 443.417 |
-| we_sr_4x8_tg | tt | 100 | PASS | 0 of 192 | 473.826 |
-| we_sr_4x8_tg | tt | 12.5 | PASS | 0 of 192 | 462.751 |
+| we_sr_1x32_tspc | ss | 0 | PASS | 0 of 48 | 139.282 |
+| we_sr_1x32_tspc | ss | 100 | PASS | 0 of 48 | 164.067 |
+| we_sr_1x32_tspc | ss | 12.5 | PASS | 0 of 48 | 162.279 |
+| we_sr_1x32_tspc | tt | 0 | PASS | 0 of 48 | 155.443 |
+| we_sr_1x32_tspc | tt | 100 | PASS | 0 of 48 | 187.059 |
+| we_sr_1x32_tspc | tt | 12.5 | PASS | 0 of 48 | 175.891 |
+| we_sr_1x32_dfxtp | ss | 0 | PASS | 0 of 48 | 258.688 |
+| we_sr_1x32_dfxtp | ss | 100 | PASS | 0 of 48 | 319.075 |
+| we_sr_1x32_dfxtp | ss | 12.5 | PASS | 0 of 48 | 322.105 |
+| we_sr_1x32_dfxtp | tt | 0 | PASS | 0 of 48 | 251.096 |
+| we_sr_1x32_dfxtp | tt | 100 | PASS | 0 of 48 | 308.012 |
+| we_sr_1x32_dfxtp | tt | 12.5 | PASS | 0 of 48 | 289.167 |
+| we_sr_1x32_tg | ss | 0 | PASS | 0 of 48 | 272.478 |
+| we_sr_1x32_tg | ss | 100 | PASS | 0 of 48 | 324.181 |
+| we_sr_1x32_tg | ss | 12.5 | PASS | 0 of 48 | 314.056 |
+| we_sr_1x32_tg | tt | 0 | PASS | 0 of 48 | 279.497 |
+| we_sr_1x32_tg | tt | 100 | PASS | 0 of 48 | 308.411 |
+| we_sr_1x32_tg | tt | 12.5 | PASS | 0 of 48 | 302.406 |
+| we_sr_4x8_tspc | ss | 0 | PASS | 0 of 192 | 118.692 |
+| we_sr_4x8_tspc | ss | 100 | PASS | 0 of 192 | 111.109 |
+| we_sr_4x8_tspc | ss | 12.5 | PASS | 0 of 192 | 111.28 |
+| we_sr_4x8_tspc | tt | 0 | PASS | 0 of 192 | 152.741 |
+| we_sr_4x8_tspc | tt | 100 | PASS | 0 of 192 | 114.988 |
+| we_sr_4x8_tspc | tt | 12.5 | PASS | 0 of 192 | 123.042 |
+| we_sr_4x8_dfxtp | ss | 0 | PASS | 0 of 192 | 168.936 |
+| we_sr_4x8_dfxtp | ss | 100 | PASS | 0 of 192 | 185.844 |
+| we_sr_4x8_dfxtp | ss | 12.5 | PASS | 0 of 192 | 188.062 |
+| we_sr_4x8_dfxtp | tt | 0 | PASS | 0 of 192 | 182.486 |
+| we_sr_4x8_dfxtp | tt | 100 | PASS | 0 of 192 | 229.295 |
+| we_sr_4x8_dfxtp | tt | 12.5 | PASS | 0 of 192 | 216.247 |
+| we_sr_4x8_tg | ss | 0 | PASS | 0 of 192 | 185.322 |
+| we_sr_4x8_tg | ss | 100 | PASS | 0 of 192 | 205.961 |
+| we_sr_4x8_tg | ss | 12.5 | PASS | 0 of 192 | 200.066 |
+| we_sr_4x8_tg | tt | 0 | PASS | 0 of 192 | 204.725 |
+| we_sr_4x8_tg | tt | 100 | PASS | 0 of 192 | 215.851 |
+| we_sr_4x8_tg | tt | 12.5 | PASS | 0 of 192 | 202.66 |
