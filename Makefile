@@ -355,13 +355,23 @@ sr-power: build/models/tt.spice build/models/ss.spice tests/cases/lfsr_0.txt tes
 	   for c in tt ss; do for a in 0 12.5 100; do test -f $$(tclsh blocks/sr/sr.tcl workdir $$m $$f)/sim/$${c}_$$a.txt || tclsh blocks/sr/sim.tcl $$m $$c $$a $$f || true; done; done; \
 	 done; done
 	@tclsh blocks/sr/power.tcl reports/sr_power.md
+# CI: the register with we_tspcff_1 in both modes, routed and signed off, each simulated at
+# one corner and activity (1x32 at tt and 100%, where the neighbour hold race once failed;
+# 4x8 at ss and 12.5%), the two side by side on one ORFS core each.  The rest of the matrix
+# (both corners, three activities, tg and dfxtp): make sr-power.
+sr-check: build/models/tt.spice build/models/ss.spice tests/cases/lfsr_12.5.txt tests/cases/lfsr_100.txt
+	@mkdir -p build; s=0; \
+	 ( $(MAKE) --no-print-directory sr MODE=1x32 NUM_CORES=1 && $(MAKE) --no-print-directory sr-sim MODE=1x32 CORNER=tt ACT=100 ) > build/sr_check_1x32.log 2>&1 & p1=$$!; \
+	 ( $(MAKE) --no-print-directory sr MODE=4x8 NUM_CORES=1 && $(MAKE) --no-print-directory sr-sim MODE=4x8 CORNER=ss ACT=12.5 ) > build/sr_check_4x8.log 2>&1 & p2=$$!; \
+	 wait $$p1 || s=1; wait $$p2 || s=1; \
+	 for m in 1x32 4x8; do grep -h '^sr-sim\|^result\|^weldry:\|Error' build/sr_check_$$m.log | sed "s/^/sr-check $$m: /"; done; exit $$s
 block: $(LIB_CELLS:%=build/%/report.txt)
 	@$(WE) require-tools openroad magic klayout netgen sta
 	@$(SAY_HELD)
 	@tclsh blocks/every/every.tcl
 block-report:
 	@tclsh blocks/every/timing.tcl reports/block_timing.md
-.PHONY: sr sr-sim sr-power block block-report
+.PHONY: sr sr-sim sr-power sr-check block block-report
 
 # ---- DUT array (tcl/array.tcl builds, tcl/array_check.tcl proves)
 # make array [DUTS="CELL ..."] [ROWS=1..8] [COLS=1..8] [OUT=DIR]: we::array in batch

@@ -7,8 +7,8 @@
 # equal by physics within 0.1% (each state solved twice with the rails moved so no supply
 # current is read off a sub-ohm rail resistor; tcl/char/measure.tcl); damage-leak: copies it
 # must catch.  Not a CI stage, run by hand: sizing (a design report, reports/sizing.md).
-# Not here, each with the reason (README "What CI checks"): array-check and sr (their builds
-# and simulations do not fit the budget beside the rest).
+# Not here, each with the reason (README "What CI checks"): array-check and the rest of the
+# shift-register matrix (their builds and simulations do not fit the budget beside the rest).
 lappend stages \
     damage-count   {damage-count}   "the flip-flops' device counts (17: 8 p, 9 n, 5 clocked; 24: 12 clocked) checked on every build; a device removed or a clock gate moved to D is caught" \
     check-lib      {check-lib}      "lib/weldry__tt_025C_1v80.lib and ss_100C_1v60.lib equal a fresh characterisation of every present cell" \
@@ -24,7 +24,8 @@ lappend stages \
 # and routed by ORFS (sky130hd), Magic drc(full) and the KLayout deck (feol, beol, offgrid)
 # on the flattened merged GDS, netgen LVS, OpenSTA at tt and ss (reports/block_timing.md)
 lappend stages \
-    block          {block}          "every row cell routed by ORFS in one block: Magic drc(full) 0, KLayout deck 0, netgen LVS match, STA tt/ss without violations"
+    block          {block}          "every row cell routed by ORFS in one block: Magic drc(full) 0, KLayout deck 0, netgen LVS match, STA tt/ss without violations" \
+    sr-check       {sr-check}       "the 32-bit we_tspcff_1 register in both modes routed by ORFS and signed off, its LFSR pattern shifted bit for bit in ngspice on the extraction (1x32 tt 100%, 4x8 ss 12.5%)"
 # ro-check: the bad arguments of make ro, then every gate's ring (x1, N=31) built, routed,
 # DRC- and LVS-checked and simulated at tt and ss against the committed Liberty
 lappend stages \
