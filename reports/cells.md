@@ -30,7 +30,7 @@ Made by `make report-cells` (tclsh tests/report.tcl cells) from build/CELL/repor
 | we_oai22_2 | 9 | 4.14 | 11.261 | 16 (8/8) | 0 | o22ai_2 | 10 | 12.512 | 0.90 | 0/0 | 0 | match |
 | we_oai211_1 | 6 | 2.76 | 7.507 | 8 (4/4) | 0 | o211ai_1 | 6 | 7.507 | 1.00 | 0/0 | 0 | match |
 | we_oai211_2 | 9 | 4.14 | 11.261 | 16 (8/8) | 0 | o211ai_2 | 10 | 12.512 | 0.90 | 0/0 | 0 | match |
-| we_tspcff_1 | 14 | 6.44 | 17.517 | 17 (8/9) | 5 | dfxtp_1 | 16 | 20.019 | 0.87 | 0/0 | 0 | match |
+| we_tspcff_1 | 18 | 8.28 | 22.522 | 17 (8/9) | 5 | dfxtp_1 | 16 | 20.019 | 1.12 | 0/0 | 0 | match |
 | we_tgff_1 | 16 | 7.36 | 20.019 | 24 (12/12) | 12 | dfxtp_1 | 16 | 20.019 | 1.00 | 0/0 | 0 | match |
 
-One cell's full build (make cell C=we_inv_1, all checks): median 22.5 s of 5 runs (22.681 22.863 21.801 22.174 22.493 s), 6 cores, load average 2.56 when it ended.
+One cell's full build (make cell C=we_inv_1, all checks): median 16.9 s of 5 runs (19.176 16.762 17.308 16.899 15.769 s), 8 cores, load average 2.76 when it ended.

@@ -28,12 +28,12 @@ Caught 84 of 84 made (0 not applicable).
 | contact | we_oai211_2 | CAUGHT | polycont 77 215 111 249 removed: lvs mismatch |
 | contact | we_oai21_1 | CAUGHT | polycont 85 215 119 249 removed: lvs mismatch |
 | contact | we_oai21_2 | CAUGHT | polycont 31 215 65 249 removed: lvs mismatch |
-| contact | we_oai22_1 | CAUGHT | polycont 69 215 103 249 removed: lvs mismatch |
+| contact | we_oai22_1 | CAUGHT | polycont 57 215 91 249 removed: lvs mismatch |
 | contact | we_oai22_2 | CAUGHT | polycont 77 215 111 249 removed: lvs mismatch |
 | contact | we_tgff_1 | CAUGHT | polycont 77 157 111 191 removed: lvs mismatch |
 | contact | we_tiehi_1 | CAUGHT | polycont 154 215 188 249 removed: lvs mismatch |
 | contact | we_tielo_1 | CAUGHT | polycont 154 215 188 249 removed: lvs mismatch |
-| contact | we_tspcff_1 | CAUGHT | polycont 78 283 112 317 removed: lvs mismatch |
+| contact | we_tspcff_1 | CAUGHT | polycont 1395 283 1429 317 removed: lvs mismatch |
 | lefpin | we_aoi211_1 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_aoi211_2 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |
 | lefpin | we_aoi21_1 | CAUGHT | pin A1 moved by 0.430 um: 1 pin(s) off |

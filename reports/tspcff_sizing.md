@@ -22,18 +22,48 @@ The fix is a topology change at the same count, in the wiring only:
   joins m=0 to nm=0, and XP5 is gated by qb. The schematic's DC solution has r at 0.39 V (tt), 0.54 V
   (tt 100 C) or 0.08 V (ss 100 C, 1.8 V) there, with 4.0, 21 and 9.2 pA from VPWR.
 - At the rising edge with D=0, r=1 and m=1 both discharge into nm. m must win: XN3 is long
-  (L 2.0 um) and XN4 and XN2 are wide (0.64 um). XP1 and XP2 are 0.64 um so r's pull-up lasts
+  (L 1.0 um; first drawn at 2.0) and XN4 and XN2 are wide (0.64 um). XP1 and XP2 are 0.64 um so r's pull-up lasts
   longer on a slow edge, and the keeper XP5 (gate qb) is weak (L 1.0 um) so that it gives way
   to the evaluation while XP4 (L 0.15 um) precharges m quickly.
 
 Counts are unchanged: 17 devices, 8 pfet_01v8_hvt and 9 nfet_01v8, 5 gates on CLK (XP2,
 XP4, XP9, XN2, XN8). `make cell`: devices 17 / p 8 / n 9 / clocked 5; both DRCs 0, LVS match.
-The long XN3 widens the cell from 14 to 18 sites (8.28 um; dfxtp_1 is 20). N diffusion stays
+The long XN3 and XN1 widen the cell from 14 to 18 sites (8.28 um; dfxtp_1 is 16 sites, 7.36 um, so the area goal of 14 sites is missed by 4). N diffusion stays
 at 0.64 um or less so that Magic's nsdm stays inside the template's 1.015 um band (0.72 um
 gave 455 nsdm.1 errors in the KLayout deck).
 
 Sizes (um): XP1 XP2 0.64; XP4 0.42; XP5 0.42/L1.0; XP6 0.64; XP7 XP9 0.42; XP8 1.0;
-XN1 0.42; XN3 0.42/L2.0; XN4 XN2 0.64; XN9 0.42/L0.5; XN5 XN8 XN7 0.64; XN6 0.42; every other L 0.15.
+XN1 0.42/L1.0; XN3 0.42/L1.0; XN4 XN2 0.64; XN9 0.42/L0.5; XN5 XN8 XN7 0.64; XN6 0.42; every other L 0.15.
+
+### The sweep around the drawn sizes (reports/tspcff_sweep.md, `make tspc-sweep`)
+
+Thirteen points (schematic), each judged on the full robustness grid (18 decks at tt, 18 at ss
+100 C 1.6 V), capture, power and clock-to-Q on the 8-flip-flop bench (50 MHz, 12.5%) at tt and
+ss, and a 1 us static hold of m, qb, Q and r. The drawn sizes pass all of it: 1.320 uW and
+169 ps at tt, PDP 0.223 fJ. On the same bench the 24-device we_tgff_1 (schematic) draws
+1.237 uW at 186 ps (0.230 fJ): its CLK drives one local inverter, the tspc's CLK five devices
+directly (3.4 fF on the schematic, characterised at tt), so the tspc pays more for the clock
+buffer. On the extracted cells the order is the other way round (reports/ff_compare.md,
+reports/sr_power.md): we_tgff_1's layout adds about 1.45 uW of clock wiring inside the cell.
+
+- XN3 L 0.5, XP5 L 0.35, XN4/XN2 at 0.42 and XP1/XP2 at 0.42 fail ss decks (0.63 or 5 ns clock),
+  the smaller output inverter fails the 346 fF decks, XN1 L 0.5 one tt deck (1.5 ns, 162 fF).
+- Kept with a lower PDP: XN9 L 0.15 (1.212 uW, 166 ps, 0.201 fJ) and XN5/XN8 at 0.42 (1.230 uW).
+  Characterised at tt (`tclsh tcl/char/char.tcl we_tspcff_1 tt_025C_1v80 OUT -netlist VARIANT`),
+  XN9 L 0.15 costs setup time: 0.616 / 0.786 / 1.006 ns (rising D, middle row of the 3x3 table)
+  against 0.456 / 0.618 / 0.777 ns for the drawn sizes; clock-to-Q and hold are about the same.
+  Both changes together pass the robustness grid but fail characterisation: from D,CLK,Q =
+  1,0,0 at a 0.28 ns clock slew and 0.5 fF, Q does not rise. The drawn sizes stay.
+
+### Power and timing on the flip-flop bench (reports/ff_compare.md, `make ffbench`)
+
+The power goal is set on this bench: each cell's own supply plus what its CLK and D pins cost
+their drivers, 50 MHz, 1.8 V. At tt and 12.5% activity we_tspcff_1 draws 2.34 uW extracted
+against 2.93 uW for we_tgff_1 (1.12 against 1.23 uW on the schematics), so the goal is met;
+the kit's dfxtp_1, from its netlist without wiring, draws 1.28 uW. At ss: 2.35 against 2.90 uW.
+The price is timing: clock-to-Q 201 / 332 ps (rise / fall) against 341 / 362 ps for we_tgff_1,
+but setup 505 ps against 93 ps and hold 54 ps against -10 ps (tt, extracted). Leakage per state
+at tt: 4.2 to 11.3 pW against 10.7 to 22.2 pW for we_tgff_1.
 
 ### Static current in the state that was floating (D=0, CLK=1, Q=1)
 
@@ -77,15 +107,41 @@ already fallen to 0.62 V, but m is still at 1.46 V: XP5 holds it, and the long X
 to its capacitance. r wins the race and the 0 is lost. A longer XN3 and wider XN4/XN2 turn the
 race round. A weaker XP5 does it better: XP5 holds m=1 while CLK=1, but with r held low
 statically by XN3 it only has to outweigh leakage. At L 1.0 it gives way at the edge, so XP4 can
-be fast again (see the next section). XN3 stays at L 2.0 um in the layout: at L 1.5 or 1.0 (which
-also pass) the p row, not XN3, sets the width, and the cell would not get narrower than 17 sites
-without redrawing the p side.
+be fast again (see the next section). The layout then took XN3 to L 1.0 um (trial "m1 with
+XN3 L 1.0", 36 of 36) and gave the freed length to XN1 (next-but-one section).
+
+### Hold: the 32-bit register at 100% activity, and XN1 at L 1.0
+
+With XN1 at L 0.15, the extracted 1x32 and 4x8 tspc registers shifted their pattern without error
+at tt and ss at 0% and 12.5% activity, and at ss at 100%. At tt and 100% they failed: 16 of 48
+and 65 of 192 bits came out wrong, every one of them a 0 turned into a 1. That is the hold race
+between neighbours. The pattern 1,0,1 makes a flip-flop capture a 0 over a stored 1, while the
+flip-flop before it raises D just after the same edge. D rising pulls r down through XN1, and
+that stops m's evaluation before the slave has taken the 0. OpenSTA (Liberty, SPEF) gave a hold
+slack of +0.038 ns on ff15 -> ff16 at tt.
+
+The hold was measured on one flip-flop: D rising after the 50% point of the clock edge, from the
+stored state D=0, Q=1, capturing 0 wrongly or not (bench in the session log, not a project
+script), tt, 5 fF.
+
+| XN1 | XN3 | netlist | hold, 0.1 / 0.5 / 1.0 ns clock ramp | clk->Q rise, same ramps |
+|---|---|---|---|---|
+| L 0.15 | L 2.0 | schematic | 0.044 / 0.094 / 0.124 ns | 0.136 / 0.184 / 0.216 ns |
+| L 0.5 | L 2.0 | schematic | 0.028 / 0.077 / 0.106 | same |
+| L 1.0 | L 2.0 | schematic | 0.006 / 0.052 / 0.080 | same |
+| L 0.15 | L 1.0 | schematic | 0.048 / 0.097 / 0.127 | 0.138 / 0.185 / 0.216 |
+| L 0.15 | L 2.0 | extracted | 0.058 / 0.130 / 0.181 | 0.209 / 0.269 / 0.316 |
+| **L 1.0** | **L 1.0** | **extracted (drawn)** | **0.011 / 0.082 / 0.130** | 0.212 / 0.271 / 0.317 |
+
+A long XN1 slows D's pull on r, so the captured 0 commits first. With XN1 and XN3 both at L 1.0,
+the layout keeps its width, and the 1x32 register at tt and 100% activity passes: 0 errors in 48
+bits. Its full matrix is in reports/sr_power.md.
 
 ### Robustness of the drawn cell (extraction with parasitics)
 
 `tclsh bench/ff/tspc_robust.tcl -netlist build/we_tspcff_1/we_tspcff_1.pex.spice`: 34 of 36 decks
 at tt and ss. The two that fail are both at ss with the 0.63 ns clock and the largest load
-(346 fF), one for each D timing. In both, Q is still 0.161 V short of the rail at the sample
+(346 fF), one for each D timing. In both, Q is still 0.162 V short of the rail (0.161 V with XN1 and XN3 at their first lengths) at the sample
 half a period after each 0->1 capture, and the limit is 0.160 V (10%). Every bit is
 captured. The drawn g1 sizes passed those decks with a worst of 0.160 V. The likely cause is
 XP5's longer gate on qb, which slows qb and so Q's pull-up by a little. The delay at that load
