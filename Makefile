@@ -10,15 +10,18 @@ WE         := tclsh tcl/we.tcl
 CELLS      := $(shell tclsh tcl/we.tcl present 2>/dev/null)
 # an empty list means tcl/we.tcl could not run (e.g. tcllib missing): say so, build nothing silently
 ifeq ($(strip $(CELLS)),)
-ifneq ($(filter-out setup help clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out setup setup-reports help clean,$(or $(MAKECMDGOALS),all)),)
 $(error weldry: no cells found: `tclsh tcl/we.tcl present` failed (run `make setup` first))
 endif
 endif
 
-.PHONY: help all setup cell cells check-lef test clean
+.PHONY: help all setup setup-reports cell cells check-lef test clean
 all: cells
 setup:
 	@tests/setup.sh
+# also what the design reports need (gnuplot for make kit-compare)
+setup-reports:
+	@tests/setup.sh reports
 help:
 	@echo "make cell C=CELL     build/CELL/: GDS, LEF, extracted SPICE with parasitics, DRC, LVS, report"
 	@echo "make cells           every cell ($(words $(CELLS)) present), in parallel with -j"
