@@ -11,7 +11,9 @@ The user's request is in `../shared/reference/request.md`.
     make setup && make all     # build every cell: GDS, LEF, extracted SPICE with parasitics, DRC, LVS, reports
     make setup && make test    # every check and every damaged copy; ends with "N passed, N failed"
 
-`make setup` installs what a fresh machine lacks (Debian's `tcllib` for Tcl's json package).
+`make setup` installs what a fresh machine lacks (Debian's `tcllib` for Tcl's json package, and
+the klayout Python module from PyPI); `make setup-reports` also installs Debian's `gnuplot-nox`,
+which only `make kit-compare` uses (its chart).
 The tools (magic 8.3, netgen, klayout, ngspice 45, openroad, sta, yosys, iverilog) and the kit
 (`PDK_ROOT`, default /opt/pdk, with sky130A) are expected on the machine.
 
@@ -42,26 +44,31 @@ Magic through `tcl/batch.tcl`.
 | `make models` | build/models/CORNER.spice: the kit's model deck as direct includes (fast loading) |
 | `make test` | every stage below, timed |
 | `make ro G=GATE N=N` | build/ro/GATE_N/: an enabled ring oscillator of GATE (see Ring oscillators) |
-| `make ro-check` | every gate's ring at N=31 and we_inv_1 at N=11, 31, 101, simulated at tt and ss against the Liberty; reports/rings.md |
+| `make ro-check` | every gate's ring at N=31, simulated at tt and ss against the Liberty, and the damaged Liberty each must fail; reports/rings.md |
+| `make ro-sweep` | we_inv_1 at N=11, 31, 101 (the period against N); reports/rings.md |
 | `make array` | build/array/: the 8x8 addressable DUT array (see DUT array) |
 | `make array-check` | the array, its sign-off, the address walk and the leakage reading; reports/array.md |
 | `make block` | build/every/: the every-cell block routed by ORFS and signed off (see Blocks); `NUM_CORES=N` sets ORFS's and KLayout's threads |
 | `make block-report` | reports/block_timing.md from build/every/report.txt and the shift-register runs in build/sr/ |
 | `make sr MODE=1x32\|4x8 [FF=tspc\|tg\|dfxtp]` | build/sr/MODE[_FF]/: the 32-bit shift register routed by ORFS and signed off (see Blocks) |
 | `make sr-sim MODE=.. [FF=..] [CORNER=tt\|ss] [ACT=0\|12.5\|100]` | ngspice on the extracted register: the LFSR pattern out equal to in, delayed by the register length |
-| `make sr-power` | reports/sr_power.md: power per flip-flop, tspc vs tg vs the kit's dfxtp_1, both modes, tt |
+| `make sr-power` | reports/sr_power.md: power per flip-flop, tspc vs tg vs the kit's dfxtp_1, both modes, tt and ss |
 | `make lib` | characterise every present cell at both corners (use -j) and write lib/weldry__tt_025C_1v80.lib and lib/weldry__ss_100C_1v60.lib (see Characterisation); rerun and commit lib/ whenever a cell changes |
 | `make verilog` | verilog/weldry.v from tcl/cells.tcl and the tt Liberty (commit it after `make lib`) |
 | `make leak C=CELL` | leakage of every input (and stored) state at tt and ss, split by supply, beside the cell's pfet_01v8 variant; build/leak/CELL.txt |
-| `make kit-compare` | reports/kit_compare.md and build/kit_compare/leakage.png (gnuplot): Weldry cells beside the nearest kit cells |
-| `make char-timing` | reports/char_timing.md: wall and CPU time of the whole characterisation at -j2 and -j8 |
+| `make kit-compare` | reports/kit_compare.md and reports/kit_leakage.png (gnuplot): every released cell beside its nearest kit cell (area, delay, input capacitance, energy, leakage; the kit cells through the same harness), leakage per state for the cells the request names |
+| `make char-timing` | reports/char_timing.md: wall and CPU time of the whole characterisation at -j2 (on 2 cores) and -j8 |
+| `make ffbench` | reports/ff_compare.md: we_tspcff_1, we_tgff_1 (extracted) and the kit's dfxtp_1 on one bench: clock-to-Q, setup, hold, power at 0, 12.5 and 100% activity, leakage per state, tt and ss |
+| `make tspc-sweep` | reports/tspcff_sweep.md: the sizing sweep around the drawn we_tspcff_1 (robustness decks, capture, power, clock-to-Q and PDP at tt and ss, static hold), one make job per point |
+| `make ci-timing` | reports/ci_timing.md: `.ci/run` on a clean clone of HEAD on two cores (`taskset -c 0,1`), each stage's time |
 
 A cell's build runs, on every build: Magic DRC in the full style and the kit's KLayout deck
 (`sky130A_mr.drc` with feol, beol, offgrid) on the cell between two kit tap cells and on an
 abutment array (four mirrored rows, the cell next to itself and every other Weldry cell, kit
 taps at the ends); netgen LVS against the hand-written `schematics/CELL.spice` (verdict from
 netgen's JSON and report, since netgen exits 0 on failure); the device count (total, p, n and
-devices gated by the clock); a KLayout XOR of diff, tap, poly, licon, li1, mcon and met1 against
+devices gated by the clock or a local inverter of it), which must equal the cell table's
+`count` where it has one (`we_tspcff_1` 17: 8 p, 9 n, 5 clocked; `we_tgff_1` 24, 12 clocked); a KLayout XOR of diff, tap, poly, licon, li1, mcon and met1 against
 every kit cell of the same width; the LEF pin check (each pin rectangle on its labelled shape);
 the template check (`docs/template.md`).
 
@@ -79,6 +86,7 @@ target.
 | cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
 | check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
 | damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
+| damage-count | `make damage-count` | the flip-flops' device-count check catches a device removed and a clock gate moved to D in copies of their extracted netlists (tests/damage_count.tcl, 4 of 4) |
 | check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
 | check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
 | sta-check | `make sta-check` | OpenSTA reads both Liberty files with no warning or error and finds every cell |
@@ -88,14 +96,17 @@ target.
 | check-verilog | `make check-verilog` | verilog/weldry.v compiles in Icarus and equals its regeneration |
 | verify | `make verify` | ngspice on each extracted netlist with parasitics matches the Verilog model at tt and ss (every input combination, each right after one with the opposite output so an open path shows; flip-flops: 96 random clocks at 50 MHz with two pairs of 2 us clock phases, D against the stored value, for static hold; tie cells: DC, 10 uA load, within 5% of the rail) |
 | damage-logic | `make damage-logic` | on every cell it fits: the first input pair whose swap changes the truth table swapped, and an inner series node cut in every finger (we_tspcff_1: the slave's discharge node ns): each must fail LVS and the functional proof; reports/damage_logic.md counts caught of made |
-| block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks. 225 s on 2 cores of a clean clone (reports/ci_timing.md); the every-cell block holds the 27 released cells (we_tspcff_1 is held, see below) |
-| ro-check | `make ro-check` | bad `make ro` arguments refused; every gate's ring (x1, N=31) built, routed without violations, Magic and KLayout DRC 0, LVS match, and its simulated period within 10% of the Liberty prediction at tt and ss; reports/rings.md |
+| block | `make block` | one block holding every present row cell, placed and routed by ORFS (sky130hd): Magic drc(full) 0 and the kit's KLayout deck (feol, beol, offgrid) 0 on the flattened merged GDS, netgen LVS match against the netlist expanded with schematics/, OpenSTA at tt and ss with no setup or hold violation; fails naming any cell the Liberty lacks; the every-cell block holds all 28 released cells (times: reports/ci_timing.md) |
+| sr-check | `make sr-check` | the 32-bit `we_tspcff_1` register in both modes placed and routed by ORFS and signed off as the block is, and ngspice on each extraction shifting the LFSR pattern bit for bit: 1x32 at tt and 100% activity (where the neighbour hold race once failed), 4x8 at ss and 12.5% |
+| ro-check | `make ro-check` | bad `make ro` arguments refused; every gate's ring (x1, N=31) built, routed without violations, Magic and KLayout DRC 0, LVS match, and its simulated period within 10% of the Liberty prediction at tt and ss; the same check with the gate's Liberty delays halved must fail for every ring and corner (24 damaged copies, no new simulation); reports/rings.md |
 
 Not in CI, each with its reason:
-- `make sizing` is a design report (reports/sizing.md), not a sign-off check: 3.5 min on 8 cores.
-- `make array-check` (reports/array.md) and the shift register (`make sr`, `make sr-sim`,
-  `make sr-power`): their P&R and simulations do not fit CI's budget beside the rest and are
-  run by hand (see DUT array and Blocks).
+- `make sizing`, `make tspc-sweep`, `make ffbench` and `make kit-compare` are design reports
+  (reports/sizing.md, tspcff_sweep.md, ff_compare.md, kit_compare.md), not sign-off checks.
+- `make array-check` (reports/array.md, about 10 min on 8 cores) and the rest of the shift
+  register's matrix (`make sr-power`: three flip-flops, two modes, two corners, three
+  activities, 36 simulations of 2-5 min each): they do not fit CI's budget beside the rest and
+  are run by hand (see DUT array and Blocks). CI runs two of the 36 (sr-check).
 
 Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a clean clone
 (`taskset -c 0,1`, main at 2f79a16): 33.9 min for the whole run, 16 stages passed; ro-check
@@ -107,19 +118,27 @@ passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` 
 `held` reason, `tclsh tcl/we.tcl held` prints it, and check-lib and block print it on every run.
 Now: none. `we_tspcff_1` was held until its second redraw on 2026-12-16 (18 sites; 17
 devices, 8 p / 9 n, 5 on CLK). In that redraw, r and m hold each other through the master's
-footer: XN3 (gate m, L 2.0 um) goes from r to the footer node nm. The state D=0, CLK=1, Q=1 used
+footer: XN3 (gate m, L 1.0 um) goes from r to the footer node nm. The state D=0, CLK=1, Q=1 used
 to leave r floating and drew 0.29 uA (extracted, tt); it now draws 5.4 pA. The m=1 keeper XP5 is
 weak (L 1.0 um) and the precharge XP4 fast (L 0.15 um), so m wins the footer race on a 5 ns
 clock. A short clock-low phase still gives the characterised clock-to-Q (check-arcs at ss:
-+3.2%, where an L 0.35 XP4 gave +18%). Extracted, it passes:
++2.1%, where an L 0.35 XP4 gave +18%). XN1 (D) is L 1.0 um: a rising D reaches r slowly, so the
+hold is 0.082 ns against a clk->Q of 0.271 ns (tt, 0.5 ns clock ramp, extracted). With XN1 at L
+0.15 (hold 0.130 ns), the tspc registers lost 0s at tt and 100% activity. Extracted, it passes:
 - bench/ff/tspc_robust.tcl at tt and ss, 34 of 36 decks. The other two are at ss with 346 fF,
-  where Q is 0.161 V from the rail against a 0.160 V limit at the half-period sample;
+  where Q is 0.162 V from the rail against a 0.160 V limit at the half-period sample;
 - the same bench at ff, sf and fs, 54 of 54;
 - the functional proof, 96/96 at tt and at ss;
 - `make leak`, every state below the pfet_01v8 variant;
 - pin access.
 
-Figures and trials: reports/tspcff_sizing.md.
+Figures and trials: reports/tspcff_sizing.md; the sweep around the drawn sizes (13 points
+on the full robustness grid, capture, power, clock-to-Q and PDP at tt and ss, static hold):
+reports/tspcff_sweep.md (`make tspc-sweep`). On its schematic 8-flip-flop bench the drawn
+cell draws 1.320 uW at tt against 1.237 uW for the schematic we_tgff_1 (its CLK drives five
+devices, the tgff's one inverter); extracted, in the routed registers, 2.25 against 3.21 uW
+per flip-flop at 12.5% (reports/sr_power.md). XN9 at L 0.15 would save 8% on that bench but
+costs about 35% of setup time (characterised), so the drawn sizes stay.
 
 Its inner node ns, which the damage-logic cut names, is given in tcl/cells.tcl (`nodes`), not
 as a label: a label read back from the routed GDS becomes a pin and breaks the block's LVS.
@@ -219,34 +238,25 @@ Output path for a pad: stage 0's output -> `we_buf_1` -> K toggle flip-flops (Q 
 K=0 leaves the divider out, and with K>0 and no flip-flop cell the build stops with an error
 saying so).
 
-Why `we_tgff_1` first (measured 2026-12-16, ngspice on build/we_tspcff_1/we_tspcff_1.pex.spice
-and the extracted ring): `we_tspcff_1` fails on a slow clock edge, not on frequency. In the
-we_inv_1 N=31 ring at tt the divider clock d0 (`we_buf_1` driving five clocked gates and the
-wire) rises in 119 ps (20-80%); the first flip-flop's Q peaks at 0.696 V and never toggles, so
-d2, d3 and OUT stay put. A lone `we_tspcff_1` (Q -> `we_inv_1` -> D, Q also loading one
-more `we_tspcff_1` CLK) on an ideal clock of 34 ns period toggles with 0-100% ramps of 40, 60, 80
-and 100 ps and sticks (Q max 0.755, 0.724, 0.704, 0.665, 0.617, 0.372 V) at 130, 160, 200, 400,
-600, 1000 ps at tt; at ss (1.60 V, 100 C) it still toggles at 160 ps. With a sharp clock it
-divides at the ring's 293 MHz (bench: `we_buf_1` from an ideal 40 ps clock, 110 ps at d0: the
-first stage divides, just inside the limit), but the ripple divider clocks each later stage
-from the previous Q, a storage node pulled up by the slave's 0.42 um hvt pfet: 605 ps rise
-(20-80%), and the second stage sticks even at 29 MHz (period 34 ns). The mechanism, from the
-internal nodes: while CLK rises slowly, N8 (m-Q) conducts before N9 has pulled qb low through
-mb, so the slave's N7 discharges m through N8 (the master holds m high only through P3-P5 in
-series once P4 is off); m falls, mb rises, and the slave keeps its old state. Clocking each
-later stage from the previous stage's `we_inv_1` output (db) instead of Q divided by 8 at tt
-and ss in the bench, but the first stage's margin at d0 stays thin, so the ring takes
-`we_tgff_1`, which divided by 8.012 in the ring at tt. Reported to the cell's owner: a clock
-slew limit for `we_tspcff_1` (and a Q-load limit when Q drives a clock).
+Why `we_tgff_1` first: it was the only flip-flop that divided when the divider was built. The
+first static `we_tspcff_1` (Q on the slave's storage node, an nMOS pass device from m to Q)
+stuck on clock edges slower than about 120 ps: in the we_inv_1 N=31 ring at tt its Q peaked at
+0.70 V and never toggled. The released `we_tspcff_1` (Q from an inverter, r and m holding each
+other) divides: `we::ring we_inv_1 -stages 31 -ff we_tspcff_1` built clean (route 0, Magic and
+KLayout DRC 0, LVS match) and its OUT period was 8.079 ring periods at tt and 7.912 at ss
+(ring 3.3177 ns tt, +5.7% from the Liberty; 5.0662 ns ss, +8.1%; the check allows 2% from 8),
+measured 2026-12-16 with `tclsh tcl/ring_check.tcl sim DIR tt|ss`.
+The default stays `we_tgff_1`, so the CI rings keep the layout they were proved with.
 
 Layout: the cells on mirrored hd rows in ring order (serpentine), kit `tapvpwrvgnd_1` at both
-ends of each row and at most every 10 um, kit fill to square the rows; a row holding a divider
-flip-flop has its end taps only (rows are at most 27 um long, so no point is more than 14 um
-from a tap; Magic drc(full) checks the latch-up rules and gives 0). An interior tap there gave
-one psdm.1 error in the KLayout deck in 6 of 12 rings after the we_tspcff_1 redraw: a
-0.02 um psdm strip that Magic's hierarchical GDS output adds at the tap's edge leaves a
-0.375 um notch (KLayout edge pair in build/ro/GATE_N.failed/klayout_drc.lyrdb); not waived,
-avoided. rails joined by met1
+ends of each row and at most every 10 um, every interior tap with a site of kit fill on each
+side, kit fill to square the rows. The fill beside a tap is the DUT array's rule: a tap with a
+cell beside it and a cell diagonally across the rail leaves a 0.02 um psdm (or nsdm) strip
+from Magic's hierarchical GDS at the tap's edge, a psdm.1 error in the KLayout deck (first seen
+in 6 of 12 rings after a we_tspcff_1 redraw, again with a we_tspcff_1 divider over an interior
+tap). Rows holding the divider used to get end taps only instead; when the fill widened the
+rows to 31 um, Magic drc(full) found LU.3 (p diffusion over 15 um from a tap) in the 6-site
+gates' rings, so every row now has interior taps with fill (12 of 12 rings clean). Rails joined by met1
 straps outside the rows (VGND left, VPWR right). Routing: one lean OpenROAD run on the cells'
 own LEF (written by Magic from the very layouts placed): fixed placement, met1 follow-pin
 rails, `global_route`, `detailed_route` on met1-met3, DEF read back into Magic over the cells'
@@ -298,8 +308,8 @@ Inside Magic: `source tcl/weldry.tcl; we::array -cells {we_aoi22_1 we_oai21_1} -
 nor2, aoi21, oai21, aoi22, oai22, nand3, nor3, aoi211, oai211, inv, buf) and the flip-flops
 `we_tspcff_1` and `we_tgff_1` when their layout and schematic are present and the cell is not
 held (report.txt lists the absent ones as `default_absent`, the held ones as `default_held`;
-`make array` prints why); the cells fill the sites in that order, row by row. Today
-`we_tspcff_1` is held, so the default mix has one flip-flop (issue 7 asks for both).
+`make array` prints why); the cells fill the sites in that order, row by row. Both flip-flops
+are released, so the default mix holds both.
 
 Logic, all Weldry cells: RA2..0 and CA2..0 go through `we_inv_1` (complements) and one
 `we_nand3_1` per row/column (3-to-8 decoders: ROWS and COLS 1..8); a row's select is driven by a
@@ -349,11 +359,10 @@ machine, route only, 4 threads):
   strip, then one at `we_oai211_1`'s C1. Both cells (and we_aoi22_1, we_aoi211_1) were
   redrawn at 6 sites with Y entirely in li1; the default 8x8 then routes to 0.
 
-Measured (2026-12-16 afternoon, shared 8 cores): `make array` on the 8x8 default mix PASS in
-432 s (Magic drc(full) 0, KLayout 0, LVS match, 0 route violations; 76.82 x 76.16 um, 273 taps,
-878 fills, with we_tspcff_1 still in the mix); with held cells left out (13 cell types) PASS
-in 324 s, and `make array-check` PASS in 655 s: 8x8 sign-off, 4x4 walk, 4x4 leakage
-(reports/array.md).
+Measured (2026-12-16 evening, 8 cores, the tspc sweep running beside it): `make array-check`
+PASS in 605 s with both flip-flops in the default mix: the 8x8 array in 201 s (Magic drc(full)
+0, KLayout 0, LVS match, 0 route violations; 76.82 x 76.16 um), the 4x4 walk (29 of 29 steps)
+and the 4x4 leakage reading (reports/array.md).
 
 Checks, each a failure when not met: router violations 0, Magic `drc(full)` on the flattened
 array 0, the kit's KLayout deck (feol beol offgrid) 0, netgen LVS (`we::lvs_verdict`) of the
@@ -372,8 +381,8 @@ function while every other DUT's output stays at rest (a flip-flop: unchanged). 
 on a 4x4 sub-array of the default mix (`WALK_ROWS`/`WALK_COLS`, build/array_walk/; its 16
 sites hold all 14 default cells, both flip-flops in row 3): on the 8x8 array `probe` times the
 walk's first two steps in ngspice and extrapolates (build/array/walk_probe.txt, in
-reports/array.md): on the default-mix 8x8, 47 s for two steps, about 13 min for the whole
-walk. `leak` reads
+reports/array.md): on the default-mix 8x8, 55 s for two steps, about 16 min for the whole
+walk (190 s of ngspice on the 4x4). `leak` reads
 one DUT's leakage on VPWR_DUT in every input state of an array of one cell type (`ARRAY_LEAK`,
 default we_aoi22_1, `LEAK_ROWS` x `LEAK_COLS`, default 4x4): with all N DUTs at rest I0 = N x L(0), so R(X) = I(X) - (N-1)/N x I0; it
 must match `make leak`'s tt I_VPWR + I_VPB (build/leak/CELL.txt) within 10%. The DC runs use
@@ -388,12 +397,13 @@ rest, 120.1 fA with KLU and 108.3 fA with the sparse solver, against 94.2 fA at 
 either (16 x 5.885 fA; `make leak` 5.888 fA); that was the old +1.5 fA-per-DUT offset. Measured
 2026-12-16: 16 of 16 states within 0.05% of `make leak`, about 44 s of ngspice.
 
-With the redrawn `we_tspcff_1` (commit 9883d5e) in the mix, the 4x4 walk failed at its site:
-D=1 was not captured (steps 24-26). ngspice on the extracted array shows why: the previous
-state was Q=0 (qb=1), and at the rising edge the master's weak keeper XN9 (gate qb) discharges
-the precharged m through ns before qb can fall, so m falls and the old state stays: a race in
-the cell, reported under Held cells; with the previous we_tspcff_1 the same array walked 29 of
-29 steps.
+The walk's time step is at most a quarter of its 0.2 ns input edge (50 ps). With the released
+`we_tspcff_1` (18 sites) the walk at a 0.5 ns ceiling failed at its site: a 0 over a stored 1
+was not captured (steps 27-28). The waveform showed why: ngspice crossed the flip-flop's clock
+edge (0.6 V to 1.5 V) in one 0.28 ns step, so it resolved the race between the master node m and
+the input node r the wrong way. The same deck at 20 ps and at 50 ps captures the 0 (m falls to
+0.44 V while r is still at 1.54 V), so the fault was in the simulation, not the cell. The walk's
+ngspice time went from 53 s to 141 s (190 s in the array-check run above, beside other work).
 
 ## Blocks (every-cell block, shift register)
 
@@ -424,8 +434,7 @@ cells with an input pin beside the Y strip). Measured on 2 cores (`taskset -c 0,
 NUM_CORES=2) with 27 of the 28 present row cells, the same netlist twice on this shared
 machine: 269 s and 665 s for the whole flow (load average 14-22 from other jobs; detailed
 routing 179 s and 458 s wall, 241 s and 268 s CPU, so the difference is the load; sign-off 17 s
-and 36 s). lib/ does not yet hold we_tspcff_1, so the full `make block` stops before ORFS,
-naming it.
+and 36 s). Since we_tspcff_1 was released the block holds all 28 row cells.
 
 `make sr`: 32 flip-flops (`we_tspcff_1`, `FF=tg` `we_tgff_1`, `FF=dfxtp` the kit's dfxtp_1 for
 the power comparison only), one `we_buf_2` per eight flip-flops; 1x32 one chain D -> Q, 4x8
@@ -435,7 +444,12 @@ ngspice at 1.8 V, 50 MHz, tt (25 C) or ss (100 C), on tests/cases/lfsr_ACT.txt (
 blocks/sr/lfsr.tcl: a 16-bit LFSR, 0, 12.5 and 100% data activity); each output, sampled 1 ns
 before every rising edge and required within 10% of a rail, must equal its input delayed by the
 chain length (48 compared bits per chain). Results in build/sr/MODE[_FF]/sim/CORNER_ACT.txt.
-These runs are not in CI (times in reports/block_timing.md); run them by hand as above.
+The transient's step ceiling is 1 ns (the clock and data edges are breakpoints of their
+sources). Checked against a 50 ps ceiling on the tspc 1x32 register at tt and 100% activity
+(2026-12-16): the same 94 sampled bits, average supply current 70.84 uA against 71.81 uA
+(-1.4%), leakage the same to 4 digits; 16.5 min of ngspice instead of about 3.
+CI runs `make sr-check` (the tspc register, 1x32 at tt and 100%, 4x8 at ss and 12.5%); the
+rest are run by hand as above (times in reports/block_timing.md and reports/sr_power.md).
 
 ## Folders
 
@@ -443,10 +457,12 @@ These runs are not in CI (times in reports/block_timing.md); run them by hand as
 |---|---|
 | `cells/` | CELL.mag, one hand-placed layout per file |
 | `schematics/` | CELL.spice, hand-written reference netlists (not derived from layout) |
-| `tcl/` | the `we::` package: cells.tcl (the cell table), views.tcl, harness.tcl, template.tcl, util.tcl; batch.tcl and we.tcl for the shell |
+| `tcl/` | the `we::` package: cells.tcl (the cell table), views.tcl, harness.tcl, template.tcl, util.tcl, ring.tcl, array.tcl; batch.tcl and we.tcl for the shell; `char/` characterisation, Liberty and leakage; `verify/` the functional proof and the Verilog checks |
+| `bench/` | design benches: `sizing.tcl` (the gates' FO4 sizing), `ff/` the flip-flop benches (ffbench, the tspc robustness decks and sizing sweep, the idle current) |
+| `blocks/` | the ORFS flow and sign-off (`flow.tcl`, `magic_signoff.tcl`, `sta.tcl`), the every-cell block (`every/`) and the shift register (`sr/`) |
 | `klayout/` | KLayout scripts (Python, as KLayout wants): report counting, XOR, LEF pin check, PNG |
 | `lef/`, `lib/`, `verilog/` | committed views |
-| `tests/` | the test runner, damage scripts, bad-input checks; `cases/` inputs we write, `fixtures/` inputs from elsewhere |
+| `tests/` | the test runner, damage scripts, bad-input checks; `cases/` the inputs the project writes (the flip-flop sequence, the LFSR patterns); no input is taken from elsewhere, so there is no `fixtures/` |
 | `reports/` | short generated reports |
 | `docs/` | the template |
 | `build/` | everything generated (git-ignored) |
