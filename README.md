@@ -82,7 +82,7 @@ target.
 | stage | make target | what it proves |
 |---|---|---|
 | tools | `make tools` | every tool on PATH, PDK_ROOT holds sky130A |
-| bad-input | `make bad-input` | bad input exits non-zero naming the fault, build/ untouched |
+| bad-input | `make bad-input` | bad input to make cell, leak, sr, sr-sim and array (unknown cells, a missing cell, bad MODE, FF, CORNER, ACT, ROWS, COLS, a tie cell as DUT) exits non-zero naming the fault, build/ untouched; make ro's bad arguments are in ro-check |
 | cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
 | check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
 | damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
