@@ -58,7 +58,7 @@ models: build/models/tt.spice build/models/ss.spice build/models/ff.spice
 .PHONY: models
 
 # ---- damaged copies (tests/damage.tcl): each must be caught
-DAMAGE_KINDS := spacing contact lefpin
+DAMAGE_KINDS := spacing contact lefpin kitcopy template
 FLOW_SRC := $(CELL_FLOW) tests/damage.tcl
 build/damage/spacing/%/verdict.txt: cells/%.mag $(FLOW_SRC)
 	@tclsh tests/damage.tcl spacing $* || { rm -f $@; exit 1; }
@@ -66,6 +66,10 @@ build/damage/contact/%/verdict.txt: cells/%.mag $(FLOW_SRC)
 	@tclsh tests/damage.tcl contact $* || { rm -f $@; exit 1; }
 build/damage/lefpin/%/verdict.txt: build/%/report.txt tests/damage.tcl klayout/lef_check.py
 	@tclsh tests/damage.tcl lefpin $* || { rm -f $@; exit 1; }
+build/damage/kitcopy/%/verdict.txt: tests/damage.tcl klayout/xor_kit.py tcl/cells.tcl
+	@tclsh tests/damage.tcl kitcopy $* || { rm -f $@; exit 1; }
+build/damage/template/%/verdict.txt: cells/%.mag tests/damage.tcl tcl/template.tcl
+	@tclsh tests/damage.tcl template $* || { rm -f $@; exit 1; }
 damage: $(foreach k,$(DAMAGE_KINDS),$(CELLS:%=build/damage/$(k)/%/verdict.txt))
 	@tclsh tests/report.tcl damage
 .PHONY: damage

@@ -4,16 +4,22 @@
 #   spacing  a met1 sliver 0.07 um from the VGND rail (met1.2 needs 0.14): both DRCs must fail
 #   contact  the only poly contact of an input's gate removed: LVS must fail
 #   lefpin   a signal pin's LEF rectangle moved off its shape: the LEF pin check must fail
+#   kitcopy  the cell's nearest kit cell, its own GDS from the kit: the XOR against the kit
+#            (klayout/xor_kit.py, as make cell runs it) must find it equal to a kit cell
+#   template the layout with its nwell's lower edge raised 0.05 um (off the template's
+#            1.305 um, where the kit's tap and fill cells abut it): the template check must fail
 # Writes build/damage/KIND/CELL/verdict.txt and prints "CAUGHT|MISSED KIND CELL why";
 # exits 0 only when the damage was caught.
 set here [file dirname [file normalize [info script]]]
 namespace eval we { variable root [file normalize [file join [file dirname [info script]] ..]] }
 source $we::root/tcl/cells.tcl
 source $we::root/tcl/util.tcl
+source $we::root/tcl/template.tcl
 
 lassign $argv kind cell
-if {$kind ni {spacing contact lefpin} || ![we::known $cell]} {
-    puts stderr "usage: tclsh tests/damage.tcl spacing|contact|lefpin CELL (known: [we::cellnames])"
+set kinds {spacing contact lefpin kitcopy template}
+if {$kind ni $kinds || ![we::known $cell]} {
+    puts stderr "usage: tclsh tests/damage.tcl [join $kinds |] CELL (known: [we::cellnames])"
     exit 2
 }
 set dir $we::root/build/damage/$kind/$cell
@@ -133,5 +139,24 @@ switch -- $kind {
         set n [lindex [we::readfile $dir/lef_check.log] 1]
         if {[string is integer -strict $n] && $n > 0} { verdict 1 "pin $pin moved by [format %.3f $dy] um: $n pin(s) off" }
         verdict 0 "pin $pin moved by [format %.3f $dy] um: lef_check says [we::readfile $dir/lef_check.log]"
+    }
+    kitcopy {
+        set kit [we::kitcell $cell]
+        set kitgds $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+        catch {we::klayout_py $dir/xor.log xor_kit.py gds=$kitgds cell=$kit kitgds=$kitgds}
+        set x [we::readfile $dir/xor.log]
+        if {[regexp -line {^equal (\d+) compared (\d+)} $x -> eq cmp] && $eq > 0} {
+            verdict 1 "$kit's own layout: equal to $eq of $cmp kit cells of its width"
+        }
+        verdict 0 "$kit's own layout: xor_kit.py says [string trim $x]"
+    }
+    template {
+        # the template's nwell rectangle (y 261..582, .mag units) with its lower edge at 271
+        set re {(<< nwell >>\nrect -?\d+ )261( -?\d+ 582)}
+        if {![regsub $re $text {\1271\2} damaged]} { verdict 0 "no template nwell rectangle to move" }
+        we::writefile $dir/mag/$cell.mag $damaged
+        set faults [we::template_faults $dir/mag/$cell.mag]
+        if {[llength $faults]} { verdict 1 "nwell lower edge at 1.355 um: [join $faults {; }]" }
+        verdict 0 "nwell lower edge at 1.355 um: the template check found nothing"
     }
 }

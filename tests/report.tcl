@@ -60,7 +60,7 @@ switch -- $what {
     damage {
         set made 0; set caught 0; set na 0
         set rows ""
-        foreach f [lsort [glob -nocomplain $root/build/damage/{spacing,contact,lefpin}/*/verdict.txt]] {
+        foreach f [lsort [glob -nocomplain $root/build/damage/{spacing,contact,lefpin,kitcopy,template}/*/verdict.txt]] {
             set line [string trim [we::readfile $f]]
             set v [lindex $line 0]
             if {$v eq "NOTAPPLICABLE"} { incr na } else { incr made; if {$v eq "CAUGHT"} { incr caught } }

@@ -9,7 +9,7 @@ set stages {
     bad-input    {bad-input}     "bad input to every target exits non-zero with a message, build/ untouched"
     cells        {cells}         "every cell: Magic full DRC + KLayout deck in both harnesses, LVS, count, XOR, LEF pins, template"
     check-lef    {check-lef}     "committed lef/ equal to the regenerated abstracts"
-    damage       {damage}        "every damaged copy caught (spacing, contact, LEF pin) on every cell it fits"
+    damage       {damage}        "every damaged copy caught (spacing, contact, LEF pin, a kit cell's own layout, the template's nwell edge) on every cell it fits"
 }
 set extra [file join $root tests stages.tcl]
 if {[file exists $extra]} { source $extra }

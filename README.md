@@ -38,7 +38,7 @@ Magic through `tcl/batch.tcl`.
 | `make cells` | every cell whose layout and schematic are committed |
 | `make check-lef` | committed lef/CELL.lef equal to the regenerated ones |
 | `make update-lef` | copy regenerated abstracts into lef/ |
-| `make damage` | damaged copies made by tests/damage.tcl, each must be caught; reports/damage.md |
+| `make damage` | damaged copies made by tests/damage.tcl (spacing, contact, lefpin, kitcopy, template on every cell), each must be caught; reports/damage.md |
 | `make pin-access` | OpenROAD pin access on each cell (tests/pin_access.tcl): build/pin_access/CELL/result.txt; fails on DRT-0073/DRT-0085 or any route violation, and on a damaged copy that passes (see Pin access) |
 | `make report-cells` | reports/cells.md: area, sites and devices beside the kit's nearest cell, build time |
 | `make models` | build/models/CORNER.spice: the kit's model deck as direct includes (fast loading) |
@@ -85,7 +85,7 @@ target.
 | bad-input | `make bad-input` | bad input to make cell, leak, sr, sr-sim and array (unknown cells, a missing cell, bad MODE, FF, CORNER, ACT, ROWS, COLS, a tie cell as DUT) exits non-zero naming the fault, build/ untouched; make ro's bad arguments are in ro-check |
 | cells | `make cells` | every cell rebuilt from source through every check of `make cell` |
 | check-lef | `make check-lef` | committed lef/ equal to the regenerated abstracts |
-| damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails); reports/damage.md counts caught of made |
+| damage | `make damage` | on every cell: a met1 spacing cut below the rule (both DRCs fail), the only poly contact of a gate removed (LVS fails), a LEF pin moved off its shape (the pin check fails), the nearest kit cell's own layout (the XOR must find it equal to a kit cell), the nwell's lower edge moved 0.05 um (the template check fails); reports/damage.md counts caught of made (140 of 140) |
 | damage-count | `make damage-count` | the flip-flops' device-count check catches a device removed and a clock gate moved to D in copies of their extracted netlists (tests/damage_count.tcl, 4 of 4) |
 | check-lib | `make check-lib` | both corners characterised again from the extracted cells equal lib/ byte for byte, and every present cell is in them |
 | check-arcs | `make check-arcs` | one arc per cell (first input, or CLK->Q) re-simulated in its own deck at an off-grid point: delays and transitions within 10% of the interpolated table, tt and ss |
