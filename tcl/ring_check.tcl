@@ -11,7 +11,7 @@
 #                               with every cell_rise and cell_fall table of the ring's gate
 #                               halved must fail against the clean run's simulated period
 #                               (DIR/sim_CORNER.txt, which passed); no new simulation.
-#                               build/damage/ring/RING_CORNER/verdict.txt; exit 1 if missed
+#                               build/damage/ring/PARENT_RING_CORNER/verdict.txt; exit 1 if missed
 # CORNER is a model corner of tcl/cells.tcl (tt, ss).  Liberty: lib/weldry__NAME.lib
 # (WE_LIBDIR may point elsewhere).  Models: build/models/CORNER.spice (make models).
 #
@@ -410,6 +410,12 @@ proc halve_delays {text cell} {
     if {$n == 0} { error "no delay table of $cell" }
     return $text
 }
+# where the damaged copy of ring DIR at MODEL goes: named by the ring's folder and its parent
+# (build/ro/we_inv_1_31 -> build/damage/ring/ro_we_inv_1_31_tt), so rings built elsewhere
+# (we::ring -out) do not overwrite the CI rings' verdicts
+proc damage_dir {dir model} {
+    return $::root/build/damage/ring/[file tail [file dirname $dir]]_[file tail $dir]_$model
+}
 proc cmd_damage {dir model} {
     global TOL
     set dir [file normalize $dir]
@@ -420,7 +426,7 @@ proc cmd_damage {dir model} {
     set plan [we::readfile $dir/plan.tcl]
     set top [dict get $plan top]
     set gate [dict get $plan gate]
-    set out $::root/build/damage/ring/[file tail $dir]_$model
+    set out [damage_dir $dir $model]
     file delete -force $out
     file mkdir $out
     set verdict {}
@@ -432,7 +438,7 @@ proc cmd_damage {dir model} {
         we::writefile $copy [halve_delays [we::readfile $lf] $gate]
         set lib [we::lib::library [we::lib::parse $copy]]
         set tu [we::lib::time_ns $lib]
-        set pred [predict $plan $lib [wire_caps $::root/build/ro/[file tail $dir]/$top.pex.spice $top]]
+        set pred [predict $plan $lib [wire_caps $dir/$top.pex.spice $top]]
         set plib [expr {[dict get $pred period] * $tu}]
         set psim [g $clean period_sim_ns]
         set e [expr {$psim / $plib - 1.0}]
@@ -498,7 +504,7 @@ proc cmd_report {dirs} {
     set dv {}
     foreach r $main {
         foreach m $corners {
-            set f $::root/build/damage/ring/[file tail [dict get $r dir]]_$m/verdict.txt
+            set f [damage_dir [file normalize [dict get $r dir]] $m]/verdict.txt
             if {[file exists $f]} { lappend dv [string trim [we::readfile $f]] }
         }
     }
