@@ -352,8 +352,10 @@ sr:
 	@tclsh blocks/sr/sr.tcl "$(MODE)" "$(FF)"
 tests/cases/lfsr_%.txt: blocks/sr/lfsr.tcl
 	@tclsh blocks/sr/lfsr.tcl $* $@
-sr-sim: build/models/tt.spice build/models/ss.spice $(SR_ACTS:%=tests/cases/lfsr_%.txt)
+# the arguments are checked before anything is made (a bad one leaves build/ as it was)
+sr-sim:
 	@for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl check "$(MODE)" $$c $$a "$(FF)" || exit 2; done; done
+	@$(MAKE) --no-print-directory build/models/tt.spice build/models/ss.spice $(SR_ACTS:%=tests/cases/lfsr_%.txt)
 	@test -f $(call sr_work,$(MODE),$(FF))/report.txt || $(MAKE) --no-print-directory sr MODE=$(MODE) FF=$(FF)
 	@s=0; for c in $(SR_CORNERS); do for a in $(SR_ACTS); do tclsh blocks/sr/sim.tcl $(MODE) $$c $$a $(FF) || s=1; done; done; exit $$s
 sr-power: build/models/tt.spice build/models/ss.spice tests/cases/lfsr_0.txt tests/cases/lfsr_12.5.txt tests/cases/lfsr_100.txt

@@ -23,7 +23,7 @@ expect "MODE must be one of: 1x32, 4x8 (got '2x16')" sr MODE=2x16
 expect "MODE must be one of: 1x32, 4x8 (got '')" sr
 expect "FF must be one of: tspc, tg, dfxtp (got 'xx')" sr MODE=1x32 FF=xx
 expect "CORNER must be one of: tt, ss (got 'ff')" sr-sim MODE=1x32 CORNER=ff
-expect "activity must be 0, 12.5 or 100 (got '50')" sr-sim MODE=1x32 ACT=50
+expect "ACT must be one of: 0, 12.5, 100 (got '50')" sr-sim MODE=1x32 ACT=50
 expect "-rows 9 is outside 1..8" array ROWS=9
 expect "-cols 'x' is not an integer" array COLS=x
 expect "unknown cell 'nosuch'" array DUTS=nosuch

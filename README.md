@@ -101,6 +101,8 @@ target.
 | ro-check | `make ro-check` | bad `make ro` arguments refused; every gate's ring (x1, N=31) built, routed without violations, Magic and KLayout DRC 0, LVS match, and its simulated period within 10% of the Liberty prediction at tt and ss; the same check with the gate's Liberty delays halved must fail for every ring and corner (24 damaged copies, no new simulation); reports/rings.md |
 
 Not in CI, each with its reason:
+- `make pin-access` (28 of 28 cells pass, 30 s on 3 cores, with its damaged copy caught): the
+  block stage already routes every row cell in a real block; run it by hand after a redraw.
 - `make sizing`, `make tspc-sweep`, `make ffbench` and `make kit-compare` are design reports
   (reports/sizing.md, tspcff_sweep.md, ff_compare.md, kit_compare.md), not sign-off checks.
 - `make array-check` (reports/array.md, about 10 min on 8 cores) and the rest of the shift
