@@ -31,7 +31,7 @@ timing=$tmp/weldry/build/test_timing.md
   echo "with \`taskset -c 0,1\` on this $(nproc)-core machine, started $(date -u -d @$t0 '+%Y-%m-%d %H:%M') UTC;"
   echo "1-minute load average $l0 at the start and $l1 at the end (other work may share the machine)."
   echo "Whole run, set-up included: $((t1 - t0)) s ($(( (t1 - t0 + 30) / 60 )) min), exit status $rc;"
-  echo "last line: $(tail -n 1 "$log")"
+  echo "the test runner's verdict: $(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)"
   echo
   sed -n '/^| stage/,$p' "$timing"
 } > "$root/reports/ci_timing.md"

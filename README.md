@@ -110,10 +110,11 @@ Not in CI, each with its reason:
   activities, 36 simulations of 2-5 min each): they do not fit CI's budget beside the rest and
   are run by hand (see DUT array and Blocks). CI runs two of the 36 (sr-check).
 
-Timing of each stage: build/test_timing.md after a run. Measured on 2 cores of a clean clone
-(`taskset -c 0,1`, main at 2f79a16): 33.9 min for the whole run, 16 stages passed; ro-check
-609 s, check-lib 458 s, damage-logic 215 s, damage 193 s, cells 183 s, block 72 s
-(reports/ci_timing.md).
+Timing of each stage: build/test_timing.md after a run. `make ci-timing` runs `.ci/run` on a
+clean clone of HEAD on two cores (`taskset -c 0,1`) and writes reports/ci_timing.md. Measured
+on 61adb03 (2026-12-16): 18 stages passed in 1848 s (31 min) including set-up; the slowest
+are ro-check 411 s, check-lib 409 s, sr-check 236 s, damage 173 s, cells 166 s and
+damage-logic 159 s, each parallel inside with make -j.
 
 **Held cells.** A cell may be present (layout and schematic committed, every cell check above
 passes) and still be held back from the Liberty and the blocks: `tcl/cells.tcl` gives it a
