@@ -21,13 +21,20 @@ The tools (magic 8.3, netgen, klayout, ngspice 45, openroad, sta, yosys, iverilo
 
     make cell C=we_aoi21_1        # .mag to extracted SPICE, LEF, GDS in build/we_aoi21_1/
     make cells                    # every cell (use -j)
+    make ro G=we_oai22_1 N=31     # 31-stage ring enabled through a NAND: build/ro/we_oai22_1_31/
+    make sr MODE=1x32             # 32-bit shift register (MODE=4x8 also): build/sr/1x32/
+    make leak C=we_nor3_1         # leakage per input state, tt and ss: build/leak/we_nor3_1.txt
+    make array                    # 8x8 addressable DUT array: build/array/
 
 Inside Magic (`magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`):
 
     source tcl/weldry.tcl
     we::views we_nand3_1
+    we::ring we_nor2_1 -stages 31 -enable A
+    we::array -cells {we_aoi22_1 we_oai21_1} -rows 8 -cols 8
 
-`we::views` and `make cell` are one implementation: the make target runs the same proc in batch
+`we::views` and `make cell` are one implementation (so are `we::ring` and `make ro`, `we::array`
+and `make array`): the make target runs the same proc in batch
 Magic through `tcl/batch.tcl`.
 
 ## Make targets
