@@ -70,6 +70,18 @@ proc tsw::fmt {x scale digits} {
 }
 
 # One point: every measure, written to build/tspc_robust/point_NAME.txt as a Tcl dict.
+# Capture (power, clock-to-Q) and static hold of CELL in FILE at CORNER, into the point dict
+proc tsw::capture_hold {rv f cell corner nodes tag} {
+    upvar $rv r
+    set cap [lindex [tspcb::capture $f $cell $corner 0.125 {} sw_$tag] 0]
+    dict set r capture_$corner [expr {[dict get $cap ok] ? "ok" : "FAIL ([dict get $cap errors] bits)"}]
+    dict set r p_$corner [expr {[dict exists $cap p_total] ? [dict get $cap p_total] : -1}]
+    dict set r tcq_$corner [expr {[dict exists $cap tcq_avg] ? [dict get $cap tcq_avg] : -1}]
+    set h [lindex [tspcb::hold $f $cell $corner $nodes {} swh_$tag] 0]
+    dict set r hold_$corner [dict get $h worst_mv]
+    dict set r hold_${corner}_ok [dict get $h ok]
+}
+
 # The 24-device we_tgff_1 (its schematic) on the same capture and hold benches, for reference
 proc tsw::reference {} {
     variable root; variable dir
@@ -79,13 +91,7 @@ proc tsw::reference {} {
         dict set r robust_$corner -
         dict set r robust_${corner}_made -
         dict set r robust_${corner}_fails {}
-        set cap [lindex [tspcb::capture $f we_tgff_1 $corner 0.125 {} sw_tgff] 0]
-        dict set r capture_$corner [expr {[dict get $cap ok] ? "ok" : "FAIL ([dict get $cap errors] bits)"}]
-        dict set r p_$corner [expr {[dict exists $cap p_total] ? [dict get $cap p_total] : -1}]
-        dict set r tcq_$corner [expr {[dict exists $cap tcq_avg] ? [dict get $cap tcq_avg] : -1}]
-        set h [lindex [tspcb::hold $f we_tgff_1 $corner {q {1 1 0 0}} {} swh_tgff] 0]
-        dict set r hold_$corner [dict get $h worst_mv]
-        dict set r hold_${corner}_ok [dict get $h ok]
+        capture_hold r $f we_tgff_1 $corner {q {1 1 0 0}} tgff
     }
     file mkdir $dir
     tr::writefile $dir/point_reference.txt "$r\n"
@@ -117,13 +123,7 @@ proc tsw::point {name} {
         dict set r robust_$corner $passed
         dict set r robust_${corner}_made $made
         dict set r robust_${corner}_fails $fails
-        set cap [lindex [tspcb::capture $f we_tspcff_1 $corner 0.125 {} sw_$name] 0]
-        dict set r capture_$corner [expr {[dict get $cap ok] ? "ok" : "FAIL ([dict get $cap errors] bits)"}]
-        dict set r p_$corner [expr {[dict exists $cap p_total] ? [dict get $cap p_total] : -1}]
-        dict set r tcq_$corner [expr {[dict exists $cap tcq_avg] ? [dict get $cap tcq_avg] : -1}]
-        set h [lindex [tspcb::hold $f we_tspcff_1 $corner $holdnodes {} swh_$name] 0]
-        dict set r hold_$corner [dict get $h worst_mv]
-        dict set r hold_${corner}_ok [dict get $h ok]
+        capture_hold r $f we_tspcff_1 $corner $holdnodes $name
     }
     tr::writefile $dir/point_$name.txt "$r\n"
     puts "tspc-sweep: $name robust tt [dict get $r robust_tt]/[dict get $r robust_tt_made] ss [dict get $r robust_ss100]/[dict get $r robust_ss100_made],\
