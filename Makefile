@@ -138,7 +138,7 @@ verify:
 # damage keeps its verdict, dated back so the next run repeats it; reports/damage_logic.md
 LOGIC_SRC  := $(CELL_FLOW) tcl/verify/verify.tcl verilog/weldry.v build/models/tt.spice build/models/ss.spice tests/cases/ff_sequence.txt
 # flip-flops first (their proof is the long one), so make -j does not end on them
-SEQ_CELLS   = $(shell echo 'namespace eval we {variable root .}; source tcl/cells.tcl; foreach c {$(CELLS)} {if {[we::cellinfo $$c kind] eq "seq"} {puts $$c}}' | tclsh)
+SEQ_CELLS  := $(shell tclsh tcl/we.tcl of-kind seq $(CELLS))
 COMB_CELLS  = $(filter-out $(SEQ_CELLS),$(CELLS))
 # the device-count check (tcl/cells.tcl "count": 17 / 8 p / 9 n / 5 clocked; 24 / 12 clocked)
 # on damaged copies of the flip-flops' extracted netlists: a device removed, a clock gate on D
@@ -156,8 +156,9 @@ damage-logic:
 .PHONY: verilog check-verilog verify damage-logic
 
 # ---- sizing rule (bench/sizing.tcl): FO4 balance of x1 cells, x2/x1 drive
-SIZING_COMB := $(foreach c,$(CELLS),$(if $(filter comb,$(shell tclsh tcl/we.tcl kind $(c))),$(c)))
-SIZING_KIT  := $(sort $(foreach c,$(filter %_1,$(SIZING_COMB)),$(shell tclsh tcl/we.tcl kitcell $(c))))
+# (one tclsh each: the Makefile is read again by every recursive make)
+SIZING_COMB := $(shell tclsh tcl/we.tcl of-kind comb $(CELLS))
+SIZING_KIT  := $(sort $(shell tclsh tcl/we.tcl kitcell $(filter %_1,$(SIZING_COMB))))
 build/sizing/tt_025C_1v80/we_%.txt: build/we_%/report.txt bench/sizing.tcl build/models/tt.spice
 	@mkdir -p $(dir $@); tclsh bench/sizing.tcl tt_025C_1v80 we_$* > $@.tmp && mv $@.tmp $@
 build/sizing/tt_025C_1v80/sky130_%.txt: bench/sizing.tcl build/models/tt.spice

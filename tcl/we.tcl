@@ -44,7 +44,12 @@ switch -- $cmd {
         exit [expr {$bad > 0}]
     }
     kind { puts [we::cellinfo [lindex $args 0] kind] }
-    kitcell { puts [we::kitcell [lindex $args 0]] }
+    of-kind {
+        # the cells among CELL... of kind KIND (comb, seq, tie), in one call for the Makefile
+        set args [lassign $args kind]
+        puts [join [lmap c $args {expr {[we::cellinfo $c kind] eq $kind ? $c : [continue]}}] " "]
+    }
+    kitcell { puts [join [lmap c $args {we::kitcell $c}] " "] }
     kitpairs {
         # CELL:KIT for every released cell with a kit counterpart measured by the harness
         # (tie cells: the kit's conb_1 holds both outputs in one cell, so it is not a pair)
