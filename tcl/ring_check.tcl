@@ -287,6 +287,15 @@ proc simulate {plan dir corner pex guess divider} {
     return $r
 }
 
+# The Liberty FILE read and the ring's period predicted from it: {lib time-unit-in-ns prediction}
+proc lib_prediction {file plan pex top} {
+    set lib [we::lib::library [we::lib::parse $file]]
+    set tu [we::lib::time_ns $lib]
+    set cu [we::lib::attr $lib capacitive_load_unit]
+    if {[lindex $cu 1] ne "pf" || [lindex $cu 0] != 1} { error "capacitive_load_unit $cu: expected 1 pf" }
+    return [list $lib $tu [predict $plan $lib [wire_caps $pex $top]]]
+}
+
 proc cmd_sim {dir model divider} {
     global TOL
     set dir [file normalize $dir]
@@ -306,13 +315,7 @@ proc cmd_sim {dir model divider} {
     set pred ""
     if {![file exists $lf]} {
         lappend why "no Liberty $lf"
-    } elseif {[catch {
-        set lib [we::lib::library [we::lib::parse $lf]]
-        set tu [we::lib::time_ns $lib]
-        set cu [we::lib::attr $lib capacitive_load_unit]
-        if {[lindex $cu 1] ne "pf" || [lindex $cu 0] != 1} { error "capacitive_load_unit $cu: expected 1 pf" }
-        set pred [predict $plan $lib [wire_caps $pex $top]]
-    } msg]} {
+    } elseif {[catch {lassign [lib_prediction $lf $plan $pex $top] lib tu pred} msg]} {
         lappend why "Liberty: $msg"
         set pred ""
     }
@@ -436,9 +439,7 @@ proc cmd_damage {dir model} {
         set lf [libfile [dict get $corner name]]
         set copy $out/[file tail $lf]
         we::writefile $copy [halve_delays [we::readfile $lf] $gate]
-        set lib [we::lib::library [we::lib::parse $copy]]
-        set tu [we::lib::time_ns $lib]
-        set pred [predict $plan $lib [wire_caps $dir/$top.pex.spice $top]]
+        lassign [lib_prediction $copy $plan $dir/$top.pex.spice $top] - tu pred
         set plib [expr {[dict get $pred period] * $tu}]
         set psim [g $clean period_sim_ns]
         set e [expr {$psim / $plib - 1.0}]

@@ -60,11 +60,11 @@ proc pair {a b {fmt %.3f}} {
     set fa [expr {$a eq "-" ? "-" : [format $fmt $a]}]; set fb [expr {$b eq "-" ? "-" : [format $fmt $b]}]
     return "$fa / $fb"
 }
-# figures of one cell from its .lib.dat: area, mean delay (ns), first-pin cap (fF), energy (fJ), leakage (pW)
-proc figs {d pin} {
+# figures of one cell from its .lib.dat: area, rise and fall delay of PIN's arc (ns), CAPIN's
+# capacitance (fF), energy (fJ), leakage (pW)
+proc figs {d pin capin} {
     if {$d eq ""} { return {- - - - - -} }
     set p [dict get $d pin $pin]
-    set capin [expr {$pin eq "CLK" ? "D" : $pin}]
     list [dict get $d area] [expr {[dict get $p delay_rise] * 1e9}] [expr {[dict get $p delay_fall] * 1e9}] \
          [expr {[dict get $d pin $capin cap] * 1e15}] [expr {([dict get $p e_rise] + [dict get $p e_fall]) * 1e15}] \
          [expr {[dict get $d cell_leakage] * 1e12}]
@@ -78,9 +78,10 @@ append md "| cell | kit cell | area um2 | delay rise ns | delay fall ns | input 
 append md "|---|---|---|---|---|---|---|---|---|\n"
 foreach {we kit} $allpairs {
     set kc sky130_fd_sc_hd__$kit
-    set pin [expr {[we::cellinfo $we kind] eq "seq" ? [we::cellinfo $we clock] : [lindex [we::cellinfo $we in] 0]}]
-    lassign [figs [dat $we::root/build/char/$corner/$we.lib.dat] $pin] wa wr wf wc we_ wl
-    lassign [figs [dat $we::root/build/kit_compare/$kc.lib.dat] $pin] ka kr kf kc_ ke kl
+    set first [lindex [we::cellinfo $we in] 0]
+    set pin [expr {[we::cellinfo $we kind] eq "seq" ? [we::cellinfo $we clock] : $first}]
+    lassign [figs [dat $we::root/build/char/$corner/$we.lib.dat] $pin $first] wa wr wf wc we_ wl
+    lassign [figs [dat $we::root/build/kit_compare/$kc.lib.dat] $pin $first] ka kr kf kc_ ke kl
     if {$wa eq "-"} { lappend missing $we }
     if {$ka eq "-"} { lappend missing "$kc (harness)" }
     set dr -
